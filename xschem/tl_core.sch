@@ -420,7 +420,8 @@ C {lab_pin.sym} 3180 880 0 0 {name=l262 lab=vcp}
 C {lab_pin.sym} 3220 910 0 0 {name=l263 lab=ion}
 C {lab_pin.sym} 3220 880 0 0 {name=l264 lab=qb}
 T {output cascode} 3250 820 0 0 0.2 0.2 {}
-T {Loop W/L 0.375 balances moderate inversion at 0.4 uA against mobility reduction at 3.6 uA.\nW/L 0.25 or 1 roughly doubles the core nonlinearity.} 1960 -620 0 0 0.25 0.25 {}
+T {Loop W/L 0.375 balances moderate inversion at 0.4 uA against mobility reduction at 3.6 uA.
+W/L 0.25 or 1 gives two to three times the core nonlinearity.} 1960 -620 0 0 0.25 0.25 {}
 T {WIRE LOADS} 3560 -520 0 0 0.4 0.4 {}
 C {capa.sym} 3600 -400 0 0 {name=Cw1 m=1 value=8f}
 C {lab_pin.sym} 3600 -430 0 0 {name=l265 lab=xa}
