@@ -67,3 +67,31 @@ def read_columns(path):
     if not rows:
         raise SimulationError(f"{path}: no data")
     return rows
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def inline(text, root=ROOT):
+    """Inline the project's own .include files and put the project root in place of $ROOT."""
+    out = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and not fields[1].startswith("/"):
+            out.append(inline((root / fields[1]).read_text(), root))
+        else:
+            out.append(line.replace("$ROOT", str(root)))
+    return "\n".join(out)
+
+
+def corner_header(header, temp=None, vdd=None):
+    """The sign-off header with its temperature or supply replaced."""
+    out = []
+    for line in header.splitlines():
+        low = line.lower().split()
+        if temp is not None and low[:1] == [".temp"]:
+            line = f".temp {temp}"
+        elif vdd is not None and low[:1] == [".param"] and low[1].startswith("vdd="):
+            line = f".param vdd={vdd}"
+        out.append(line)
+    return "\n".join(out)

@@ -1,0 +1,59 @@
+CELLS      := gm_x gm_y tl_core tia chopper phase_gen bias lpf
+CONFIG     := signoff/ishkar_watt.toml
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS   := $(CELLS:%=build/spice/%.spice)
+PYTHON     ?= python3
+CORNERS    := tt slow_cold fast_hot
+
+.PHONY: all netlists rtl typ corners mc trim test signoff clean
+
+all: netlists rtl
+
+# NETLISTS
+# xschem needs a writable $(HOME)/.xschem, and undo in memory so that parallel runs do not collide.
+netlists: $(NETLISTS)
+
+build/spice/%.spice: xschem/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
+		-o build/spice -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# LOGIC
+rtl: build/rtl/chop_seq.vvp
+
+build/rtl/chop_seq.vvp: rtl/chop_seq.sv rtl/chop_seq_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s chop_seq_cosim $^
+
+benches/include/dcgrid_stimulus.spice: tools/dcgrid_stimulus.py ishkar_watt/measure.py
+	$(PYTHON) tools/dcgrid_stimulus.py
+
+# DAILY WORK
+typ: all
+	signoff sim $(CONFIG) tones --corner tt
+
+corners: all
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) chop --corner $$corner || exit 1; \
+		signoff sim $(CONFIG) trim --corner $$corner || exit 1; \
+	done
+
+mc: all
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) chop --corner $$corner --samples 8 || exit 1; \
+		signoff sim $(CONFIG) trim --corner $$corner --samples 8 || exit 1; \
+	done
+
+trim:
+	@test -n "$(DUT)" || { echo "usage: make trim DUT=meas.csv"; exit 2; }
+	$(PYTHON) -m ishkar_watt.trim $(DUT)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

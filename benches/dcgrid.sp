@@ -1,0 +1,28 @@
+ishkar-watt DC grid with static choppers, four states
+.include benches/include/macro_fixture.spice
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdig}
+
+* Static choppers: chop_state steps through 00, 01, 10, 11 every 25 points.
+* Each point holds 15 us and is read over its last cx period. The reading is taken ahead of the
+* output filter, which is passive with only capacitive loads, so its DC gain is exactly one.
+vclk s_clk 0 pulse(0 {vdig} 1.25u 2n 2n 1.248u 2.5u)
+vrst s_rst_n 0 pwl(0 0 2u 0 2.01u {vdig})
+ven s_chop_en 0 0
+vt4 s_trim4 0 0
+vt3 s_trim3 0 0
+vt2 s_trim2 0 0
+vt1 s_trim1 0 0
+vt0 s_trim0 0 0
+vld s_load 0 0
+.include benches/include/dcgrid_stimulus.spice
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(xdut.xanalog.demp) v(xdut.xanalog.demn)
+tran 20n 1520u
+let vout = v(xdut.xanalog.demp) - v(xdut.xanalog.demn)
+wrdata dcgrid.dat vout
+.endc
+.end

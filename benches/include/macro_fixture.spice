@@ -1,0 +1,32 @@
+.include spice/ishkar_watt.spice
+
+vref_src vref_s 0 1.2
+rref vref_s vref 1k
+
+* ANALOG INPUTS
+* Each deck drives xs_p, xs_n, ys_p, ys_n; the 1 kOhm source resistance is here.
+rxp xs_p xp 1k
+rxn xs_n xn 1k
+ryp ys_p yp 1k
+ryn ys_n yn 1k
+
+* DIGITAL PINS
+* Each deck drives s_clk, s_rst_n, s_chop_en, s_state1, s_state0, s_trim4..0 and s_load at vdig levels.
+xb_clk clk s_clk vdig 0 sg13g2_buf_1
+xb_rst rst_n s_rst_n vdig 0 sg13g2_buf_1
+xb_en chop_en s_chop_en vdig 0 sg13g2_buf_1
+xb_s1 chop_state1 s_state1 vdig 0 sg13g2_buf_1
+xb_s0 chop_state0 s_state0 vdig 0 sg13g2_buf_1
+xb_t4 trim_d4 s_trim4 vdig 0 sg13g2_buf_1
+xb_t3 trim_d3 s_trim3 vdig 0 sg13g2_buf_1
+xb_t2 trim_d2 s_trim2 vdig 0 sg13g2_buf_1
+xb_t1 trim_d1 s_trim1 vdig 0 sg13g2_buf_1
+xb_t0 trim_d0 s_trim0 vdig 0 sg13g2_buf_1
+xb_ld trim_load s_load vdig 0 sg13g2_buf_1
+
+xdut vdd 0 vdig vref xp xn yp yn outp outn clk rst_n chop_en chop_state1 chop_state0
++ trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trim_load ishkar_watt
+
+* OUTPUT LOADS
+cl_p outp 0 2p
+cl_n outn 0 2p

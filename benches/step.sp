@@ -1,0 +1,36 @@
+ishkar-watt chain step settling area, choppers static
+.include benches/include/macro_fixture.spice
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdig}
+vclk s_clk 0 pulse(0 {vdig} 1.25u 2n 2n 1.248u 2.5u)
+vrst s_rst_n 0 pwl(0 0 2u 0 2.01u {vdig})
+ven s_chop_en 0 0
+vs1 s_state1 0 0
+vs0 s_state0 0 0
+vt4 s_trim4 0 0
+vt3 s_trim3 0 0
+vt2 s_trim2 0 0
+vt1 s_trim1 0 0
+vt0 s_trim0 0 0
+vld s_load 0 0
+
+* x steps from -50 to +50 mV at 40 us with y at +50 mV; 1 ns edge
+vxp xs_p 0 pwl(0 1.625 40u 1.625 40.001u 1.675)
+vxn xs_n 0 pwl(0 1.675 40u 1.675 40.001u 1.625)
+vyp ys_p 0 1.675
+vyn ys_n 0 1.625
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(xdut.xanalog.demp) v(xdut.xanalog.demn)
+tran 1n 50u
+let vout = v(xdut.xanalog.demp) - v(xdut.xanalog.demn)
+meas tran before avg vout from=35u to=40u
+meas tran after avg vout from=47u to=50u
+let error = (after - vout) / (after - before)
+meas tran area integ error from=40u to=47u
+let b_ns = area * 1e9
+print b_ns
+.endc
+.end

@@ -1,0 +1,96 @@
+"""Trim bench: four readings at 27 C and 3.3 V, the product trim routine, then the gain at the corner."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import measure, spice, trim
+
+HOLD = 60e-6
+START = 20e-6           # supplies up, reset released, code loaded
+FIXTURE = ".include benches/include/macro_fixture.spice"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+
+
+def code_sources(code, load_at):
+    """Trim pins: the code from the start, one trim_load pulse over one clk edge at load_at."""
+    lines = [f"vt{bit} s_trim{bit} 0 {{vdig * {(code >> bit) & 1}}}" for bit in range(5)]
+    lines.append(f"vld s_load 0 pwl(0 0 {load_at:.9g} 0 {load_at + 10e-9:.9g} {{vdig}} "
+                 f"{load_at + 2.5e-6:.9g} {{vdig}} {load_at + 2.51e-6:.9g} 0)")
+    return lines
+
+
+def stimulus(y_signs, codes):
+    """Decks hold x = +50 mV and step y through y_signs; the code changes where codes[k] differs."""
+    x_points = [(0, 1.65), (START, 1.65), (START + 1e-6, 1.675)]
+    ypos, yneg = [(0, 1.65), (START, 1.65)], [(0, 1.65), (START, 1.65)]
+    for index, sign in enumerate(y_signs):
+        begin = START + index * HOLD
+        ypos += [(begin + 1e-6, 1.65 + 0.025 * sign), (begin + HOLD, 1.65 + 0.025 * sign)]
+        yneg += [(begin + 1e-6, 1.65 - 0.025 * sign), (begin + HOLD, 1.65 - 0.025 * sign)]
+    stop = START + len(y_signs) * HOLD
+    x_points.append((stop, 1.675))
+    lines = [
+        "vclk s_clk 0 pulse(0 {vdig} 1.25u 2n 2n 1.248u 2.5u)",
+        "vrst s_rst_n 0 pwl(0 0 2u 0 2.01u {vdig})",
+        "ven s_chop_en 0 {vdig}", "vs1 s_state1 0 0", "vs0 s_state0 0 0",
+        f"vxp xs_p 0 {pwl(x_points)}", f"vxn xs_n 0 {pwl([(t, 3.3 - v) for t, v in x_points])}",
+        f"vyp ys_p 0 {pwl(ypos)}", f"vyn ys_n 0 {pwl(yneg)}",
+    ]
+    first, = {codes[0]}
+    changes = [k for k in range(1, len(codes)) if codes[k] != codes[k - 1]]
+    if len(changes) > 1:
+        raise ValueError("one code change at most")
+    if changes:
+        # trim_d carries the second code; the first is the reset value 16
+        if first != 16:
+            raise ValueError("a two-code deck starts at the reset code")
+        lines += code_sources(codes[changes[0]], START + changes[0] * HOLD + 0.2e-6)
+    else:
+        lines += code_sources(first, 12.7e-6) if first != 16 else code_sources(16, 12.7e-6)
+    return lines, stop
+
+
+def run_readings(header, cells, folder, name, y_signs, codes):
+    lines, stop = stimulus(y_signs, codes)
+    deck = "\n".join([f"ishkar-watt trim {name}", header, cells, spice.inline(FIXTURE)] + lines + [
+        ".control", "set num_threads=1", "option method=gear reltol=1e-4",
+        "save v(outp) v(outn)", f"tran 10n {stop:.9g}", "let vout = v(outp) - v(outn)",
+        f"wrdata {name}.dat vout", "quit", ".endc", ".end"]) + "\n"
+    spice.run(deck, folder, name)
+    times, values = measure.read_record(Path(folder) / f"{name}.dat")
+    return [measure.reading(times, values, START + (k + 1) * HOLD - measure.CX_PERIOD,
+                            START + (k + 1) * HOLD) for k in range(len(y_signs))]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    try:
+        # tester readings at 27 C and 3.3 V
+        room = spice.corner_header(header, temp=27, vdd=3.3)
+        values = run_readings(room, cells, folder, "trim_room", [1, -1, 1, -1], [16, 16, 0, 0])
+        rows = ["x_mv,y_mv,code,vout_v"]
+        for (y_mv, code), value in zip([(50, 16), (-50, 16), (50, 0), (-50, 0)], values):
+            rows.append(f"50,{y_mv},{code},{value:.9g}")
+        (folder / "meas.csv").write_text("\n".join(rows) + "\n")
+        code, predicted = trim.find_code(trim.read_readings(folder / "meas.csv"))
+
+        # the code held at the corner
+        held = run_readings(header, cells, folder, "trim_corner", [1, -1], [code, code])
+    except (spice.SimulationError, measure.MeasureError, trim.TrimError, ValueError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        return 1
+    gain = (held[0] - held[1]) / (2 * trim.NOMINAL_GAIN * 0.05 * 0.05)
+    print(f"trim_code = {code}")
+    print(f"predicted_residual_pct = {predicted:.4g}")
+    print(f"gain_error_pct = {(gain - 1) * 100:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

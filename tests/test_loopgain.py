@@ -1,0 +1,57 @@
+
+import pytest
+
+from ishkar_watt import loopgain
+
+CASES = "tests/cases"
+
+
+def test_return_ratio_of_a_unilateral_break():
+    # load admittance 1, source admittance 2, transconductance -12: return ratio 4
+    load, source, gm = 1.0, 2.0, -12.0
+    total = load + source - gm
+    v_forward = source / total
+    i_return = (gm - source) / total
+    assert loopgain.return_ratio(v_forward, i_return) == pytest.approx(4.0)
+
+
+def test_margins_of_two_poles():
+    import cmath
+    import math
+    freqs = [10 * 1.01 ** k for k in range(1500)]
+    gains = [100 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e5)) for f in freqs]
+    margin, crossing = loopgain.margins(freqs, gains)
+    assert crossing == pytest.approx(78.6e3, rel=2e-3)
+    assert margin == pytest.approx(52.56, abs=0.05)
+    assert cmath.phase(gains[0]) == pytest.approx(0, abs=math.radians(1))
+
+
+def test_margins_refuse_a_loop_under_unity():
+    with pytest.raises(ValueError):
+        loopgain.margins([1, 10, 100], [0.5, 0.4, 0.1])
+
+
+def test_two_pole_loop_in_ngspice(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    results = dict(loopgain.measure(f"{CASES}/loop_fixture.sp", header, f"{CASES}/loop_cell.spice", tmp_path))
+    assert results["pm_deg"] == pytest.approx(52.56, abs=0.1)
+    assert results["cross_mhz"] == pytest.approx(0.0786, rel=5e-3)
+
+
+def test_differential_and_common_mode_loops(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    results = dict(loopgain.measure(f"{CASES}/loop_pair_fixture.sp", header, f"{CASES}/loop_pair.spice", tmp_path))
+    assert results["pm_dm_deg"] == pytest.approx(52.56, abs=0.1)
+    assert results["pm_cm_deg"] == pytest.approx(90.11, abs=0.1)
+    assert results["cm_mhz"] == pytest.approx(0.0099, rel=5e-3)
+
+
+def test_break_on_a_missing_device_fails(tmp_path):
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text("bad\n*@loop pm xloop single b:g9.3\nxloop 0 twopole\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    with pytest.raises(ValueError):
+        loopgain.measure(fixture, header, f"{CASES}/loop_cell.spice", tmp_path)
