@@ -5,7 +5,7 @@ NETLISTS   := $(CELLS:%=build/spice/%.spice)
 PYTHON     ?= python3
 CORNERS    := tt slow_cold fast_hot
 
-.PHONY: all netlists rtl typ corners mc trim test signoff clean
+.PHONY: all netlists rtl typ corners mc trim test signoff clean logic-bench
 
 all: netlists rtl
 
@@ -57,3 +57,10 @@ signoff: all
 
 clean:
 	rm -rf build spec
+
+logic-bench: build/rtl/chop_seq_tb.vvp
+	vvp -n build/rtl/chop_seq_tb.vvp | grep -E '^(checks|mismatches|reset_unknowns) = '
+
+build/rtl/chop_seq_tb.vvp: rtl/chop_seq.sv tests/rtl/chop_seq_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s chop_seq_tb $^
