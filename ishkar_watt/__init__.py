@@ -1,0 +1,1 @@
+"""Product code of the ishkar-watt macro: readings, trim, loop gain and the behavioural model."""

@@ -1,0 +1,97 @@
+"""Running ngspice decks from the project's own commands."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def write_spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi '{KIT / 'libs.tech/ngspice/osdi' / name}'" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def join_continuations(text):
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def run(deck_text, folder, name, timeout=1800):
+    """Run one deck in batch mode and return its log; any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    bad = [line for line in text.splitlines()
+           if re.search(r"(?i)\berror\b|no such vector|singular matrix|timestep too small|failed", line)
+           and "warning" not in line.lower()]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit {result.returncode}"
+        raise SimulationError(f"{name}: {detail} (log {log})")
+    return text
+
+
+def read_columns(path):
+    """Rows of floats from a wrdata file."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise SimulationError(f"{path}: unreadable line {line!r}") from error
+    if not rows:
+        raise SimulationError(f"{path}: no data")
+    return rows
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def inline(text, root=ROOT):
+    """Inline the project's own .include files and put the project root in place of $ROOT."""
+    out = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and not fields[1].startswith("/"):
+            out.append(inline((root / fields[1]).read_text(), root))
+        else:
+            out.append(line.replace("$ROOT", str(root)))
+    return "\n".join(out)
+
+
+def corner_header(header, temp=None, vdd=None):
+    """The sign-off header with its temperature or supply replaced."""
+    out = []
+    for line in header.splitlines():
+        low = line.lower().split()
+        if temp is not None and low[:1] == [".temp"]:
+            line = f".temp {temp}"
+        elif vdd is not None and low[:1] == [".param"] and low[1].startswith("vdd="):
+            line = f".param vdd={vdd}"
+        out.append(line)
+    return "\n".join(out)
