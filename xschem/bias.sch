@@ -104,7 +104,7 @@ C {lab_pin.sym} 1820 230 0 0 {name=l53 lab=nc}
 C {lab_pin.sym} 1780 260 0 0 {name=l54 lab=nc}
 C {lab_pin.sym} 1820 290 0 0 {name=l55 lab=nb}
 C {lab_pin.sym} 1820 260 0 0 {name=l56 lab=vss}
-T {cascode reference, half the density of M22A at code 16} 1840 300 0 0 0.2 0.2 {}
+T {cascode reference, same density as M22A at code 16} 1840 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 260 0 0 {name=M13 l=0.45u w=43.06u ng=43 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 230 0 0 {name=l57 lab=sr}
 C {lab_pin.sym} 2080 260 0 0 {name=l58 lab=vdig}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l61 lab=su}
 C {lab_pin.sym} -20 520 0 0 {name=l62 lab=vref}
 C {lab_pin.sym} 20 490 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l64 lab=vdd}
-T {weak pull-up, gate on vref keeps it under 0.1 uA} 40 560 0 0 0.2 0.2 {}
+T {weak pull-up, gate on vref and L=100u hold it near 0.1 uA} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 520 0 0 {name=M15 l=4u w=40u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 490 0 0 {name=l65 lab=su}
 C {lab_pin.sym} 280 520 0 0 {name=l66 lab=nb}

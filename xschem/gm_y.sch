@@ -34,7 +34,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=fp}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=nb}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {fold sink 1.8 uA, 3 units of the ib diode} 940 40 0 0 0.2 0.2 {}
+T {fold sink 1.8 uA, 3 units of 0.6 uA} 940 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M5P l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=yp}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ib}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 1220 230 0 0 {name=l43 lab=fn}
 C {lab_pin.sym} 1180 260 0 0 {name=l44 lab=nb}
 C {lab_pin.sym} 1220 290 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 1220 260 0 0 {name=l46 lab=vss}
-T {fold sink 1.8 uA, 3 units of the ib diode} 1240 300 0 0 0.2 0.2 {}
+T {fold sink 1.8 uA, 3 units of 0.6 uA} 1240 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 260 0 0 {name=M5N l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 230 0 0 {name=l47 lab=yn}
 C {lab_pin.sym} 1480 260 0 0 {name=l48 lab=ib}
