@@ -85,6 +85,7 @@ def broken_copy(body, cell, splits):
         if tokens and tokens[0][0] not in "*.":
             devices[tokens[0].lower()] = index
     new_lines = list(body)
+    shorts = []
     extra = []
     for number, (net, terminals) in enumerate(splits, start=1):
         load = f"lg_load{number}"
@@ -99,9 +100,10 @@ def broken_copy(body, cell, splits):
             new_lines[index] = " ".join(tokens)
         drive = net if net not in ports else f"lg_drive{number}"
         if net in ports:
-            new_lines.append(f"rlg_short{number} {net} {drive} 0")
+            shorts.append(f"vlg_short{number} {net} {drive} 0")
         extra += [load, drive]
     new_lines[0] = " ".join([".subckt", f"{cell}_lg"] + ports + extra)
+    new_lines[-1:-1] = shorts
     return "\n".join(new_lines[:-1] + [new_lines[-1].split()[0] + f" {cell}_lg"]) + "\n"
 
 

@@ -1,0 +1,26 @@
+tia loop gain with the core, chopper and filter loads
+*@loop pm_diff_deg xdut dm outp:XRF1.1,XCF1.2,XMA.2 outn:XRF2.1,XCF2.2,XMC.2 ugb=ugb_mhz
+*@loop pm_cm_deg xdut cm outp:XRF1.1,XCF1.2,XMA.2 outn:XRF2.1,XCF2.2,XMC.2
+
+.option method=gear reltol=1e-4
+
+* SUPPLY AND BIAS
+vsup vdd 0 {vdd}
+vref vref 0 1.2
+ibias vdd ib_tia 2u
+
+xdut vdd 0 inp inn outp outn vref ib_tia tia
+
+* CORE OUTPUT STAND-INS
+cinp inp 0 50f
+cinn inn 0 50f
+rinp inp vref 50meg
+rinn inn vref 50meg
+
+* DEMODULATOR AND FILTER
+* The chopper is held in its straight state.
+xchop vdd 0 outp outn chp chn vdd 0 0 vdd chopper
+xlpf chp chn fp fn 0 lpf
+cloadp fp 0 2p
+cloadn fn 0 2p
+.end
