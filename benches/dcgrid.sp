@@ -1,13 +1,11 @@
 ishkar-watt DC grid with static choppers, four states
 .include benches/include/macro_fixture.spice
-vdd vdd 0 {vdd}
-vdig vdig 0 {vdig}
 
 * Static choppers: chop_state steps through 00, 01, 10, 11 every 25 points.
 * Each point holds 15 us and is read over its last cx period. The reading is taken ahead of the
 * output filter, which is passive with only capacitive loads, so its DC gain is exactly one.
 vclk s_clk 0 pulse(0 {vdig} 1.25u 2n 2n 1.248u 2.5u)
-vrst s_rst_n 0 pwl(0 0 2u 0 2.01u {vdig})
+vrst s_rst_n 0 pwl(0 0 12u 0 12.01u {vdig})
 ven s_chop_en 0 0
 vt4 s_trim4 0 0
 vt3 s_trim3 0 0
@@ -19,9 +17,9 @@ vld s_load 0 0
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=trap reltol=1e-3
 save v(xdut.xanalog.demp) v(xdut.xanalog.demn)
-tran 20n 1520u
+tran 200n 1520u uic
 let vout = v(xdut.xanalog.demp) - v(xdut.xanalog.demn)
 wrdata dcgrid.dat vout
 .endc

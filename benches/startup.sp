@@ -1,7 +1,5 @@
 ishkar-watt start-up from a 10 us ramp of both supplies
 .include benches/include/macro_fixture.spice
-vdd vdd 0 pwl(0 0 10u {vdd})
-vdig vdig 0 pwl(0 0 10u {vdig})
 vclk s_clk 0 pulse(0 {vdig} 1.25u 2n 2n 1.248u 2.5u)
 vrst s_rst_n 0 pwl(0 0 12u 0 12.01u {vdig})
 ven s_chop_en 0 {vdig}
@@ -20,9 +18,9 @@ vyn ys_n 0 1.65
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3
 save v(outp) v(outn) v(xdut.xanalog.ibias_a) v(xdut.xanalog.tiap) v(xdut.xanalog.tian)
-tran 20n 150u uic
+tran 200n 150u uic
 * settled values from the last 20 us
 meas tran bias_final avg v(xdut.xanalog.ibias_a) from=130u to=150u
 meas tran cm_final avg v(outp) from=130u to=150u

@@ -1,9 +1,7 @@
 ishkar-watt chain step settling area, choppers static
 .include benches/include/macro_fixture.spice
-vdd vdd 0 {vdd}
-vdig vdig 0 {vdig}
 vclk s_clk 0 pulse(0 {vdig} 1.25u 2n 2n 1.248u 2.5u)
-vrst s_rst_n 0 pwl(0 0 2u 0 2.01u {vdig})
+vrst s_rst_n 0 pwl(0 0 12u 0 12.01u {vdig})
 ven s_chop_en 0 0
 vs1 s_state1 0 0
 vs0 s_state0 0 0
@@ -22,9 +20,9 @@ vyn ys_n 0 1.625
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=trap reltol=1e-3
 save v(xdut.xanalog.demp) v(xdut.xanalog.demn)
-tran 1n 50u
+tran 10n 50u uic
 let vout = v(xdut.xanalog.demp) - v(xdut.xanalog.demn)
 meas tran before avg vout from=35u to=40u
 meas tran after avg vout from=47u to=50u

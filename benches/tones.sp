@@ -1,7 +1,5 @@
 ishkar-watt product terms of 10 and 11 kHz tones at code 16
 .include benches/include/macro_fixture.spice
-vdd vdd 0 {vdd}
-vdig vdig 0 {vdig}
 .include benches/include/chopping_pins.spice
 
 * 50 mV differential tones, 25 mV on each side
@@ -12,9 +10,9 @@ vyn ys_n 0 sin(1.65 -0.025 11k)
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=trap reltol=1e-3
 save v(outp) v(outn) i(vdd)
-tran 20n 1.1m
+tran 200n 1.1m uic
 let vout = v(outp) - v(outn)
 wrdata tones.dat vout
 .endc

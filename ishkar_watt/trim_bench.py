@@ -6,8 +6,8 @@ from pathlib import Path
 
 from . import measure, spice, trim
 
-HOLD = 60e-6
-START = 20e-6           # supplies up, reset released, code loaded
+HOLD = 55e-6
+START = 20e-6           # supplies ramped, reset released at 12 us, code loaded
 FIXTURE = ".include benches/include/macro_fixture.spice"
 
 
@@ -35,12 +35,12 @@ def stimulus(y_signs, codes):
     x_points.append((stop, 1.675))
     lines = [
         "vclk s_clk 0 pulse(0 {vdig} 1.25u 2n 2n 1.248u 2.5u)",
-        "vrst s_rst_n 0 pwl(0 0 2u 0 2.01u {vdig})",
+        "vrst s_rst_n 0 pwl(0 0 12u 0 12.01u {vdig})",
         "ven s_chop_en 0 {vdig}", "vs1 s_state1 0 0", "vs0 s_state0 0 0",
         f"vxp xs_p 0 {pwl(x_points)}", f"vxn xs_n 0 {pwl([(t, 3.3 - v) for t, v in x_points])}",
         f"vyp ys_p 0 {pwl(ypos)}", f"vyn ys_n 0 {pwl(yneg)}",
     ]
-    first, = {codes[0]}
+    first = codes[0]
     changes = [k for k in range(1, len(codes)) if codes[k] != codes[k - 1]]
     if len(changes) > 1:
         raise ValueError("one code change at most")
@@ -50,15 +50,15 @@ def stimulus(y_signs, codes):
             raise ValueError("a two-code deck starts at the reset code")
         lines += code_sources(codes[changes[0]], START + changes[0] * HOLD + 0.2e-6)
     else:
-        lines += code_sources(first, 12.7e-6) if first != 16 else code_sources(16, 12.7e-6)
+        lines += code_sources(first, 17.7e-6)
     return lines, stop
 
 
 def run_readings(header, cells, folder, name, y_signs, codes):
     lines, stop = stimulus(y_signs, codes)
     deck = "\n".join([f"ishkar-watt trim {name}", header, cells, spice.inline(FIXTURE)] + lines + [
-        ".control", "set num_threads=1", "option method=gear reltol=1e-4",
-        "save v(outp) v(outn)", f"tran 10n {stop:.9g}", "let vout = v(outp) - v(outn)",
+        ".control", "set num_threads=1", "option method=trap reltol=1e-3",
+        "save v(outp) v(outn)", f"tran 200n {stop:.9g} uic", "let vout = v(outp) - v(outn)",
         f"wrdata {name}.dat vout", "quit", ".endc", ".end"]) + "\n"
     spice.run(deck, folder, name)
     times, values = measure.read_record(Path(folder) / f"{name}.dat")

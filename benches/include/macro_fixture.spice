@@ -3,6 +3,11 @@
 vref_src vref_s 0 1.2
 rref vref_s vref 1k
 
+* SUPPLIES
+* Both supplies ramp in 10 us and every run starts from zero (uic), so no operating point is needed.
+vdd vdd 0 pwl(0 0 10u {vdd})
+vdig vdig 0 pwl(0 0 10u {vdig})
+
 * ANALOG INPUTS
 * Each deck drives xs_p, xs_n, ys_p, ys_n; the 1 kOhm source resistance is here.
 rxp xs_p xp 1k

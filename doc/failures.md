@@ -1,0 +1,35 @@
+# Design failures
+
+Each entry is a failure met while building the macro, with its cause and the fix now in the design.
+
+## Transconductors
+
+- **Flipped voltage follower out of saturation at fast_hot.** The input device's drain sat at the feedback device's gate (vdd minus its Vsg) while its source followed the input, so at 3.6 V the drain rose above the source. The drain is now folded into an NMOS sink with a cascode, and a PMOS current source loads the gain node.
+
+## Bias
+
+- **Start-up held on.** The first pull-up (PMOS 0.3/50 um, gate at vss) ran in strong inversion at 0.6 uA and overpowered the detector, so the kick stayed on and Iref sat near 8 uA. The pull-up gate now sits on vref with L = 100 um (0.07 to 0.12 uA), against a 40-unit detector.
+- **Trim currents 7 % high.** The output legs ran at 2.4 V of Vds against 0.55 V on the reference diode, in weak inversion at L = 4 um. Each output now has an NMOS cascode biased from a stacked reference.
+
+## Translinear core
+
+- **Nonlinearity 0.27 % FS at fast_hot.** With square loop devices (8/8 um) the 0.4 uA side of each loop sat in moderate inversion. The loop devices are now 6/16 um, which gives about 0.1 % at every corner. W/L of 0.25 was worse again, from mobility reduction.
+- **Sourcing cascodes in triode at fast_hot (32 mV short).** Raising the cascode bias starved the output copies at slow_cold, so that was undone. The narrower loop devices raised the loop diode's Vsg, which restored 103 mV of margin.
+- **Ibias sink short of headroom at code 31, slow_cold (54 mV).** The sinks feeding the stacks were widened from 1/4 um to 2/4 um, which gives 117 mV.
+
+## TIA
+
+- **Latch at power-up with both outputs at vdd.** Rf pulled the inputs up, the PMOS pair turned off and the first-stage nodes rested at vss, so the output devices never turned on. 50 nA PMOS keepers now feed the first-stage nodes.
+- **Phase margin 53 deg at fast_hot.** The first 15 kOhm nulling resistor was under 1/gm of the output stage (30 kOhm), which left a right-half-plane zero near 20 MHz. It is now 45 kOhm with Cc cut from 0.5 to 0.39 pF.
+- **Supply 14.2 uA, over its 14 uA share.** The NMOS bias mirror copied 8 % high from channel-length modulation at high Vds. The bias units are now L = 4 um.
+
+## Phase generator and filter
+
+- **Non-overlap gap 49.6 ns at slow_cold, at the edge of the 20 to 50 ns window.** The delay resistors were shortened from 200 to 180 kOhm, which gives 32 to 44 ns over the corners.
+- **Filter pole at 30.0 kHz instead of 29.5 kHz.** The chopper's on-resistance is lower than the 5 kOhm allowed for, so each arm was lengthened to 67.5 kOhm (29.5 kHz at tt).
+
+## Benches and measurement
+
+- **Loop-gain copy broke on a port net.** The measurement put its short after the subcircuit's end and wrote a zero-ohm resistor, which became 1e-12 ohm, so the operating point never converged. The split is now joined by a zero-volt source inside the measured copy.
+- **Whole-macro runs far too slow.** With a 10 ns output step ngspice also capped its internal step at 10 ns, so 20 us of the macro took 98 s. The benches now ask for 200 ns output points and let the step control refine the edges, with the trapezoidal method at the default tolerance (23 s for the same 20 us).
+- **Operating point failed in mismatch samples.** The transient operating point stopped with a timestep too small in most samples. Every whole-macro bench now ramps both supplies in 10 us from zero (uic), which needs no operating point and also exercises start-up.
