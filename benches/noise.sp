@@ -32,11 +32,10 @@ cl_n outn 0 2p
 
 .control
 set num_threads=1
-noise v(outp,outn) vxd dec 20 1k 1meg
+* white floor at the chopping frequency, where the chopped chain puts the 1 kHz band
+noise v(outp,outn) vxd lin 3 99k 101k
 setplot noise1
-let vn = inoise_spectrum
-meas noise vn_x find vn at=100k
-let vn_x_nv = vn_x * 1e9
+let vn_x_nv = inoise_spectrum[1] * 1e9
 print vn_x_nv
 .endc
 .end
