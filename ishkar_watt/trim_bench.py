@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import measure, spice, trim
 
-HOLD = 55e-6
+HOLD = 54e-6
 START = 20e-6           # supplies ramped, reset released at 12 us, code loaded
 FIXTURE = ".include benches/include/macro_fixture.spice"
 
@@ -25,12 +25,12 @@ def code_sources(code, load_at):
 
 def stimulus(y_signs, codes):
     """Decks hold x = +50 mV and step y through y_signs; the code changes where codes[k] differs."""
-    x_points = [(0, 1.65), (START, 1.65), (START + 1e-6, 1.675)]
+    x_points = [(0, 1.65), (START, 1.65), (START + 0.5e-6, 1.675)]
     ypos, yneg = [(0, 1.65), (START, 1.65)], [(0, 1.65), (START, 1.65)]
     for index, sign in enumerate(y_signs):
         begin = START + index * HOLD
-        ypos += [(begin + 1e-6, 1.65 + 0.025 * sign), (begin + HOLD, 1.65 + 0.025 * sign)]
-        yneg += [(begin + 1e-6, 1.65 - 0.025 * sign), (begin + HOLD, 1.65 - 0.025 * sign)]
+        ypos += [(begin + 0.5e-6, 1.65 + 0.025 * sign), (begin + HOLD, 1.65 + 0.025 * sign)]
+        yneg += [(begin + 0.5e-6, 1.65 - 0.025 * sign), (begin + HOLD, 1.65 - 0.025 * sign)]
     stop = START + len(y_signs) * HOLD
     x_points.append((stop, 1.675))
     lines = [
@@ -57,7 +57,7 @@ def stimulus(y_signs, codes):
 def run_readings(header, cells, folder, name, y_signs, codes):
     lines, stop = stimulus(y_signs, codes)
     deck = "\n".join([f"ishkar-watt trim {name}", header, cells, spice.inline(FIXTURE)] + lines + [
-        ".control", "set num_threads=1", "option method=trap reltol=1e-3",
+        ".control", "set num_threads=1", "option method=gear reltol=2e-3",
         "save v(outp) v(outn)", f"tran 200n {stop:.9g} uic", "let vout = v(outp) - v(outn)",
         f"wrdata {name}.dat vout", "quit", ".endc", ".end"]) + "\n"
     spice.run(deck, folder, name)
