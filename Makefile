@@ -35,14 +35,14 @@ typ: all
 
 corners: all
 	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) chop --corner $$corner || exit 1; \
-		signoff sim $(CONFIG) trim --corner $$corner || exit 1; \
+		signoff sim $(CONFIG) chop --corner $$corner --samples 0 || exit 1; \
+		signoff sim $(CONFIG) trim --corner $$corner --samples 0 || exit 1; \
 	done
 
 mc: all
 	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) chop --corner $$corner --samples 8 || exit 1; \
-		signoff sim $(CONFIG) trim --corner $$corner --samples 8 || exit 1; \
+		signoff sim $(CONFIG) chop --corner $$corner || exit 1; \
+		signoff sim $(CONFIG) trim --corner $$corner || exit 1; \
 	done
 
 trim:
