@@ -4,7 +4,7 @@ ishkar-watt DC grid with static choppers, four states
 * Static choppers: chop_state steps through 00, 01, 10, 11 every 25 points.
 * Each point holds 15 us and is read over its last cx period. The reading is taken ahead of the
 * output filter, which is passive with only capacitive loads, so its DC gain is exactly one.
-vclk s_clk 0 pulse(0 {vdig} 1.25u 2n 2n 1.248u 2.5u)
+* The stimulus file also carries the clock bursts that load each static state.
 vrst s_rst_n 0 pwl(0 0 12u 0 12.01u {vdig})
 ven s_chop_en 0 0
 vt4 s_trim4 0 0

@@ -1,6 +1,8 @@
 ishkar-watt chain step settling area, choppers static
 .include benches/include/macro_fixture.spice
-vclk s_clk 0 pulse(0 {vdig} 1.25u 2n 2n 1.248u 2.5u)
+* four clock edges after reset load the static state; the clock then stops to keep the run short
+vclk s_clk 0 pwl(0 0 13.098u 0 13.1u {vdig} 14.35u {vdig} 14.352u 0 15.598u 0 15.6u {vdig} 16.85u {vdig} 16.852u 0
++ 18.098u 0 18.1u {vdig} 19.35u {vdig} 19.352u 0 20.598u 0 20.6u {vdig} 21.85u {vdig} 21.852u 0)
 vrst s_rst_n 0 pwl(0 0 12u 0 12.01u {vdig})
 ven s_chop_en 0 0
 vs1 s_state1 0 0

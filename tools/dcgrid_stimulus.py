@@ -32,6 +32,17 @@ def main():
     for name, wave in (("vs1 s_state1", state1), ("vs0 s_state0", state0)):
         body = " ".join(f"{t * 1e6:.4f}u {{vdig*{v}}}" for t, v in wave)
         lines.append(f"{name} 0 pwl({body})")
+    # The clock runs only in bursts: after reset and at each change of the static state. Once a
+    # state is loaded nothing uses the clock, and idle edges only cost simulation time.
+    bursts = [12.5e-6] + [end - DCGRID_HOLD for index, (end, _, _, state) in enumerate(dcgrid_schedule())
+                          if index and state != dcgrid_schedule()[index - 1][3]]
+    clock = [(0.0, 0.0)]
+    for begin in bursts:
+        for edge in range(4):
+            rise = begin + 0.6e-6 + edge * 2.5e-6
+            clock += [(rise - 2e-9, 0.0), (rise, 1.0), (rise + 1.25e-6, 1.0), (rise + 1.25e-6 + 2e-9, 0.0)]
+    body = " ".join(f"{t * 1e6:.4f}u {{vdig*{v:g}}}" for t, v in clock)
+    lines.append(f"vclk s_clk 0 pwl({body})")
     lines.append(f"* last point ends at {previous * 1e6:.1f} us")
     out = Path(__file__).resolve().parents[1] / "benches/include/dcgrid_stimulus.spice"
     out.write_text("\n".join(lines) + "\n")
