@@ -39,32 +39,32 @@ C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=ML1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=pbias}
+C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=pushp}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=outp}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 0 0 0 {name=ML2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=pbias}
+C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=pushp}
 C {lab_pin.sym} 1940 30 0 1 {name=l27 lab=outp}
 C {lab_pin.sym} 1940 0 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 0 0 0 {name=ML3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=pbias}
+C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=pushp}
 C {lab_pin.sym} 2260 30 0 1 {name=l31 lab=outp}
 C {lab_pin.sym} 2260 0 0 1 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2560 0 0 0 {name=ML4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -30 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 2540 0 0 0 {name=l34 lab=pbias}
+C {lab_pin.sym} 2540 0 0 0 {name=l34 lab=pushn}
 C {lab_pin.sym} 2580 30 0 1 {name=l35 lab=outn}
 C {lab_pin.sym} 2580 0 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2880 0 0 0 {name=ML5 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 2860 0 0 0 {name=l38 lab=pbias}
+C {lab_pin.sym} 2860 0 0 0 {name=l38 lab=pushn}
 C {lab_pin.sym} 2900 30 0 1 {name=l39 lab=outn}
 C {lab_pin.sym} 2900 0 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 0 0 0 {name=ML6 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 3180 0 0 0 {name=l42 lab=pbias}
+C {lab_pin.sym} 3180 0 0 0 {name=l42 lab=pushn}
 C {lab_pin.sym} 3220 30 0 1 {name=l43 lab=outn}
 C {lab_pin.sym} 3220 0 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3520 0 0 0 {name=MS1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -223,17 +223,39 @@ C {lab_pin.sym} 2240 1070 0 1 {name=l160 lab=vss}
 C {capa.sym} 2560 1040 0 0 {name=CW9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2560 1010 0 1 {name=l161 lab=inn}
 C {lab_pin.sym} 2560 1070 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2560 780 0 0 {name=CAB1 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2560 750 0 1 {name=l163 lab=pushp}
+C {lab_pin.sym} 2560 810 0 1 {name=l164 lab=firstp}
+C {sg13g2_pr/cap_cmim.sym} 2880 780 0 0 {name=CAB2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2880 750 0 1 {name=l165 lab=pushn}
+C {lab_pin.sym} 2880 810 0 1 {name=l166 lab=firstn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 780 0 0 {name=MAB1 l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 750 0 1 {name=l167 lab=pbias}
+C {lab_pin.sym} 3180 780 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 3220 810 0 1 {name=l169 lab=pushp}
+C {lab_pin.sym} 3220 780 0 1 {name=l170 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3520 780 0 0 {name=MAB2 l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3540 750 0 1 {name=l171 lab=pbias}
+C {lab_pin.sym} 3500 780 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 3540 810 0 1 {name=l173 lab=pushn}
+C {lab_pin.sym} 3540 780 0 1 {name=l174 lab=vdd}
+C {capa.sym} 2880 1040 0 0 {name=CW10 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2880 1010 0 1 {name=l175 lab=pushp}
+C {lab_pin.sym} 2880 1070 0 1 {name=l176 lab=vss}
+C {capa.sym} 3200 1040 0 0 {name=CW11 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3200 1010 0 1 {name=l177 lab=pushn}
+C {lab_pin.sym} 3200 1070 0 1 {name=l178 lab=vss}
 T {1 uA unit, L=2u for mirror accuracy} 40 40 0 0 0.2 0.2 {}
 T {tail unit 1 of 4} 360 40 0 0 0.2 0.2 {}
 T {tail unit 2 of 4} 680 40 0 0 0.2 0.2 {}
 T {tail unit 3 of 4} 1000 40 0 0 0.2 0.2 {}
 T {tail unit 4 of 4} 1320 40 0 0 0.2 0.2 {}
-T {output load unit} 1640 40 0 0 0.2 0.2 {}
-T {output load unit} 1960 40 0 0 0.2 0.2 {}
-T {output load unit} 2280 40 0 0 0.2 0.2 {}
-T {output load unit} 2600 40 0 0 0.2 0.2 {}
-T {output load unit} 2920 40 0 0 0.2 0.2 {}
-T {output load unit} 3240 40 0 0 0.2 0.2 {}
+T {1 uA output pull-up unit, gate AC-coupled to firstp} 1640 40 0 0 0.2 0.2 {}
+T {pull-up unit} 1960 40 0 0 0.2 0.2 {}
+T {pull-up unit} 2280 40 0 0 0.2 0.2 {}
+T {1 uA output pull-up unit, gate AC-coupled to firstn} 2600 40 0 0 0.2 0.2 {}
+T {pull-up unit} 2920 40 0 0 0.2 0.2 {}
+T {pull-up unit} 3240 40 0 0 0.2 0.2 {}
 T {CM sense tail unit} 3560 40 0 0 0.2 0.2 {}
 T {CM sense tail unit} 3880 40 0 0 0.2 0.2 {}
 T {50 nA keeper lifts firstp while the input pair is off, to avoid a latch with the outputs at vdd} 4200 40 0 0 0.2 0.2 {}
@@ -272,3 +294,9 @@ T {wire load estimate} 1640 1080 0 0 0.2 0.2 {}
 T {wire load estimate} 1960 1080 0 0 0.2 0.2 {}
 T {wire load estimate} 2280 1080 0 0 0.2 0.2 {}
 T {wire load estimate} 2600 1080 0 0 0.2 0.2 {}
+T {0.2 pF, ten times the pull-up gate load} 2600 820 0 0 0.2 0.2 {}
+T {0.2 pF, ten times the pull-up gate load} 2920 820 0 0 0.2 0.2 {}
+T {triode, about 2.7 MOhm at tt} 3240 820 0 0 0.2 0.2 {}
+T {triode, about 2.7 MOhm at tt} 3560 820 0 0 0.2 0.2 {}
+T {wire load estimate} 2920 1080 0 0 0.2 0.2 {}
+T {wire load estimate} 3240 1080 0 0 0.2 0.2 {}
