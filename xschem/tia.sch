@@ -172,16 +172,16 @@ C {lab_pin.sym} 3220 490 0 1 {name=l125 lab=pbias}
 C {lab_pin.sym} 3180 520 0 0 {name=l126 lab=ib_tia}
 C {lab_pin.sym} 3220 550 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 3220 520 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RF1 w=0.5e-6 l=1360e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RF1 w=0.5e-6 l=1606e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 1 {name=l129 lab=outp}
 C {lab_pin.sym} 0 810 0 1 {name=l130 lab=inn}
-C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=RF2 w=0.5e-6 l=1360e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=RF2 w=0.5e-6 l=1606e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 750 0 1 {name=l131 lab=outn}
 C {lab_pin.sym} 320 810 0 1 {name=l132 lab=inp}
-C {sg13g2_pr/cap_cmim.sym} 640 780 0 0 {name=CF1 model=cap_cmim w=8.9e-6 l=8.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 780 0 0 {name=CF1 model=cap_cmim w=8.19e-6 l=8.19e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 750 0 1 {name=l133 lab=inn}
 C {lab_pin.sym} 640 810 0 1 {name=l134 lab=outp}
-C {sg13g2_pr/cap_cmim.sym} 960 780 0 0 {name=CF2 model=cap_cmim w=8.9e-6 l=8.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 780 0 0 {name=CF2 model=cap_cmim w=8.19e-6 l=8.19e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 750 0 1 {name=l135 lab=inp}
 C {lab_pin.sym} 960 810 0 1 {name=l136 lab=outn}
 C {sg13g2_pr/rppd.sym} 1280 780 0 0 {name=RZ1 w=0.5e-6 l=87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -229,12 +229,12 @@ C {lab_pin.sym} 2560 810 0 1 {name=l164 lab=firstp}
 C {sg13g2_pr/cap_cmim.sym} 2880 780 0 0 {name=CAB2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2880 750 0 1 {name=l165 lab=pushn}
 C {lab_pin.sym} 2880 810 0 1 {name=l166 lab=firstn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 780 0 0 {name=MAB1 l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 780 0 0 {name=MAB1 l=120u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 750 0 1 {name=l167 lab=pbias}
 C {lab_pin.sym} 3180 780 0 0 {name=l168 lab=vss}
 C {lab_pin.sym} 3220 810 0 1 {name=l169 lab=pushp}
 C {lab_pin.sym} 3220 780 0 1 {name=l170 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3520 780 0 0 {name=MAB2 l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3520 780 0 0 {name=MAB2 l=120u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3540 750 0 1 {name=l171 lab=pbias}
 C {lab_pin.sym} 3500 780 0 0 {name=l172 lab=vss}
 C {lab_pin.sym} 3540 810 0 1 {name=l173 lab=pushn}
@@ -277,10 +277,10 @@ T {3 uA, Vgs holds the load drain above Vdsat} 2280 560 0 0 0.2 0.2 {}
 T {ib_tia diode unit, 2 uA in two, L=4u so MB3 copies well at high Vds} 2600 560 0 0 0.2 0.2 {}
 T {ib_tia diode unit} 2920 560 0 0 0.2 0.2 {}
 T {1 uA into the PMOS bias diode} 3240 560 0 0 0.2 0.2 {}
-T {Rf 0.69 MOhm, narrow for 60 fF ends} 40 820 0 0 0.2 0.2 {}
-T {Rf 0.69 MOhm, narrow for 60 fF ends} 360 820 0 0 0.2 0.2 {}
-T {Cf 0.12 pF, bottom plate on the output} 680 820 0 0 0.2 0.2 {}
-T {Cf 0.12 pF, bottom plate on the output} 1000 820 0 0 0.2 0.2 {}
+T {Rf 0.83 MOhm, raised 18 % to centre the chopped gain at code 16} 40 820 0 0 0.2 0.2 {}
+T {Rf 0.83 MOhm, raised 18 % to centre the chopped gain at code 16} 360 820 0 0 0.2 0.2 {}
+T {Cf 0.10 pF keeps Rf Cf at 83 ns, bottom plate on the output} 680 820 0 0 0.2 0.2 {}
+T {Cf 0.10 pF keeps Rf Cf at 83 ns, bottom plate on the output} 1000 820 0 0 0.2 0.2 {}
 T {45 kOhm, above 1/gm of M5 so the zero sits in the left half plane} 1320 820 0 0 0.2 0.2 {}
 T {45 kOhm, above 1/gm of M5 so the zero sits in the left half plane} 1640 820 0 0 0.2 0.2 {}
 T {Miller 0.39 pF, loop crossover near 5 MHz} 1960 820 0 0 0.2 0.2 {}
@@ -296,7 +296,7 @@ T {wire load estimate} 2280 1080 0 0 0.2 0.2 {}
 T {wire load estimate} 2600 1080 0 0 0.2 0.2 {}
 T {0.2 pF, ten times the pull-up gate load} 2600 820 0 0 0.2 0.2 {}
 T {0.2 pF, ten times the pull-up gate load} 2920 820 0 0 0.2 0.2 {}
-T {triode, about 2.7 MOhm at tt} 3240 820 0 0 0.2 0.2 {}
-T {triode, about 2.7 MOhm at tt} 3560 820 0 0 0.2 0.2 {}
+T {triode, about 8 MOhm at tt, so the coupling outlasts the filter charge} 3240 820 0 0 0.2 0.2 {}
+T {triode, about 8 MOhm at tt, so the coupling outlasts the filter charge} 3560 820 0 0 0.2 0.2 {}
 T {wire load estimate} 2920 1080 0 0 0.2 0.2 {}
 T {wire load estimate} 3240 1080 0 0 0.2 0.2 {}
