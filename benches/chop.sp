@@ -13,11 +13,15 @@ vyn ys_n 0 pwl(0 1.65 60u 1.65 60.5u 1.625 114u 1.625 114.5u 1.675 168u 1.675 16
 
 .control
 set num_threads=1
-option method=gear reltol=2e-3
+option method=trap reltol=1e-3
 save v(outp) v(outn) i(vdd) i(vdig)
 tran 200n 276u uic
 let vout = v(outp) - v(outn)
 wrdata chop.dat vout
+* a frozen sequencer fails the run here instead of reading a wrong product
+meas tran co_running when v(xdut.co)=0.6 cross=100
+let co_running_us = co_running * 1e6
+print co_running_us
 meas tran ivdd avg i(vdd) from=104u to=114u
 meas tran ivdig avg i(vdig) from=104u to=114u
 let supply_ua = -(ivdd + ivdig) * 1e6

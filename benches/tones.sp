@@ -10,10 +10,14 @@ vyn ys_n 0 sin(1.65 -0.025 11k)
 
 .control
 set num_threads=1
-option method=gear reltol=2e-3
+option method=trap reltol=1e-3
 save v(outp) v(outn) i(vdd)
 tran 200n 1.1m uic
 let vout = v(outp) - v(outn)
 wrdata tones.dat vout
+* a frozen sequencer fails the run here instead of reading a wrong product
+meas tran co_running when v(xdut.co)=0.6 cross=400
+let co_running_us = co_running * 1e6
+print co_running_us
 .endc
 .end

@@ -156,11 +156,23 @@ def dcgrid_schedule():
     return points
 
 
-def dcgrid_record(path, out):
-    """Readings of the dcgrid record into the grid CSV."""
+def state_at(path, moment):
+    """(cy, cx) from a record of cx and cy (wrdata columns t cx t cy), at vdig/2."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not rows or any(len(row) < 4 for row in rows):
+        raise MeasureError(f"{path}: expected time, cx, time, cy columns")
+    high = max(float(row[1]) for row in rows) / 2
+    row = min(rows, key=lambda r: abs(float(r[0]) - moment))
+    return (int(float(row[3]) > high) << 1) | int(float(row[1]) > high)
+
+
+def dcgrid_record(path, out, state_path=None):
+    """Readings of the dcgrid record into the grid CSV; each point's static state is checked."""
     times, values = read_record(path)
     rows = ["x_mv,y_mv,state,vout_v"]
     for end, x_mv, y_mv, state in dcgrid_schedule():
+        if state_path is not None and state_at(state_path, end - CX_PERIOD / 2) != state:
+            raise MeasureError(f"chopper state at {end * 1e6:.1f} us is not {state}")
         rows.append(f"{x_mv},{y_mv},{state},{reading(times, values, end - CX_PERIOD, end):.9g}")
     Path(out).write_text("\n".join(rows) + "\n")
 
@@ -243,7 +255,7 @@ def main(argv=None):
             figures = core_dc(folder / (args.file or "core_dc.csv"))
         elif args.command == "dcgrid":
             if args.file is None:
-                dcgrid_record(folder / "dcgrid.dat", folder / "dcgrid.csv")
+                dcgrid_record(folder / "dcgrid.dat", folder / "dcgrid.csv", folder / "dcgrid_state.dat")
             figures = dcgrid(folder / (args.file or "dcgrid.csv"))
         elif args.command == "tones":
             times, values = read_record(folder / args.file)

@@ -57,9 +57,12 @@ def stimulus(y_signs, codes):
 def run_readings(header, cells, folder, name, y_signs, codes):
     lines, stop = stimulus(y_signs, codes)
     deck = "\n".join([f"ishkar-watt trim {name}", header, cells, spice.inline(FIXTURE)] + lines + [
-        ".control", "set num_threads=1", "option method=gear reltol=2e-3",
+        ".control", "set num_threads=1", "option method=trap reltol=1e-3",
         "save v(outp) v(outn)", f"tran 200n {stop:.9g} uic", "let vout = v(outp) - v(outn)",
-        f"wrdata {name}.dat vout", "quit", ".endc", ".end"]) + "\n"
+        f"wrdata {name}.dat vout",
+        # a frozen sequencer fails the run instead of reading a wrong gain
+        f"meas tran co_running when v(xdut.co)=0.6 cross={int((stop - 20e-6) / 2.5e-6) - 4}",
+        "quit", ".endc", ".end"]) + "\n"
     spice.run(deck, folder, name)
     times, values = measure.read_record(Path(folder) / f"{name}.dat")
     return [measure.reading(times, values, START + (k + 1) * HOLD - measure.CX_PERIOD,

@@ -2,6 +2,7 @@
 
 vref_src vref_s 0 1.2
 rref vref_s vref 1k
+cref vref 0 1p
 
 * SUPPLIES
 * Both supplies ramp in 10 us and every run starts from zero (uic), so no operating point is needed.
