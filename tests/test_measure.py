@@ -170,3 +170,29 @@ def test_tone_window_must_hold_whole_periods():
     values = [0.0] * len(times)
     with pytest.raises(measure.MeasureError):
         measure.tones(times, values, 0.05e-3, 1.0e-3)
+
+
+def write_dcgrid_records(folder, frozen_state=None):
+    """A dcgrid record of a clean product and its cx, cy record; frozen_state stops the sequencer."""
+    schedule = measure.dcgrid_schedule()
+    times, values, states = [0.0], [0.0], [0]
+    for end, x_mv, y_mv, state in schedule:
+        begin = end - measure.DCGRID_HOLD
+        times += [begin + 1e-9, end]
+        values += [x_mv * y_mv / 2500] * 2
+        states += [state if frozen_state is None else frozen_state] * 2
+    (folder / "dcgrid.dat").write_text("".join(f"{t} {v}\n" for t, v in zip(times, values)))
+    (folder / "dcgrid_state.dat").write_text(
+        "".join(f"{t} {1.2 * (s & 1)} {t} {1.2 * (s >> 1)}\n" for t, s in zip(times, states)))
+
+
+def test_dcgrid_record_reads_a_clean_product(tmp_path):
+    write_dcgrid_records(tmp_path)
+    measure.dcgrid_record(tmp_path / "dcgrid.dat", tmp_path / "dcgrid.csv", tmp_path / "dcgrid_state.dat")
+    assert measure.dcgrid(tmp_path / "dcgrid.csv")["nonlin_pct_fs"] < 1e-9
+
+
+def test_dcgrid_record_refuses_a_stopped_sequencer(tmp_path):
+    write_dcgrid_records(tmp_path, frozen_state=0)
+    with pytest.raises(measure.MeasureError):
+        measure.dcgrid_record(tmp_path / "dcgrid.dat", tmp_path / "dcgrid.csv", tmp_path / "dcgrid_state.dat")
