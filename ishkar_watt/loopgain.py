@@ -6,10 +6,8 @@ MODE is single (one net), dm or cm (a net pair, positive side first). The listed
 terminals are the loop's input side; they move to a new net, the rest of NET drives it.
 """
 
-import argparse
 import cmath
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -195,14 +193,7 @@ def measure(fixture_path, header_path, cells_path, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("fixture")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    if not args.header or not args.netlist:
-        parser.error("needs --header and --netlist (or SIGNOFF_HEADER and SIGNOFF_NETLIST)")
+    args = spice.parse_command_arguments(spice.command_arguments(__doc__.splitlines()[0], "fixture"), argv)
     try:
         results = measure(args.fixture, args.header, args.netlist, args.dir)
     except (ValueError, spice.SimulationError) as error:

@@ -1,5 +1,6 @@
 """Running ngspice decks from the project's own commands."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -95,3 +96,20 @@ def corner_header(header, temp=None, vdd=None):
             line = f".param vdd={vdd}"
         out.append(line)
     return "\n".join(out)
+
+
+def command_arguments(description, first):
+    """Arguments of a command bench: its input file, then the sign-off header, netlist and folder."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument(first)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    return parser
+
+
+def parse_command_arguments(parser, argv=None):
+    args = parser.parse_args(argv)
+    if not args.header or not args.netlist:
+        parser.error("needs --header and --netlist (or SIGNOFF_HEADER and SIGNOFF_NETLIST)")
+    return args

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 """Run one ngspice deck of a command bench with the corner header and the signed-off cells."""
-import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,14 +11,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
-    if not args.header or not args.netlist:
-        parser.error("needs --header and --netlist (or SIGNOFF_HEADER and SIGNOFF_NETLIST)")
+    args = spice.parse_command_arguments(spice.command_arguments(__doc__, "deck"), argv)
     lines = Path(args.deck).read_text().splitlines()
     text = "\n".join([lines[0], Path(args.header).read_text().rstrip(),
                       f".include {Path(args.netlist).resolve()}"] + lines[1:]) + "\n"
