@@ -20,11 +20,17 @@ build/spice/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 # LOGIC
-rtl: build/rtl/chop_seq.vvp
+# The whole-macro benches run the sequencer as its synthesised gates in XSPICE.
+rtl: build/spice/chop_seq_logic.spice
 
-build/rtl/chop_seq.vvp: rtl/chop_seq.sv rtl/chop_seq_cosim.sv
+build/rtl/chop_seq.json: rtl/chop_seq.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s chop_seq_cosim $^
+	yosys -q -p "read_verilog -sv $<; synth -top chop_seq -flatten; dffunmap; \
+		abc -g AND,NAND,OR,NOR,XOR,XNOR,MUX; opt_clean; write_json $@"
+
+build/spice/chop_seq_logic.spice: build/rtl/chop_seq.json tools/logic_netlist.py
+	@mkdir -p build/spice
+	$(PYTHON) tools/logic_netlist.py $< $@
 
 benches/include/dcgrid_stimulus.spice: tools/dcgrid_stimulus.py ishkar_watt/measure.py
 	$(PYTHON) tools/dcgrid_stimulus.py

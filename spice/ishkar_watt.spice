@@ -1,19 +1,21 @@
+.include build/spice/chop_seq_logic.spice
+
 .subckt ishkar_watt vdd vss vdig vref xp xn yp yn outp outn clk rst_n chop_en chop_state1 chop_state0
 + trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trim_load
 
 * SEQUENCER
-* The RTL runs in Icarus through d_cosim; its outputs leave through kit buffers on vdig, the drive
-* that the synthesised block has. Vectors are listed MSB first, as d_cosim maps them.
+* The RTL runs as its Yosys gate netlist in XSPICE digital primitives. d_cosim cannot abandon a
+* timestep, and the analog solver rejects about a fifth of its steps here, which lost clock edges.
+* Its outputs leave through kit buffers on vdig, the drive that the synthesised block has.
 alogic_in [trim_load trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 chop_state1 chop_state0 chop_en rst_n clk]
 + [d_trim_load d_trim_d4 d_trim_d3 d_trim_d2 d_trim_d1 d_trim_d0 d_chop_state1 d_chop_state0 d_chop_en
 + d_rst_n d_clk] logic_in
-alogic [d_trim_load d_trim_d4 d_trim_d3 d_trim_d2 d_trim_d1 d_trim_d0 d_chop_state1 d_chop_state0 d_chop_en
-+ d_rst_n d_clk] [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_co d_cy d_cx] chop_seq_rtl
+xlogic d_trim_load d_trim_d4 d_trim_d3 d_trim_d2 d_trim_d1 d_trim_d0 d_chop_state1 d_chop_state0 d_chop_en
++ d_rst_n d_clk d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_co d_cy d_cx chop_seq_logic
 alogic_out [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_co d_cy d_cx]
 + [l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_co l_cy l_cx] logic_out
 .model logic_in adc_bridge(in_low=0.4 in_high=0.8)
 .model logic_out dac_bridge(out_low=0 out_high={vdig} t_rise=0.2n t_fall=0.2n)
-.model chop_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/chop_seq.vvp"]
 
 xbuf_cx cx l_cx vdig vss sg13g2_buf_1
 xbuf_cy cy l_cy vdig vss sg13g2_buf_1
