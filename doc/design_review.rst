@@ -54,8 +54,9 @@ run that made them; RESULT_RUN marks the sign-off run of CI.
      - trim bench at every corner and sample; tests/test_trim.py on synthetic dies. RESULT_TRIM
    * - CI time with 400 standard-cell transistors in every run.
      - serious
-     - The logic runs as RTL through d_cosim with kit buffers at its outputs; every bench sets
-       minutes; the circuit fault aims at the AC loop bench.
+     - The logic runs as its synthesised gates in XSPICE with kit buffers at its outputs (d_cosim
+       lost clock edges on rejected timesteps); every bench sets minutes; the circuit fault aims at
+       the AC loop bench.
      - CI wall time in the README. RESULT_CI
    * - Core offset demodulated through co edge skew, 1.3 mV at 5 ns of skew.
      - moderate

@@ -23,6 +23,8 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Phase margin 53 deg at fast_hot.** The first 15 kOhm nulling resistor was under 1/gm of the output stage (30 kOhm), which left a right-half-plane zero near 20 MHz. It is now 45 kOhm with Cc cut from 0.5 to 0.39 pF.
 - **Supply 14.2 uA, over its 14 uA share.** The NMOS bias mirror copied 8 % high from channel-length modulation at high Vds. The bias units are now L = 4 um.
 
+- **Output railed on every chopping edge.** Each cx or cy edge flips the product, a 2.1 V differential step at the TIA output. The fixed 3 uA pull-ups could not source Rf and the filter current, so the falling side ran to the rail, the output common mode fell to 0.6 V, the inputs left the core's compliance and the chain took 5 us to recover. The chopped gain read -17.8 % at code 16. The first-stage nodes now drive the pull-up gates through 0.2 pF (class AB), biased by long triode PMOS, and Rf was raised to 0.83 MOhm with Cf scaled to keep Rf Cf, which centres the gain.
+
 ## Phase generator and filter
 
 - **Non-overlap gap 49.6 ns at slow_cold, at the edge of the 20 to 50 ns window.** The delay resistors were shortened from 200 to 180 kOhm, which gives 32 to 44 ns over the corners.
@@ -32,4 +34,6 @@ Each entry is a failure met while building the macro, with its cause and the fix
 
 - **Loop-gain copy broke on a port net.** The measurement put its short after the subcircuit's end and wrote a zero-ohm resistor, which became 1e-12 ohm, so the operating point never converged. The split is now joined by a zero-volt source inside the measured copy.
 - **Whole-macro runs far too slow.** With a 10 ns output step ngspice also capped its internal step at 10 ns, so 20 us of the macro took 98 s. The benches now ask for 200 ns output points and let the step control refine the edges, with the trapezoidal method at the default tolerance (23 s for the same 20 us).
+- **Sequencer lost clock edges under co-simulation.** With the RTL in Icarus through d_cosim, the counter froze or stepped twice within a few cx periods whenever the gear method was used. d_cosim cannot abandon a timestep, and the analog solver rejected about a fifth of its steps, so clock edges seen in rejected steps were lost. The sequencer now runs as its Yosys gate netlist in XSPICE digital primitives, which roll back with the analog solver, and every chopped bench fails its run if co stops toggling.
+- **Timestep too small at vref with the trapezoidal method.** Two of eight mismatch samples of the chop bench stopped at 156 and 221 us. The whole-macro benches use gear at reltol 2e-3 again, which runs as fast as the trapezoidal method at 1e-3 here.
 - **Operating point failed in mismatch samples.** The transient operating point stopped with a timestep too small in most samples. Every whole-macro bench now ramps both supplies in 10 us from zero (uic), which needs no operating point and also exercises start-up.
