@@ -45,10 +45,11 @@ corners: all
 		signoff sim $(CONFIG) trim --corner $$corner --samples 0 || exit 1; \
 	done
 
+# CI refuses the mismatch samples of the chopped benches for time; this target runs them.
 mc: all
 	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) chop --corner $$corner || exit 1; \
-		signoff sim $(CONFIG) trim --corner $$corner || exit 1; \
+		ISHKAR_SAMPLES=1 signoff sim $(CONFIG) chop --corner $$corner || exit 1; \
+		ISHKAR_SAMPLES=1 signoff sim $(CONFIG) trim --corner $$corner || exit 1; \
 	done
 
 trim:

@@ -239,11 +239,6 @@ def main(argv=None):
     for name in ("core-dc", "dcgrid"):
         item = sub.add_parser(name)
         item.add_argument("file", nargs="?")
-    chop = sub.add_parser("chop", help="readings of the chop bench record")
-    chop.add_argument("file", nargs="?", default="chop.dat")
-    chop.add_argument("--first", type=float, required=True, help="end of the first hold (s)")
-    chop.add_argument("--hold", type=float, required=True, help="length of each hold (s)")
-    chop.add_argument("--window", type=float, default=CX_PERIOD)
     tone = sub.add_parser("tones", help="product terms of the tone bench record")
     tone.add_argument("file", nargs="?", default="tones.dat")
     tone.add_argument("--start", type=float, required=True)
@@ -260,17 +255,6 @@ def main(argv=None):
         elif args.command == "tones":
             times, values = read_record(folder / args.file)
             figures = tones(times, values, args.start, args.stop)
-        else:
-            times, values = read_record(folder / args.file)
-            order = [(0, 0), (1, 1), (1, -1), (-1, 1), (-1, -1)]
-            readings = {}
-            for index, key in enumerate(order):
-                end = args.first + index * args.hold
-                readings[key] = reading(times, values, end - args.window, end)
-            figures = chop_figures(readings)
-            for key, value in readings.items():
-                sign = {1: "p", -1: "m", 0: "z"}
-                print(f"reading_{sign[key[0]]}{sign[key[1]]}_v = {value:.6g}")
     except (MeasureError, OSError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -69,7 +69,22 @@ def run_readings(header, cells, folder, name, y_signs, codes):
                             START + (k + 1) * HOLD) for k in range(len(y_signs))]
 
 
+SAMPLE_NOTE = ("mismatch samples of the chopped whole-macro benches are not simulated in CI: each run "
+               "takes 9 to 15 CPU-minutes and the 48 sample runs would take CI past its time limit; "
+               "make mc runs them with ISHKAR_SAMPLES=1")
+
+
+def refuse_samples(bench):
+    """A mismatch sample fails at once with the reason, unless ISHKAR_SAMPLES=1 asks for it."""
+    if os.environ.get("SIGNOFF_SEED") and os.environ.get("ISHKAR_SAMPLES") != "1":
+        print(f"{bench} bench: {SAMPLE_NOTE}", file=sys.stderr)
+        return True
+    return False
+
+
 def main():
+    if refuse_samples("trim"):
+        return 1
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
