@@ -17,7 +17,7 @@ vld s_load 0 0
 
 .control
 set num_threads=1
-option method=gear reltol=2e-3
+option method=gear reltol=1e-3
 save v(xdut.xanalog.demp) v(xdut.xanalog.demn) v(xdut.cx) v(xdut.cy)
 tran 200n 1520u uic
 let vout = v(xdut.xanalog.demp) - v(xdut.xanalog.demn)

@@ -18,7 +18,7 @@ vyn ys_n 0 1.65
 
 .control
 set num_threads=1
-option method=gear reltol=2e-3
+option method=gear reltol=1e-3
 save v(outp) v(outn) v(xdut.xanalog.ibias_a) v(xdut.xanalog.tiap) v(xdut.xanalog.tian)
 tran 200n 150u uic
 * settled values from the last 20 us

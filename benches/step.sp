@@ -22,7 +22,7 @@ vyn ys_n 0 1.625
 
 .control
 set num_threads=1
-option method=gear reltol=2e-3
+option method=gear reltol=1e-3
 save v(xdut.xanalog.demp) v(xdut.xanalog.demn)
 tran 10n 50u uic
 let vout = v(xdut.xanalog.demp) - v(xdut.xanalog.demn)

@@ -10,7 +10,7 @@ vyn ys_n 0 sin(1.65 -0.025 11k)
 
 .control
 set num_threads=1
-option method=gear reltol=2e-3
+option method=gear reltol=1e-3
 save v(outp) v(outn) v(xdut.co)
 tran 200n 1.1m uic
 let vout = v(outp) - v(outn)

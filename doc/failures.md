@@ -35,5 +35,5 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Loop-gain copy broke on a port net.** The measurement put its short after the subcircuit's end and wrote a zero-ohm resistor, which became 1e-12 ohm, so the operating point never converged. The split is now joined by a zero-volt source inside the measured copy.
 - **Whole-macro runs far too slow.** With a 10 ns output step ngspice also capped its internal step at 10 ns, so 20 us of the macro took 98 s. The benches now ask for 200 ns output points and let the step control refine the edges, with the trapezoidal method at the default tolerance (23 s for the same 20 us).
 - **Sequencer lost clock edges under co-simulation.** With the RTL in Icarus through d_cosim, the counter froze or stepped twice within a few cx periods whenever the gear method was used. d_cosim cannot abandon a timestep, and the analog solver rejected about a fifth of its steps, so clock edges seen in rejected steps were lost. The sequencer now runs as its Yosys gate netlist in XSPICE digital primitives, which roll back with the analog solver, and every chopped bench fails its run if co stops toggling.
-- **Timestep too small at vref with the trapezoidal method.** Two of eight mismatch samples of the chop bench stopped at 156 and 221 us. The whole-macro benches use gear at reltol 2e-3 again, which runs as fast as the trapezoidal method at 1e-3 here.
+- **Timestep too small at vref.** Runs stopped 30 to 35 ns after a clk edge, as a chopper phase turned on: two of eight mismatch samples with the trapezoidal method at reltol 1e-3 (156 and 221 us), the typical chop run with gear at reltol 2e-3 (246 us, also with 10 pF on vref or gmin raised), and with rshunt added (106 us). Gear at reltol 1e-3 ran the typical chop bench to its end, so every whole-macro bench now uses it. The device behind it is not found yet.
 - **Operating point failed in mismatch samples.** The transient operating point stopped with a timestep too small in most samples. Every whole-macro bench now ramps both supplies in 10 us from zero (uic), which needs no operating point and also exercises start-up.
