@@ -19,7 +19,45 @@ In the whole-macro benches the sequencer runs as its Yosys gate netlist in XSPIC
 
 ## Results
 
-RESULTS_TABLE
+The table is spec/table.md of the sign-off run in .ci/run on a clean clone of commit 9caad69 (2026-12-22, 34 minutes on 8 cores). Every figure comes from the schematic netlists with estimated wire loads; no block is drawn yet. The run ended SIGNOFF FAIL only on product_1k and product_21k, which have been listed in signoff/pending since, with the other open rows. "Not measured" rows are on that list with their reasons: the model and the logic flow are not built, the tone run stops at 971 us, and the mismatch samples of the chopped benches are not simulated in CI.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Supply current, vdd and vdig together, chopping, x = y = +50 mV | at most 90 | 78.78 | uA | tt | 78.78 | 78.78 | met on the schematic |
+| Gain error with the code found at 27 C and 3.3 V, then held | at least -5, at most 5 | 3.585 | % | slow_cold | -2.255 | 3.585 | met on the schematic |
+| Gain error after one trim, every mismatch sample | at least -5, at most 5 |  | % |  |  |  | not measured |
+| Residual offset with chopping, before trim | at most 0.5 | 0.06222 | % FS | slow_cold | 0.0024975 | 0.06222 | met on the schematic |
+| Residual offset with chopping, before trim, every mismatch sample | at most 0.5 |  | % FS |  |  |  | not measured |
+| DC nonlinearity against a bilinear fit, 5 x 5 grid, choppers static, four states averaged | at most 0.5 | 0.36614 | % FS | slow_cold | 0.22175 | 0.36614 | met on the schematic |
+| TIA differential loop phase margin | at least 55 | 70.33 | deg | fast_hot | 70.33 | 107.2 | met on the schematic |
+| TIA common-mode loop phase margin | at least 50 | 85.29 | deg | fast_hot | 85.29 | 94.35 | met on the schematic |
+| TIA unity-gain bandwidth | at least 2 | 4.557 | MHz | fast_hot | 4.557 | 6.881 | met on the schematic |
+| SFDR 0 to 50 kHz against the 1 kHz product, 10 and 11 kHz tones at 50 mV (model) | at least 42 |  | dB |  |  |  | not measured |
+| 1 kHz product term against nominal, 10 and 11 kHz tones at 50 mV, code 16 | at least -10, at most 10 |  | % |  |  |  | not measured |
+| 21 kHz product term against nominal after the output filter, code 16 | at least -10, at most 10 |  | % |  |  |  | not measured |
+| Four-quadrant chopped gain at code 16 against nominal, inside the trim's reach | at least -15, at most 15 | -1.1693 | % | fast_hot | -1.1693 | -0.73477 | met on the schematic |
+| Bias reference loop phase margin | at least 55 | 65.34 | deg | fast_hot | 65.34 | 65.94 | met on the schematic |
+| x transconductor local loop phase margin | at least 55 | 64.6 | deg | slow_cold | 64.6 | 86.62 | met on the schematic |
+| y transconductor local loop phase margin | at least 55 | 64.61 | deg | slow_cold | 64.61 | 86.66 | met on the schematic |
+| Start-up from a 10 us supply ramp until bias and output common mode settle | at most 100 | 9.9067 | us | tt | 9.2575 | 9.9067 | met on the schematic |
+| Model gain against the transistors at code 16, magnitude of the difference | at most 2 |  | % |  |  |  | not measured |
+| Self-checking sequencer and trim register bench, RTL in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown output bits after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-route violations of the logic block | at most 0 |  |  |  |  |  | not measured |
+| Residual offset with chopping, stretch goal, every mismatch sample | at most 0.1 |  | % FS |  |  |  | not measured (stretch) |
+| Input-referred noise on x at 1 kHz, y = 50 mV, estimate from .noise | at most 300 |  | nV/rtHz |  |  |  | not measured (stretch) |
+| Settling area b of the chain after a full-scale step, choppers static (design near 110 ns) | at most 130 | 292.32 | ns | slow_cold | 281.37 | 292.32 | missed on the schematic (stretch) |
+| Settling area of the TIA alone after a 0.5 uA differential current step | at most 120 | 113.31 | ns | slow_cold | 85.571 | 113.31 | met on the schematic (stretch) |
+| Difference of the rise and fall delays of a chopper phase path | at most 1 | 0.145 | ns | slow_cold | 0.05 | 0.145 | met on the schematic (stretch) |
+| Shorter non-overlap gap of the two phase edges | at least 20 | 32.33 | ns | fast_hot | 32.33 | 44.49 | met on the schematic (stretch) |
+| Longer non-overlap gap of the two phase edges | at most 50 | 44.5 | ns | slow_cold | 32.33 | 44.5 | met on the schematic (stretch) |
+| Slowest 10 to 90 % edge of a chopper phase at the chopper load | at most 10 | 0.60982 | ns | slow_cold | 0.57871 | 0.60982 | met on the schematic (stretch) |
+| Differential pole of the output filter through the static demodulator, 2 pF loads | at least 28, at most 31 | 29.516 | kHz | tt | 29.516 | 29.516 | met on the schematic (stretch) |
+| tl_core alone against a bilinear fit, 5 x 5 grid, FS 0.8 uA of (iop - ion) / 2 | at most 0.3 | 0.09642 | % FS | fast_hot | 0.061904 | 0.09642 | met on the schematic (stretch) |
+| Worst step error of the binary Ibias trim | at most 0.1 | 0.00078677 | LSB | fast_hot | 0.00063582 | 0.00078677 | met on the schematic (stretch) |
+| Reference current within 1 % after a 10 us supply ramp, bias block alone | at most 30 | 10.064 | us | fast_hot | 10.044 | 10.064 | met on the schematic (stretch) |
 
 ## Getting started
 
@@ -73,4 +111,20 @@ A reading is the mean of outp - outn over whole cx periods (10 us), taken at lea
 
 The trim routine (`make trim DUT=meas.csv`) takes a CSV with the header `x_mv,y_mv,code,vout_v` and exactly four readings in any order: x = +50 mV, y = +50 and -50 mV, at codes 16 and 0. It fits 1/gain as a line in the code, prints the code nearest nominal gain and its predicted residual, and refuses a truncated, garbled or incomplete file with a message and a non-zero exit.
 
-BENCH_TIMES
+## Run times
+
+Wall time of one run in the CI run above, with up to eight runs sharing the 8 cores. Before the first whole run, chop at tt took 8.8 minutes with four other simulations on the machine (`signoff sim`, final settings).
+
+| Bench | Simulated | Minutes per run |
+|---|---|---|
+| chop | 276 us, whole macro, chopping | 10.4 to 11.2 |
+| trim | 236 us at 27 C and 3.3 V, then 128 us at the corner | 13.6 to 14.6 |
+| tones | 1.1 ms, whole macro, chopping | stops at 971 us after about 32 minutes |
+| dcgrid | 1.52 ms, static choppers, clock in bursts | 2.6 to 2.9 |
+| startup | 150 us from a supply ramp | 5.2 to 5.4 |
+| step | 50 us, static choppers | 0.8 to 1.2 |
+| noise | .noise of the static chain | 0.3 to 2.0 |
+| gm_loop, phase_gen | loop gain, one transient | 0.4 to 0.6 |
+| bias_loop, tia_loop, tia_step, bias_trim, bias_start, core_dc, lpf_pole, logic | AC, DC or short runs | under 0.3 |
+
+The mismatch samples of chop and trim (48 runs) are not simulated in CI, because at these run times they would take CI past its time limit. `make mc` runs them.
