@@ -66,6 +66,8 @@ On a machine with the tools below:
     make typ          # the whole macro as transistors with 10 and 11 kHz tones: 1 and 21 kHz product terms
     make test         # the project's tests (what .ci/run calls before the sign-off)
 
+The tone run behind `make typ` stops at 971 us of its 1.1 ms with a timestep too small at vref, so it prints no product terms yet (signoff/pending).
+
 ## Make targets
 
 | Target | What it does |
