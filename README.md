@@ -19,7 +19,7 @@ In the whole-macro benches the sequencer runs as its Yosys gate netlist in XSPIC
 
 ## Results
 
-The table is spec/table.md of the sign-off run in .ci/run on a clean clone of commit 9caad69 (2026-12-22, 34 minutes on 8 cores). Every figure comes from the schematic netlists with estimated wire loads; no block is drawn yet. The run ended SIGNOFF FAIL only on product_1k and product_21k, which have been listed in signoff/pending since, with the other open rows. "Not measured" rows are on that list with their reasons: the model and the logic flow are not built, the tone run stops at 971 us, and the mismatch samples of the chopped benches are not simulated in CI.
+The table is spec/table.md of the sign-off run in .ci/run on a clean clone of commit 9caad69 (2026-12-22, 34 minutes on 8 cores). Every figure comes from the schematic netlists with estimated wire loads; no block is drawn yet. The run ended SIGNOFF FAIL only on product_1k and product_21k, which were then listed in signoff/pending. .ci/run on a clean clone of commit da824ab gave the same table and ended SIGNOFF OPEN, exit 0, in 2151 s. "Not measured" rows are on that list with their reasons: the model and the logic flow are not built, the tone run stops at 971 us, and the mismatch samples of the chopped benches are not simulated in CI.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
