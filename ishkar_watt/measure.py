@@ -156,22 +156,32 @@ def dcgrid_schedule():
     return points
 
 
-def state_at(path, moment):
-    """(cy, cx) from a record of cx and cy (wrdata columns t cx t cy), at vdig/2."""
+def read_states(path):
+    """Record of cx and cy (wrdata columns t cx t cy) as rows of floats, and the vdig/2 threshold."""
     rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     if not rows or any(len(row) < 4 for row in rows):
         raise MeasureError(f"{path}: expected time, cx, time, cy columns")
-    high = max(float(row[1]) for row in rows) / 2
-    row = min(rows, key=lambda r: abs(float(r[0]) - moment))
-    return (int(float(row[3]) > high) << 1) | int(float(row[1]) > high)
+    try:
+        rows = [[float(field) for field in row[:4]] for row in rows]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable record") from error
+    return rows, max(row[1] for row in rows) / 2
+
+
+def state_at(states, moment):
+    """(cy, cx) at the recorded point nearest a moment."""
+    rows, high = states
+    row = min(rows, key=lambda r: abs(r[0] - moment))
+    return (int(row[3] > high) << 1) | int(row[1] > high)
 
 
 def dcgrid_record(path, out, state_path=None):
     """Readings of the dcgrid record into the grid CSV; each point's static state is checked."""
     times, values = read_record(path)
+    states = read_states(state_path) if state_path is not None else None
     rows = ["x_mv,y_mv,state,vout_v"]
     for end, x_mv, y_mv, state in dcgrid_schedule():
-        if state_path is not None and state_at(state_path, end - CX_PERIOD / 2) != state:
+        if states is not None and state_at(states, end - CX_PERIOD / 2) != state:
             raise MeasureError(f"chopper state at {end * 1e6:.1f} us is not {state}")
         rows.append(f"{x_mv},{y_mv},{state},{reading(times, values, end - CX_PERIOD, end):.9g}")
     Path(out).write_text("\n".join(rows) + "\n")
