@@ -10,7 +10,10 @@ vyn ys_n 0 sin(1.65 -0.025 11k)
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3
+* xspice gates drop trtol to 1 for the whole circuit otherwise
+set xtrtol=7
+* at reltol 1e-3 the run stopped with a timestep too small at vref after 839 to 971 us
+option method=gear reltol=1e-4
 save v(outp) v(outn) v(xdut.co)
 tran 200n 1.1m uic
 let vout = v(outp) - v(outn)
