@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
 more cases found by reading the plan and the specification. Each row below is a failing case that
 held for the plan, the fix now in the design, and the run or test that covers it. Figures name the
 run that made them. Unless named otherwise, a result is from the sign-off run of .ci/run on a
-clean clone of commit 9caad69, on the schematic netlists.
+clean clone of commit 5d9fa8d, on the schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -22,14 +22,14 @@ clean clone of commit 9caad69, on the schematic netlists.
        from a resistor-defined current.
      - step bench prints b_ns (chain_settling_area row); chop.gain_untrimmed_pct at every corner;
        tones at tt. b is 281 to 292 ns over the corners (stretch row missed); the chopped gain at code
-       16 is -0.81, -0.73 and -1.17 % at tt, slow_cold and fast_hot. The tone run stops at 971 us,
-       so the tones figures are not measured yet (pending).
+       16 is -0.81, -0.73 and -1.17 % at tt, slow_cold and fast_hot. At tt the 1 kHz tone product
+       is +0.26 % against nominal (product_1k row).
    * - Output filter pole moved by the 2 pF loads, so the 21 kHz term falls from 0.814 to 0.78.
      - serious
      - 9 pF across the outputs, 270 kOhm a side with the chopper on-resistance; the 21 kHz nominal is
        0.5 V times 0.814.
      - lpf_pole bench through the static demodulator with the 2 pF loads (filter_pole row): 29.5 kHz
-       and 0.815 at 21 kHz at tt (signoff sim, tt). tones.p21k_err_pct at tt is not measured yet: the tone run stops at 971 us (pending).
+       and 0.815 at 21 kHz at tt (signoff sim, tt). tones.p21k_err_pct at tt is -0.05 % (product_21k row).
    * - Readings over one co period keep the cx and cy offset terms, 4 % of gain with a 2 mV
        transconductor offset.
      - serious
@@ -65,7 +65,7 @@ clean clone of commit 9caad69, on the schematic netlists.
      - The logic runs as its synthesised gates in XSPICE with kit buffers at its outputs (d_cosim
        lost clock edges on rejected timesteps); every bench sets minutes; the circuit fault aims at
        the AC loop bench.
-     - CI wall time 2019 s (README), with the mismatch samples of the chopped benches
+     - CI wall time 1694 s and 81 CPU-minutes (README), with the mismatch samples of the chopped benches
        refused in CI for time (pending); tones and chop were timed at tt first.
    * - Core offset demodulated through co edge skew, 1.3 mV at 5 ns of skew.
      - moderate

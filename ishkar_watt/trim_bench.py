@@ -69,8 +69,8 @@ def run_readings(header, cells, folder, name, y_signs, codes):
                             START + (k + 1) * HOLD) for k in range(len(y_signs))]
 
 
-SAMPLE_NOTE = ("mismatch samples of the chopped whole-macro benches are not simulated in CI: each run "
-               "takes 9 to 15 CPU-minutes and the 48 sample runs would take CI past its time limit; "
+SAMPLE_NOTE = ("mismatch samples of the chopped whole-macro benches are not simulated in CI: the 48 "
+               "sample runs of chop and trim would take CI past its 200 CPU-minute budget; "
                "make mc runs them with ISHKAR_SAMPLES=1")
 
 

@@ -19,7 +19,7 @@ In the whole-macro benches the sequencer runs as its Yosys gate netlist in XSPIC
 
 ## Results
 
-The table is spec/table.md of the sign-off run in .ci/run on a clean clone of commit 9caad69 (2026-12-22, 34 minutes on 8 cores). Every figure comes from the schematic netlists with estimated wire loads; no block is drawn yet. The run ended SIGNOFF FAIL only on product_1k and product_21k, which were then listed in signoff/pending. .ci/run on a clean clone of commit da824ab gave the same table and ended SIGNOFF OPEN, exit 0, in 2151 s. "Not measured" rows are on that list with their reasons: the model and the logic flow are not built, the tone run stops at 971 us, and the mismatch samples of the chopped benches are not simulated in CI.
+The table is spec/table.md of the sign-off run in .ci/run on a clean clone of commit 5d9fa8d (2026-12-23, empty HOME, 1694 s wall and 81 CPU-minutes on 8 cores). Every figure comes from the schematic netlists with estimated wire loads; no block is drawn yet. The run ended SIGNOFF OPEN with exit 0, every failed row being on signoff/pending. The "not measured" rows are on that list with their reasons: the model and the logic flow are not built, and the mismatch samples of the chopped benches are not simulated in CI. The noise stretch row is not measured because the static chain finds no operating point at tt.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -33,8 +33,8 @@ The table is spec/table.md of the sign-off run in .ci/run on a clean clone of co
 | TIA common-mode loop phase margin | at least 50 | 85.29 | deg | fast_hot | 85.29 | 94.35 | met on the schematic |
 | TIA unity-gain bandwidth | at least 2 | 4.557 | MHz | fast_hot | 4.557 | 6.881 | met on the schematic |
 | SFDR 0 to 50 kHz against the 1 kHz product, 10 and 11 kHz tones at 50 mV (model) | at least 42 |  | dB |  |  |  | not measured |
-| 1 kHz product term against nominal, 10 and 11 kHz tones at 50 mV, code 16 | at least -10, at most 10 |  | % |  |  |  | not measured |
-| 21 kHz product term against nominal after the output filter, code 16 | at least -10, at most 10 |  | % |  |  |  | not measured |
+| 1 kHz product term against nominal, 10 and 11 kHz tones at 50 mV, code 16 | at least -10, at most 10 | 0.2619 | % | tt | 0.2619 | 0.2619 | met on the schematic |
+| 21 kHz product term against nominal after the output filter, code 16 | at least -10, at most 10 | -0.052526 | % | tt | -0.052526 | -0.052526 | met on the schematic |
 | Four-quadrant chopped gain at code 16 against nominal, inside the trim's reach | at least -15, at most 15 | -1.1693 | % | fast_hot | -1.1693 | -0.73477 | met on the schematic |
 | Bias reference loop phase margin | at least 55 | 65.34 | deg | fast_hot | 65.34 | 65.94 | met on the schematic |
 | x transconductor local loop phase margin | at least 55 | 64.6 | deg | slow_cold | 64.6 | 86.62 | met on the schematic |
@@ -66,7 +66,7 @@ On a machine with the tools below:
     make typ          # the whole macro as transistors with 10 and 11 kHz tones: 1 and 21 kHz product terms
     make test         # the project's tests (what .ci/run calls before the sign-off)
 
-The tone run behind `make typ` stops at 971 us of its 1.1 ms with a timestep too small at vref, so it prints no product terms yet (signoff/pending).
+The tone run behind `make typ` uses gear at reltol 1e-4, because at 1e-3 it stopped with a timestep too small at vref before its window ended. It takes about 25 CPU-minutes at tt.
 
 ## Make targets
 
@@ -115,18 +115,18 @@ The trim routine (`make trim DUT=meas.csv`) takes a CSV with the header `x_mv,y_
 
 ## Run times
 
-Wall time of one run in the CI run above, with up to eight runs sharing the 8 cores. Before the first whole run, chop at tt took 8.8 minutes with four other simulations on the machine (`signoff sim`, final settings).
+Wall time of each run in the CI run above, from its folder's first and last file, with up to eight runs sharing the 8 cores. The mismatch samples of chop and trim exit at once (see below). The whole run took 81 CPU-minutes (user and system time of .ci/run and its children).
 
-| Bench | Simulated | Minutes per run |
-|---|---|---|
-| chop | 276 us, whole macro, chopping | 10.4 to 11.2 |
-| trim | 236 us at 27 C and 3.3 V, then 128 us at the corner | 13.6 to 14.6 |
-| tones | 1.1 ms, whole macro, chopping | stops at 971 us after about 32 minutes |
-| dcgrid | 1.52 ms, static choppers, clock in bursts | 2.6 to 2.9 |
-| startup | 150 us from a supply ramp | 5.2 to 5.4 |
-| step | 50 us, static choppers | 0.8 to 1.2 |
-| noise | .noise of the static chain | 0.3 to 2.0 |
-| gm_loop, phase_gen | loop gain, one transient | 0.4 to 0.6 |
-| bias_loop, tia_loop, tia_step, bias_trim, bias_start, core_dc, lpf_pole, logic | AC, DC or short runs | under 0.3 |
+| Bench | Simulated | Runs | Minutes per run | Minutes in all |
+|---|---|---|---|---|
+| tones | 1.1 ms, whole macro, chopping, gear at reltol 1e-4 | 1 | 26.4 | 26.4 |
+| trim | 236 us at 27 C and 3.3 V, then 128 us at the corner | 3 | 6.8 to 6.9 | 20.5 |
+| chop | 276 us, whole macro, chopping | 3 | 5.2 to 5.3 | 15.7 |
+| startup | 150 us from a supply ramp | 3 | 2.7 to 2.9 | 8.3 |
+| dcgrid | 1.52 ms, static choppers, clock in bursts | 3 | 1.3 to 1.4 | 4.1 |
+| step | 50 us, static choppers | 3 | 0.5 to 0.6 | 1.5 |
+| noise | .noise of the static chain (no operating point at tt) | 3 | 0.2 to 1.2 | 1.5 |
+| gm_loop, phase_gen | loop gain, one transient | 6 | 0.2 | 1.2 |
+| bias_loop, tia_loop, tia_step, bias_trim, bias_start, core_dc, lpf_pole, logic | AC, DC or short runs | 20 | under 0.1 | 1.0 |
 
-The mismatch samples of chop and trim (48 runs) are not simulated in CI, because at these run times they would take CI past its time limit. `make mc` runs them.
+The 48 mismatch samples of chop and trim are not simulated in CI. At these run times they would add about 290 CPU-minutes, past CI's budget of 200. `make mc` runs them.
