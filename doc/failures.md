@@ -36,6 +36,6 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Whole-macro runs far too slow.** With a 10 ns output step ngspice also capped its internal step at 10 ns, so 20 us of the macro took 98 s. The benches now ask for 200 ns output points and let the step control refine the edges, with the trapezoidal method at the default tolerance (23 s for the same 20 us).
 - **Sequencer lost clock edges under co-simulation.** With the RTL in Icarus through d_cosim, the counter froze or stepped twice within a few cx periods whenever the gear method was used. d_cosim cannot abandon a timestep, and the analog solver rejected about a fifth of its steps, so clock edges seen in rejected steps were lost. The sequencer now runs as its Yosys gate netlist in XSPICE digital primitives, which roll back with the analog solver, and every chopped bench fails its run if co stops toggling.
 - **Timestep too small at vref.** Runs stopped 30 to 35 ns after a clk edge, as a chopper phase turned on: two of eight mismatch samples with the trapezoidal method at reltol 1e-3 (156 and 221 us), the typical chop run with gear at reltol 2e-3 (246 us, also with 10 pF on vref or gmin raised), and with rshunt added (106 us). Gear at reltol 1e-3 ran the typical chop bench to its end, so every whole-macro bench now uses it. The device behind it is not found yet.
-- **Tone run stops at 971 us.** With gear at reltol 1e-3 the 1.1 ms tone run still stops with a timestep too small at vref, before its 1 ms window ends (971 us at trtol 1, 839 us with xtrtol=7). The tone bench now runs gear at reltol 1e-4 with xtrtol=7 and reaches 1.1 ms: at tt the 1 kHz term is +0.26 % and the 21 kHz term -0.05 % against nominal, in 25.1 CPU-minutes (signoff sim, tt). This is a simulator setting, not a circuit fix; the device behind the stop is still not confirmed.
+- **Tone run stops at 971 us.** With gear at reltol 1e-3 the 1.1 ms tone run still stops with a timestep too small at vref, before its 1 ms window ends (971 us in the CI run of commit 9caad69). The tone bench now runs gear at reltol 1e-4 with xtrtol=7 and reaches 1.1 ms: at tt the 1 kHz term is +0.26 % and the 21 kHz term -0.05 % against nominal, in 25.1 CPU-minutes (signoff sim, tt). This is a simulator setting, not a circuit fix; the device behind the stop is still not confirmed.
 - **Noise operating point fails with the class-AB TIA.** The .noise run of the static chain no longer finds its operating point at tt (gmin and source stepping fail, the transient fallback too). It gave 241 nV/rtHz before the TIA change. Not fixed.
 - **Operating point failed in mismatch samples.** The transient operating point stopped with a timestep too small in most samples. Every whole-macro bench now ramps both supplies in 10 us from zero (uic), which needs no operating point and also exercises start-up.
