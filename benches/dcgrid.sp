@@ -17,6 +17,8 @@ vld s_load 0 0
 
 .control
 set num_threads=1
+* xspice gates drop trtol to 1 for the whole circuit otherwise
+set xtrtol=7
 option method=gear reltol=1e-3
 save v(xdut.xanalog.demp) v(xdut.xanalog.demn) v(xdut.cx) v(xdut.cy)
 tran 200n 1520u uic

@@ -18,6 +18,8 @@ vyn ys_n 0 1.65
 
 .control
 set num_threads=1
+* xspice gates drop trtol to 1 for the whole circuit otherwise
+set xtrtol=7
 option method=gear reltol=1e-3
 save v(outp) v(outn) v(xdut.xanalog.ibias_a) v(xdut.xanalog.tiap) v(xdut.xanalog.tian)
 tran 200n 150u uic

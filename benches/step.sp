@@ -22,6 +22,8 @@ vyn ys_n 0 1.625
 
 .control
 set num_threads=1
+* xspice gates drop trtol to 1 for the whole circuit otherwise
+set xtrtol=7
 option method=gear reltol=1e-3
 save v(xdut.xanalog.demp) v(xdut.xanalog.demn)
 tran 10n 50u uic
