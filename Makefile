@@ -1,11 +1,11 @@
-CELLS      := gm_x gm_y tl_core tia chopper phase_gen bias lpf
+CELLS      := gm tl_core tia chopper phase_gen bias lpf
 CONFIG     := signoff/ishkar_watt.toml
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/spice/%.spice)
 PYTHON     ?= python3
 CORNERS    := tt slow_cold fast_hot
 
-.PHONY: all netlists rtl typ corners mc trim test signoff clean logic-bench
+.PHONY: all netlists rtl typ corners trim test signoff clean logic-bench
 
 all: netlists rtl
 
@@ -43,13 +43,6 @@ corners: all
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) chop --corner $$corner --samples 0 || exit 1; \
 		signoff sim $(CONFIG) trim --corner $$corner --samples 0 || exit 1; \
-	done
-
-# CI refuses the mismatch samples of the chopped benches for time; this target runs them.
-mc: all
-	for corner in $(CORNERS); do \
-		ISHKAR_SAMPLES=1 signoff sim $(CONFIG) chop --corner $$corner || exit 1; \
-		ISHKAR_SAMPLES=1 signoff sim $(CONFIG) trim --corner $$corner || exit 1; \
 	done
 
 trim:

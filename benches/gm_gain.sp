@@ -1,4 +1,4 @@
-gm_x transconductance and linearity over +/-50 mV
+transconductance and linearity of the x instance over +/-50 mV
 
 * SUPPLIES AND INPUTS
 vdd vdd 0 {vdd}
@@ -19,7 +19,7 @@ xlt itia itia 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 xlc icore icore 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 
 * X TRANSCONDUCTOR INTO CORE INPUT DIODES
-xgmx vdd 0 xp xn ibx gxp gxn gm_x
+xgmx vdd 0 xp xn ibx gxp gxn gm
 vmp gxp dp 0
 vmn gxn dn 0
 xdxp dp dp 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1

@@ -1,4 +1,4 @@
-gm_x and gm_y local loops with their loads
+local loops of both transconductor instances with their loads
 * Each figure is printed for one side, for both sides in differential mode and in common
 * mode, so the worst of the three is the one held to the row.
 *@loop pm_x_deg xgmx single yp:XM2P.2 ugb=ugb_x_mhz
@@ -24,8 +24,8 @@ xbias vdd 0 vdig vref 0 0 0 0 vdig ia ib ibx iby itia icore bias
 xlt itia itia 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 
 * TRANSCONDUCTORS INTO THE CORE
-xgmx vdd 0 xp xn ibx gxp gxn gm_x
-xgmy vdd 0 yp yn iby gyp gyn gm_y
+xgmx vdd 0 xp xn ibx gxp gxn gm
+xgmy vdd 0 yp yn iby gyp gyn gm
 xcore vdd 0 gxp gxn gyp gyn ia ib icore iop ion tl_core
 vop iop 0 1.2
 von ion 0 1.2

@@ -9,6 +9,8 @@ from . import measure, spice, trim
 HOLD = 54e-6
 START = 20e-6           # supplies ramped, reset released at 12 us, code loaded
 FIXTURE = ".include benches/include/macro_fixture.spice"
+TIA_P = "xdut.xanalog.tiap"
+TIA_N = "xdut.xanalog.tian"
 
 
 def pwl(points):
@@ -58,40 +60,39 @@ def run_readings(header, cells, folder, name, y_signs, codes):
     lines, stop = stimulus(y_signs, codes)
     deck = "\n".join([f"ishkar-watt trim {name}", header, cells, spice.inline(FIXTURE)] + lines + [
         ".control", "set num_threads=1", "set xtrtol=7", "option method=gear reltol=1e-3",
-        "save v(outp) v(outn) v(xdut.co)", f"tran 200n {stop:.9g} uic", "let vout = v(outp) - v(outn)",
-        f"wrdata {name}.dat vout",
+        f"save v(outp) v(outn) v(xdut.co) v({TIA_P}) v({TIA_N})", f"tran 200n {stop:.9g} uic",
+        "let vout = v(outp) - v(outn)", f"wrdata {name}.dat vout", f"wrdata {name}_tia.dat v({TIA_P}) v({TIA_N})",
         # a frozen sequencer fails the run instead of reading a wrong gain
         f"meas tran co_running when v(xdut.co)=0.6 cross={int((stop - 20e-6) / 2.5e-6) - 4}",
         "quit", ".endc", ".end"]) + "\n"
     spice.run(deck, folder, name)
     times, values = measure.read_record(Path(folder) / f"{name}.dat")
-    return [measure.reading(times, values, START + (k + 1) * HOLD - measure.CX_PERIOD,
-                            START + (k + 1) * HOLD) for k in range(len(y_signs))]
+    windows = [(START + (k + 1) * HOLD - measure.CX_PERIOD, START + (k + 1) * HOLD) for k in range(len(y_signs))]
+    readings = [measure.reading(times, values, start, stop) for start, stop in windows]
+    return readings, lowest_output(Path(folder) / f"{name}_tia.dat", windows)
 
 
-SAMPLE_NOTE = ("mismatch samples of the chopped whole-macro benches are not simulated in CI: the 48 "
-               "sample runs of chop and trim would take CI past its 200 CPU-minute budget; "
-               "make mc runs them with ISHKAR_SAMPLES=1")
-
-
-def refuse_samples(bench):
-    """A mismatch sample fails at once with the reason, unless ISHKAR_SAMPLES=1 asks for it."""
-    if os.environ.get("SIGNOFF_SEED") and os.environ.get("ISHKAR_SAMPLES") != "1":
-        print(f"{bench} bench: {SAMPLE_NOTE}", file=sys.stderr)
-        return True
-    return False
+def lowest_output(path, windows):
+    """Lowest TIA output pin voltage inside the reading windows."""
+    low = None
+    for row in spice.read_columns(path):
+        if len(row) != 4:
+            raise measure.MeasureError(f"{path}: expected two time and value pairs a row")
+        if any(start <= row[0] <= stop for start, stop in windows):
+            low = min(row[1], row[3]) if low is None else min(low, row[1], row[3])
+    if low is None:
+        raise measure.MeasureError(f"{path}: no TIA output inside the reading windows")
+    return low
 
 
 def main():
-    if refuse_samples("trim"):
-        return 1
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     try:
         # tester readings at 27 C and 3.3 V
         room = spice.corner_header(header, temp=27, vdd=3.3)
-        values = run_readings(room, cells, folder, "trim_room", [1, -1, 1, -1], [16, 16, 0, 0])
+        values, room_low = run_readings(room, cells, folder, "trim_room", [1, -1, 1, -1], [16, 16, 0, 0])
         rows = ["x_mv,y_mv,code,vout_v"]
         for (y_mv, code), value in zip([(50, 16), (-50, 16), (50, 0), (-50, 0)], values):
             rows.append(f"50,{y_mv},{code},{value:.9g}")
@@ -99,7 +100,7 @@ def main():
         code, predicted = trim.find_code(trim.read_readings(folder / "meas.csv"))
 
         # the code held at the corner
-        held = run_readings(header, cells, folder, "trim_corner", [1, -1], [code, code])
+        held, corner_low = run_readings(header, cells, folder, "trim_corner", [1, -1], [code, code])
     except (spice.SimulationError, measure.MeasureError, trim.TrimError, ValueError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
@@ -107,6 +108,7 @@ def main():
     print(f"trim_code = {code}")
     print(f"predicted_residual_pct = {predicted:.4g}")
     print(f"gain_error_pct = {(gain - 1) * 100:.4g}")
+    print(f"tia_low_v = {min(room_low, corner_low):.4g}")
     return 0
 
 

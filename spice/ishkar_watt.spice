@@ -39,11 +39,11 @@ xbias vdd vss vdig vref trim0 trim1 trim2 trim3 trim4 ibias_a ibias_b ib_gmx ib_
 * INPUT CHOPPERS AND TRANSCONDUCTORS
 xpg_x vdd vss vdig cx px1 px1b px2 px2b phase_gen
 xch_x vdd vss xp xn xcp xcn px1 px1b px2 px2b chopper
-xgm_x vdd vss xcp xcn ib_gmx gxp gxn gm_x
+xgm_x vdd vss xcp xcn ib_gmx gxp gxn gm
 
 xpg_y vdd vss vdig cy py1 py1b py2 py2b phase_gen
 xch_y vdd vss yp yn ycp ycn py1 py1b py2 py2b chopper
-xgm_y vdd vss ycp ycn ib_gmy gyp gyn gm_y
+xgm_y vdd vss ycp ycn ib_gmy gyp gyn gm
 
 * CORE AND TIA
 xcore vdd vss gxp gxn gyp gyn ibias_a ibias_b ib_core iop ion tl_core

@@ -1,145 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=inp}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=inn}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=ib}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=gxp}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=gxn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1P l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=fp}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=xp}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=xp}
-T {input device, W=10u keeps Vsg near Vth for headroom, own n-well on its source} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2P l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=l5 lab=xp}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=yp}
-C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
-T {feedback source for I0 + Igx, 3u/3u trades lambda against the loop pole} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3P l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l9 lab=gxp}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=yp}
-C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {output copy, same size as M2P} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M4P l=4u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=fp}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=nb}
-C {lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {fold sink 1.8 uA, 3 units of 0.6 uA} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M5P l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=yp}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ib}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=fp}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {fold cascode 0.6 uA, L=1u keeps Vgs low} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M6P l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=yp}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=pb}
-C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vdd}
-T {0.6 uA load of the gain node, 1 unit} 1540 40 0 0 0.2 0.2 {}
-C {capa.sym} 1800 0 0 0 {name=Cw1P m=1 value=5f}
-C {lab_pin.sym} 1800 -30 0 0 {name=l25 lab=yp}
-C {lab_pin.sym} 1800 30 0 0 {name=l26 lab=vss}
-T {wire load estimate} 1840 40 0 0 0.2 0.2 {}
-C {capa.sym} 2100 0 0 0 {name=Cw2P m=1 value=3f}
-C {lab_pin.sym} 2100 -30 0 0 {name=l27 lab=fp}
-C {lab_pin.sym} 2100 30 0 0 {name=l28 lab=vss}
-T {wire load estimate} 2140 40 0 0 0.2 0.2 {}
-C {capa.sym} 0 260 0 0 {name=Cw3P m=1 value=5f}
-C {lab_pin.sym} 0 230 0 0 {name=l29 lab=xp}
-C {lab_pin.sym} 0 290 0 0 {name=l30 lab=vss}
-T {wire load estimate} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 260 0 0 {name=M1N l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 290 0 0 {name=l31 lab=fn}
-C {lab_pin.sym} 280 260 0 0 {name=l32 lab=inn}
-C {lab_pin.sym} 320 230 0 0 {name=l33 lab=xn}
-C {lab_pin.sym} 320 260 0 0 {name=l34 lab=xn}
-T {input device, W=10u keeps Vsg near Vth for headroom, own n-well on its source} 340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 260 0 0 {name=M2N l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 290 0 0 {name=l35 lab=xn}
-C {lab_pin.sym} 580 260 0 0 {name=l36 lab=yn}
-C {lab_pin.sym} 620 230 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 620 260 0 0 {name=l38 lab=vdd}
-T {feedback source for I0 + Igx, 3u/3u trades lambda against the loop pole} 640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 260 0 0 {name=M3N l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 290 0 0 {name=l39 lab=gxn}
-C {lab_pin.sym} 880 260 0 0 {name=l40 lab=yn}
-C {lab_pin.sym} 920 230 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 920 260 0 0 {name=l42 lab=vdd}
-T {output copy, same size as M2N} 940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=M4N l=4u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 230 0 0 {name=l43 lab=fn}
-C {lab_pin.sym} 1180 260 0 0 {name=l44 lab=nb}
-C {lab_pin.sym} 1220 290 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 1220 260 0 0 {name=l46 lab=vss}
-T {fold sink 1.8 uA, 3 units of 0.6 uA} 1240 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 260 0 0 {name=M5N l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 230 0 0 {name=l47 lab=yn}
-C {lab_pin.sym} 1480 260 0 0 {name=l48 lab=ib}
-C {lab_pin.sym} 1520 290 0 0 {name=l49 lab=fn}
-C {lab_pin.sym} 1520 260 0 0 {name=l50 lab=vss}
-T {fold cascode 0.6 uA, L=1u keeps Vgs low} 1540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 260 0 0 {name=M6N l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 290 0 0 {name=l51 lab=yn}
-C {lab_pin.sym} 1780 260 0 0 {name=l52 lab=pb}
-C {lab_pin.sym} 1820 230 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 1820 260 0 0 {name=l54 lab=vdd}
-T {0.6 uA load of the gain node, 1 unit} 1840 300 0 0 0.2 0.2 {}
-C {capa.sym} 2100 260 0 0 {name=Cw1N m=1 value=5f}
-C {lab_pin.sym} 2100 230 0 0 {name=l55 lab=yn}
-C {lab_pin.sym} 2100 290 0 0 {name=l56 lab=vss}
-T {wire load estimate} 2140 300 0 0 0.2 0.2 {}
-C {capa.sym} 0 520 0 0 {name=Cw2N m=1 value=3f}
-C {lab_pin.sym} 0 490 0 0 {name=l57 lab=fn}
-C {lab_pin.sym} 0 550 0 0 {name=l58 lab=vss}
-T {wire load estimate} 40 560 0 0 0.2 0.2 {}
-C {capa.sym} 300 520 0 0 {name=Cw3N m=1 value=5f}
-C {lab_pin.sym} 300 490 0 0 {name=l59 lab=xn}
-C {lab_pin.sym} 300 550 0 0 {name=l60 lab=vss}
-T {wire load estimate} 340 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=RX w=0.5e-6 l=122.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 490 0 0 {name=l61 lab=xp}
-C {lab_pin.sym} 600 550 0 0 {name=l62 lab=xn}
-T {Rx 62.5k, narrow for low end capacitance} 640 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 490 0 0 {name=l63 lab=ib}
-C {lab_pin.sym} 880 520 0 0 {name=l64 lab=ib}
-C {lab_pin.sym} 920 550 0 0 {name=l65 lab=nb}
-C {lab_pin.sym} 920 520 0 0 {name=l66 lab=vss}
-T {cascode reference, sized as M5 at twice its current} 940 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 520 0 0 {name=M8 l=4u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 490 0 0 {name=l67 lab=nb}
-C {lab_pin.sym} 1180 520 0 0 {name=l68 lab=nb}
-C {lab_pin.sym} 1220 550 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 1220 520 0 0 {name=l70 lab=vss}
-T {ib diode 1.2 uA, 2 units} 1240 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 520 0 0 {name=M9 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 490 0 0 {name=l71 lab=pb}
-C {lab_pin.sym} 1480 520 0 0 {name=l72 lab=nb}
-C {lab_pin.sym} 1520 550 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 1520 520 0 0 {name=l74 lab=vss}
-T {0.6 uA for the PMOS load reference, 1 unit} 1540 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 520 0 0 {name=M10 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 550 0 0 {name=l75 lab=pb}
-C {lab_pin.sym} 1780 520 0 0 {name=l76 lab=pb}
-C {lab_pin.sym} 1820 490 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 1820 520 0 0 {name=l78 lab=vdd}
-T {PMOS load reference diode, 1 unit} 1840 560 0 0 0.2 0.2 {}
-C {capa.sym} 2100 520 0 0 {name=Cw4 m=1 value=3f}
-C {lab_pin.sym} 2100 490 0 0 {name=l79 lab=pb}
-C {lab_pin.sym} 2100 550 0 0 {name=l80 lab=vss}
-T {wire load estimate} 2140 560 0 0 0.2 0.2 {}
-C {capa.sym} 0 780 0 0 {name=Cw5 m=1 value=3f}
-C {lab_pin.sym} 0 750 0 0 {name=l81 lab=nb}
-C {lab_pin.sym} 0 810 0 0 {name=l82 lab=vss}
-T {wire load estimate} 40 820 0 0 0.2 0.2 {}

@@ -6,9 +6,9 @@ Both inputs are chopped in quadrature at 100 kHz and converted to currents by rp
 
 ```
           cx                                    co
- xp,xn --[chopper]--[gm_x]--+                 |
+ xp,xn --[chopper]--[ gm ]--+                 |
                             +--[tl_core]--[tia]--[chopper]--[lpf]-- outp,outn
- yp,yn --[chopper]--[gm_y]--+      ^                          (2 pF loads)
+ yp,yn --[chopper]--[ gm ]--+      ^                          (2 pF loads)
           cy                       | Ibias (trim)
  vref ----------------------[bias]-+---- bias currents to every block
  clk, rst_n, chop_en, chop_state, trim_d, trim_load --[chop_seq]-- cx cy co trim[4:0]
