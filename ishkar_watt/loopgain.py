@@ -1,9 +1,10 @@
 """Loop gain of a loop inside a cell, by double injection on a copy of the signed-off netlist.
 
 A fixture deck instantiates the cells with their real loads and names each loop in a line
-    *@loop FIGURE INSTANCE MODE NET:DEV.POS[,DEV.POS...] [NET:DEV.POS...] [ugb=FIGURE]
+    *@loop FIGURE INSTANCE MODE NET:DEV.POS[,DEV.POS...] [NET:DEV.POS...] [ugb=FIGURE] [dc=FIGURE]
 MODE is single (one net), dm or cm (a net pair, positive side first). The listed device
 terminals are the loop's input side; they move to a new net, the rest of NET drives it.
+ugb prints the highest unity crossing in MHz, dc the loop gain at the lowest swept frequency in dB.
 """
 
 import cmath
@@ -111,10 +112,14 @@ def parse_directive(text):
     if mode not in ("single", "dm", "cm"):
         raise ValueError(f"unknown loop mode {mode}")
     ugb = None
+    dc = None
     splits = []
     for field in fields[3:]:
         if field.startswith("ugb="):
             ugb = field[4:]
+            continue
+        if field.startswith("dc="):
+            dc = field[3:]
             continue
         net, _, terms = field.partition(":")
         terminals = []
@@ -124,7 +129,7 @@ def parse_directive(text):
         splits.append((net, terminals))
     if len(splits) != (1 if mode == "single" else 2):
         raise ValueError(f"loop {figure}: mode {mode} takes {1 if mode == 'single' else 2} nets")
-    return dict(figure=figure, instance=instance, mode=mode, splits=splits, ugb=ugb)
+    return dict(figure=figure, instance=instance, mode=mode, splits=splits, ugb=ugb, dc=dc)
 
 
 def loop_deck(fixture, header, cells, loop, run):
@@ -189,6 +194,8 @@ def measure(fixture_path, header_path, cells_path, folder):
         results.append((loop["figure"], margin))
         if loop["ugb"]:
             results.append((loop["ugb"], crossing / 1e6))
+        if loop["dc"]:
+            results.append((loop["dc"], 20 * math.log10(abs(gains[0]))))
     return results
 
 

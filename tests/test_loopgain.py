@@ -39,6 +39,15 @@ def test_two_pole_loop_in_ngspice(tmp_path):
     assert results["cross_mhz"] == pytest.approx(0.0786, rel=5e-3)
 
 
+def test_low_frequency_loop_gain(tmp_path):
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text("two-pole loop fixture\n*@loop pm_deg xloop single b:g2.3 dc=gain_db\nxloop 0 twopole\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    results = dict(loopgain.measure(fixture, header, f"{CASES}/loop_cell.spice", tmp_path))
+    assert results["gain_db"] == pytest.approx(40.0, abs=0.05)
+
+
 def test_differential_and_common_mode_loops(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")

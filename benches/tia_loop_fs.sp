@@ -1,0 +1,29 @@
+tia loop gain at the full-scale output of code 0
+*@loop pm_diff_deg xdut dm outp:XRF1.1,XCF1.2,XRS1.1,XCS1.1 outn:XRF2.1,XCF2.2,XRS2.1,XCS2.1 ugb=ugb_mhz
+*@loop pm_cm_deg xdut cm outp:XRF1.1,XCF1.2,XRS1.1,XCS1.1 outn:XRF2.1,XCF2.2,XRS2.1,XCS2.1 dc=cm_gain_db
+
+.option method=gear reltol=1e-4
+
+* SUPPLY AND BIAS
+vsup vdd 0 {vdd}
+vref vref 0 1.2
+ibias vdd ib_tia 2u
+
+xdut vdd 0 inp inn outp outn vref ib_tia tia
+
+* CORE OUTPUT STAND-INS
+cinp inp 0 50f
+cinn inn 0 50f
+rinp inp vref 50meg
+rinn inn vref 50meg
+* 1.6 uA differential over t(0) = 0.82 drives each output about 0.61 V from vref
+iinp 0 inp dc 0.976u
+iinn 0 inn dc -0.976u
+
+* DEMODULATOR AND FILTER
+* The chopper is held in its straight state.
+xchop vdd 0 outp outn chp chn vdd 0 0 vdd chopper
+xlpf chp chn fp fn 0 lpf
+cloadp fp 0 2p
+cloadn fn 0 2p
+.end
