@@ -9,6 +9,7 @@ module chop_seq (
     output logic       cx,
     output logic       cy,
     output logic       co,
+    output logic       guard,       // demodulator hold, high while clk is high and chopping
     output logic [4:0] trim
 );
 
@@ -44,6 +45,20 @@ module chop_seq (
       cy <= cy_next;
       co <= cx_next ^ cy_next;
     end
+
+  // DEMODULATOR GUARD
+  // guard is the exclusive-or of a rising-edge and a falling-edge register, never a gate on clk, so
+  // every edge of it comes from one register and the gate netlist cannot glitch on a clk edge.
+  logic guard_rise, guard_fall;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)              guard_rise <= 1'b0;
+    else if (run && chop_en) guard_rise <= ~guard_fall;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) guard_fall <= 1'b0;
+    else        guard_fall <= guard_rise;
+
+  assign guard = guard_rise ^ guard_fall;
 
   // TRIM REGISTER
   always_ff @(posedge clk or negedge rst_n)

@@ -11,7 +11,7 @@ TOP = "chop_seq"
 # port order of the subcircuit, as the macro top instantiates it
 INPUTS = ["trim_load", "trim_d[4]", "trim_d[3]", "trim_d[2]", "trim_d[1]", "trim_d[0]",
           "chop_state[1]", "chop_state[0]", "chop_en", "rst_n", "clk"]
-OUTPUTS = ["trim[4]", "trim[3]", "trim[2]", "trim[1]", "trim[0]", "co", "cy", "cx"]
+OUTPUTS = ["trim[4]", "trim[3]", "trim[2]", "trim[1]", "trim[0]", "guard", "co", "cy", "cx"]
 
 
 def port_bits(module):
@@ -49,9 +49,10 @@ def main(source, target):
             lines.append(f"{tag}a [{pins['A']} ~{pins['S']}] {tag}_a lg_and")
             lines.append(f"{tag}b [{pins['B']} {pins['S']}] {tag}_b lg_and")
             lines.append(f"{tag}y [{tag}_a {tag}_b] {pins['Y']} lg_or")
-        elif kind in ("$_DFF_PN0_", "$_DFF_PN1_"):
+        elif kind in ("$_DFF_PN0_", "$_DFF_PN1_", "$_DFF_NN0_", "$_DFF_NN1_"):
             set_pin, reset_pin = ("NULL", f"~{pins['R']}") if kind.endswith("0_") else (f"~{pins['R']}", "NULL")
-            lines.append(f"{tag} {pins['D']} {pins['C']} {set_pin} {reset_pin} {pins['Q']} {tag}_qb lg_dff")
+            clock = pins["C"] if kind[6] == "P" else f"~{pins['C']}"
+            lines.append(f"{tag} {pins['D']} {clock} {set_pin} {reset_pin} {pins['Q']} {tag}_qb lg_dff")
         else:
             raise SystemExit(f"{source}: cell {name} of type {kind} has no XSPICE mapping")
     used = "\n".join(lines)

@@ -8,7 +8,7 @@ module chop_seq_tb;
   logic [1:0] chop_state = 2'b00;
   logic [4:0] trim_d = 5'd0;
   logic       trim_load = 1'b0;
-  logic       cx, cy, co;
+  logic       cx, cy, co, guard;
   logic [4:0] trim;
 
   chop_seq dut (.*);
@@ -17,7 +17,7 @@ module chop_seq_tb;
 
   // CYCLE MODEL
   logic [1:0] model_sync;
-  logic       model_cx, model_cy, model_co;
+  logic       model_cx, model_cy, model_co, model_guard;
   logic [4:0] model_trim;
   integer     mismatches = 0;
   integer     reset_unknowns = 0;
@@ -25,12 +25,13 @@ module chop_seq_tb;
 
   task automatic model_reset;
     model_sync = 2'b00;
-    {model_cx, model_cy, model_co} = 3'b000;
+    {model_cx, model_cy, model_co, model_guard} = 4'b0000;
     model_trim = 5'd16;
   endtask
 
   task automatic model_edge;
     logic next_cx, next_cy;
+    model_guard = model_sync[1] && chop_en;
     if (model_sync[1]) begin
       next_cx = chop_en ? ~model_cy : chop_state[0];
       next_cy = chop_en ? model_cx : chop_state[1];
@@ -44,28 +45,32 @@ module chop_seq_tb;
 
   task automatic compare(input string where);
     checks++;
-    if ({cx, cy, co, trim} !== {model_cx, model_cy, model_co, model_trim}) begin
+    if ({cx, cy, co, guard, trim} !== {model_cx, model_cy, model_co, model_guard, model_trim}) begin
       mismatches++;
       if (mismatches <= 10)
-        $display("MISMATCH %s at %0t: got cx=%b cy=%b co=%b trim=%0d, expected %b %b %b %0d",
-                 where, $time, cx, cy, co, trim, model_cx, model_cy, model_co, model_trim);
+        $display("MISMATCH %s at %0t: got cx=%b cy=%b co=%b guard=%b trim=%0d, expected %b %b %b %b %0d",
+                 where, $time, cx, cy, co, guard, trim, model_cx, model_cy, model_co, model_guard,
+                 model_trim);
     end
   endtask
 
   task automatic count_unknowns;
-    logic [7:0] outputs;
-    outputs = {cx, cy, co, trim};
-    for (int bit_index = 0; bit_index < 8; bit_index++)
+    logic [8:0] outputs;
+    outputs = {cx, cy, co, guard, trim};
+    for (int bit_index = 0; bit_index < 9; bit_index++)
       if ($isunknown(outputs[bit_index])) reset_unknowns++;
   endtask
 
-  // one clk edge: inputs change after the falling edge, outputs are checked before the next
+  // one clk period: outputs are checked after each edge, inputs change after the falling edge
   task automatic cycle(input string where);
     @(posedge clk);
     model_edge();
     #100;
     compare(where);
     @(negedge clk);
+    model_guard = 1'b0;
+    #100;
+    compare({where, ", clk low"});
   endtask
 
   task automatic apply_reset;
