@@ -8,6 +8,7 @@ C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -520 0 0 {name=p3 lab=vdig}
 C {iopin.sym} -400 -480 0 0 {name=p4 lab=c}
+C {iopin.sym} -400 -280 0 0 {name=p9 lab=hold}
 C {iopin.sym} -400 -440 0 0 {name=p5 lab=p1}
 C {iopin.sym} -400 -400 0 0 {name=p6 lab=p1b}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=p2}
@@ -66,13 +67,13 @@ C {lab_pin.sym} 800 170 0 0 {name=l37 lab=p1}
 C {lab_pin.sym} 760 200 0 0 {name=l38 lab=d2}
 C {lab_pin.sym} 800 230 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 800 200 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=MPN1x w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 170 0 0 {name=l41 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=MPN1x w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 170 0 0 {name=l41 lab=t1}
 C {lab_pin.sym} 1020 200 0 0 {name=l42 lab=ia}
 C {lab_pin.sym} 1060 230 0 0 {name=l43 lab=s1}
 C {lab_pin.sym} 1060 200 0 0 {name=l44 lab=vdd}
-T {series pair, twice the inverter width} 1080 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 200 0 0 {name=MPN1d w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {series triple with the hold device, three times the inverter width} 1080 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 200 0 0 {name=MPN1d w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 0 {name=l45 lab=s1}
 C {lab_pin.sym} 1280 200 0 0 {name=l46 lab=d2}
 C {lab_pin.sym} 1320 230 0 0 {name=l47 lab=p1}
@@ -97,13 +98,13 @@ C {lab_pin.sym} 800 370 0 0 {name=l61 lab=p2}
 C {lab_pin.sym} 760 400 0 0 {name=l62 lab=d1}
 C {lab_pin.sym} 800 430 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 800 400 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 400 0 0 {name=MPN2x w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 370 0 0 {name=l65 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 400 0 0 {name=MPN2x w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 370 0 0 {name=l65 lab=t2}
 C {lab_pin.sym} 1020 400 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 1060 430 0 0 {name=l67 lab=s2}
 C {lab_pin.sym} 1060 400 0 0 {name=l68 lab=vdd}
-T {series pair, twice the inverter width} 1080 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 400 0 0 {name=MPN2d w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {series triple with the hold device, three times the inverter width} 1080 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 400 0 0 {name=MPN2d w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 0 {name=l69 lab=s2}
 C {lab_pin.sym} 1280 400 0 0 {name=l70 lab=d1}
 C {lab_pin.sym} 1320 430 0 0 {name=l71 lab=p2}
@@ -238,3 +239,82 @@ C {capa.sym} 1300 1400 0 0 {name=Cwp2b value=2f m=1 footprint=1206 device="ceram
 C {lab_pin.sym} 1300 1370 0 0 {name=l151 lab=p2b}
 C {lab_pin.sym} 1300 1430 0 0 {name=l152 lab=vss}
 T {wire load estimate} 1340 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MNHA w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l153 lab=ha}
+C {lab_pin.sym} -20 1600 0 0 {name=l154 lab=hold}
+C {lab_pin.sym} 20 1630 0 0 {name=l155 lab=vss}
+C {lab_pin.sym} 20 1600 0 0 {name=l156 lab=vss}
+T {hold level shifter, sized as MNA so both paths have the same delay} 40 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1600 0 0 {name=MNHB w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1570 0 0 {name=l157 lab=hb}
+C {lab_pin.sym} 240 1600 0 0 {name=l158 lab=vdig}
+C {lab_pin.sym} 280 1630 0 0 {name=l159 lab=hold}
+C {lab_pin.sym} 280 1600 0 0 {name=l160 lab=vss}
+T {as MNB} 300 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1600 0 0 {name=MPHA w=0.3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1570 0 0 {name=l161 lab=vdd}
+C {lab_pin.sym} 500 1600 0 0 {name=l162 lab=hb}
+C {lab_pin.sym} 540 1630 0 0 {name=l163 lab=ha}
+C {lab_pin.sym} 540 1600 0 0 {name=l164 lab=vdd}
+T {weak latch load} 560 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1600 0 0 {name=MPHB w=0.3u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1570 0 0 {name=l165 lab=vdd}
+C {lab_pin.sym} 760 1600 0 0 {name=l166 lab=ha}
+C {lab_pin.sym} 800 1630 0 0 {name=l167 lab=hb}
+C {lab_pin.sym} 800 1600 0 0 {name=l168 lab=vdd}
+T {weak latch load} 820 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1600 0 0 {name=MNIH w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1570 0 0 {name=l169 lab=ih}
+C {lab_pin.sym} 1020 1600 0 0 {name=l170 lab=ha}
+C {lab_pin.sym} 1060 1630 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 1060 1600 0 0 {name=l172 lab=vss}
+T {twice the inverter width, drives both gates} 1080 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1600 0 0 {name=MPIH w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1570 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} 1280 1600 0 0 {name=l174 lab=ha}
+C {lab_pin.sym} 1320 1630 0 0 {name=l175 lab=ih}
+C {lab_pin.sym} 1320 1600 0 0 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MNN1h w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l177 lab=p1}
+C {lab_pin.sym} -20 1800 0 0 {name=l178 lab=ih}
+C {lab_pin.sym} 20 1830 0 0 {name=l179 lab=vss}
+C {lab_pin.sym} 20 1800 0 0 {name=l180 lab=vss}
+T {hold pulls p1 off} 40 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1800 0 0 {name=MPN1h w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1770 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 240 1800 0 0 {name=l182 lab=ih}
+C {lab_pin.sym} 280 1830 0 0 {name=l183 lab=t1}
+C {lab_pin.sym} 280 1800 0 0 {name=l184 lab=vdd}
+T {series triple, three times the inverter width} 300 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1800 0 0 {name=MNN2h w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1770 0 0 {name=l185 lab=p2}
+C {lab_pin.sym} 500 1800 0 0 {name=l186 lab=ih}
+C {lab_pin.sym} 540 1830 0 0 {name=l187 lab=vss}
+C {lab_pin.sym} 540 1800 0 0 {name=l188 lab=vss}
+T {hold pulls p2 off} 560 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1800 0 0 {name=MPN2h w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1770 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 760 1800 0 0 {name=l190 lab=ih}
+C {lab_pin.sym} 800 1830 0 0 {name=l191 lab=t2}
+C {lab_pin.sym} 800 1800 0 0 {name=l192 lab=vdd}
+T {series triple, three times the inverter width} 820 1750 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1800 0 0 {name=Cwha value=2f m=1 footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 1770 0 0 {name=l193 lab=ha}
+C {lab_pin.sym} 1040 1830 0 0 {name=l194 lab=vss}
+T {wire load estimate} 1080 1750 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1800 0 0 {name=Cwhb value=2f m=1 footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1300 1770 0 0 {name=l195 lab=hb}
+C {lab_pin.sym} 1300 1830 0 0 {name=l196 lab=vss}
+T {wire load estimate} 1340 1750 0 0 0.2 0.2 {}
+C {capa.sym} 0 2000 0 0 {name=Cwih value=4f m=1 footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1970 0 0 {name=l197 lab=ih}
+C {lab_pin.sym} 0 2030 0 0 {name=l198 lab=vss}
+T {wire load estimate, routed to both gates} 40 1950 0 0 0.2 0.2 {}
+C {capa.sym} 260 2000 0 0 {name=Cwt1 value=2f m=1 footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 260 1970 0 0 {name=l199 lab=t1}
+C {lab_pin.sym} 260 2030 0 0 {name=l200 lab=vss}
+T {wire load estimate} 300 1950 0 0 0.2 0.2 {}
+C {capa.sym} 520 2000 0 0 {name=Cwt2 value=2f m=1 footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 520 1970 0 0 {name=l201 lab=t2}
+C {lab_pin.sym} 520 2030 0 0 {name=l202 lab=vss}
+T {wire load estimate} 560 1950 0 0 0.2 0.2 {}
