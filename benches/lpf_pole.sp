@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 vdig vdig 0 {vdig}
 vlow s_low 0 0
 xb_co co s_low vdig 0 sg13g2_buf_1
-xpg vdd 0 vdig co p1 p1b p2 p2b phase_gen
+xpg vdd 0 vdig co s_low p1 p1b p2 p2b phase_gen
 vcm cm 0 1.2
 vdrive inp cm dc 0 ac 0.5
 vdriven cm inn dc 0 ac 0.5

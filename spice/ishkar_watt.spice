@@ -11,37 +11,38 @@ alogic_in [trim_load trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 chop_state1 chop_st
 + [d_trim_load d_trim_d4 d_trim_d3 d_trim_d2 d_trim_d1 d_trim_d0 d_chop_state1 d_chop_state0 d_chop_en
 + d_rst_n d_clk] logic_in
 xlogic d_trim_load d_trim_d4 d_trim_d3 d_trim_d2 d_trim_d1 d_trim_d0 d_chop_state1 d_chop_state0 d_chop_en
-+ d_rst_n d_clk d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_co d_cy d_cx chop_seq_logic
-alogic_out [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_co d_cy d_cx]
-+ [l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_co l_cy l_cx] logic_out
++ d_rst_n d_clk d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_guard d_co d_cy d_cx chop_seq_logic
+alogic_out [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_guard d_co d_cy d_cx]
++ [l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_guard l_co l_cy l_cx] logic_out
 .model logic_in adc_bridge(in_low=0.4 in_high=0.8)
 .model logic_out dac_bridge(out_low=0 out_high={vdig} t_rise=0.2n t_fall=0.2n)
 
 xbuf_cx cx l_cx vdig vss sg13g2_buf_1
 xbuf_cy cy l_cy vdig vss sg13g2_buf_1
 xbuf_co co l_co vdig vss sg13g2_buf_1
+xbuf_g guard l_guard vdig vss sg13g2_buf_1
 xbuf_t0 trim0 l_trim0 vdig vss sg13g2_buf_1
 xbuf_t1 trim1 l_trim1 vdig vss sg13g2_buf_1
 xbuf_t2 trim2 l_trim2 vdig vss sg13g2_buf_1
 xbuf_t3 trim3 l_trim3 vdig vss sg13g2_buf_1
 xbuf_t4 trim4 l_trim4 vdig vss sg13g2_buf_1
 
-xanalog vdd vss vdig vref xp xn yp yn outp outn cx cy co trim4 trim3 trim2 trim1 trim0 ishkar_watt_analog
+xanalog vdd vss vdig vref xp xn yp yn outp outn cx cy co guard trim4 trim3 trim2 trim1 trim0 ishkar_watt_analog
 .ends ishkar_watt
 
 * ANALOG MACRO
-* cx, cy, co and trim4..0 are vdig-level logic outputs after their kit buffers.
-.subckt ishkar_watt_analog vdd vss vdig vref xp xn yp yn outp outn cx cy co trim4 trim3 trim2 trim1 trim0
+* cx, cy, co, guard and trim4..0 are vdig-level logic outputs after their kit buffers.
+.subckt ishkar_watt_analog vdd vss vdig vref xp xn yp yn outp outn cx cy co guard trim4 trim3 trim2 trim1 trim0
 
 * BIAS
 xbias vdd vss vdig vref trim0 trim1 trim2 trim3 trim4 ibias_a ibias_b ib_gmx ib_gmy ib_tia ib_core bias
 
 * INPUT CHOPPERS AND TRANSCONDUCTORS
-xpg_x vdd vss vdig cx px1 px1b px2 px2b phase_gen
+xpg_x vdd vss vdig cx vss px1 px1b px2 px2b phase_gen
 xch_x vdd vss xp xn xcp xcn px1 px1b px2 px2b chopper
 xgm_x vdd vss xcp xcn ib_gmx gxp gxn gm_x
 
-xpg_y vdd vss vdig cy py1 py1b py2 py2b phase_gen
+xpg_y vdd vss vdig cy vss py1 py1b py2 py2b phase_gen
 xch_y vdd vss yp yn ycp ycn py1 py1b py2 py2b chopper
 xgm_y vdd vss ycp ycn ib_gmy gyp gyn gm_y
 
@@ -50,7 +51,9 @@ xcore vdd vss gxp gxn gyp gyn ibias_a ibias_b ib_core iop ion tl_core
 xtia vdd vss iop ion tiap tian vref ib_tia tia
 
 * DEMODULATOR AND FILTER
-xpg_o vdd vss vdig co po1 po1b po2 po2b phase_gen
+* guard holds both phases off from each rising clk edge to the next falling one, so the filter
+* only sees the chain after it has settled.
+xpg_o vdd vss vdig co guard po1 po1b po2 po2b phase_gen
 xch_o vdd vss tiap tian demp demn po1 po1b po2 po2b chopper
 xlpf demp demn outp outn vss lpf
 
