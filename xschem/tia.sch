@@ -172,10 +172,10 @@ C {lab_pin.sym} 3220 490 0 1 {name=l125 lab=pbias}
 C {lab_pin.sym} 3180 520 0 0 {name=l126 lab=ib_tia}
 C {lab_pin.sym} 3220 550 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 3220 520 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RF1 w=0.5e-6 l=1606e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RF1 w=0.5e-6 l=1238e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 1 {name=l129 lab=outp}
 C {lab_pin.sym} 0 810 0 1 {name=l130 lab=inn}
-C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=RF2 w=0.5e-6 l=1606e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=RF2 w=0.5e-6 l=1238e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 750 0 1 {name=l131 lab=outn}
 C {lab_pin.sym} 320 810 0 1 {name=l132 lab=inp}
 C {sg13g2_pr/cap_cmim.sym} 640 780 0 0 {name=CF1 model=cap_cmim w=8.19e-6 l=8.19e-6 m=1 spiceprefix=X}
@@ -277,8 +277,8 @@ T {3 uA, Vgs holds the load drain above Vdsat} 2280 560 0 0 0.2 0.2 {}
 T {ib_tia diode unit, 2 uA in two, L=4u so MB3 copies well at high Vds} 2600 560 0 0 0.2 0.2 {}
 T {ib_tia diode unit} 2920 560 0 0 0.2 0.2 {}
 T {1 uA into the PMOS bias diode} 3240 560 0 0 0.2 0.2 {}
-T {Rf 0.83 MOhm, raised 18 % to centre the chopped gain at code 16} 40 820 0 0 0.2 0.2 {}
-T {Rf 0.83 MOhm, raised 18 % to centre the chopped gain at code 16} 360 820 0 0 0.2 0.2 {}
+T {Rf 0.63 MOhm, 0.625 MOhm times t(16), centres code 16 on 400 /V once the guard keeps settling out of the gain} 40 820 0 0 0.2 0.2 {}
+T {Rf 0.63 MOhm, 0.625 MOhm times t(16), centres code 16 on 400 /V once the guard keeps settling out of the gain} 360 820 0 0 0.2 0.2 {}
 T {Cf 0.10 pF keeps Rf Cf at 83 ns, bottom plate on the output} 680 820 0 0 0.2 0.2 {}
 T {Cf 0.10 pF keeps Rf Cf at 83 ns, bottom plate on the output} 1000 820 0 0 0.2 0.2 {}
 T {45 kOhm, above 1/gm of M5 so the zero sits in the left half plane} 1320 820 0 0 0.2 0.2 {}
