@@ -25,7 +25,7 @@ set num_threads=1
 * xspice gates drop trtol to 1 for the whole circuit otherwise
 set xtrtol=7
 option method=gear reltol=1e-3
-save v(xdut.xanalog.demp) v(xdut.xanalog.demn)
+save v(xdut.xanalog.demp) v(xdut.xanalog.demn) v(xdut.xanalog.tiap) v(xdut.xanalog.tian)
 tran 10n 50u uic
 let vout = v(xdut.xanalog.demp) - v(xdut.xanalog.demn)
 meas tran before avg vout from=35u to=40u
@@ -33,6 +33,15 @@ meas tran after avg vout from=47u to=50u
 let error = (after - vout) / (after - before)
 meas tran area integ error from=40u to=47u
 let b_ns = area * 1e9
-print b_ns
+
+* RESIDUAL AT THE END OF THE GUARD
+* Read at the TIA outputs, which the demodulator takes when it closes, 1.125 us after the step (the
+* guard at 45 % clk duty). The demodulator node here also carries the static filter's charging current.
+let vtia = v(xdut.xanalog.tiap) - v(xdut.xanalog.tian)
+meas tran tia_before avg vtia from=35u to=40u
+meas tran tia_after avg vtia from=47u to=50u
+meas tran tia_guard_end find vtia at=41.125u
+let residual_pct = abs(tia_after - tia_guard_end) / abs(tia_after - tia_before) * 100
+print b_ns residual_pct
 .endc
 .end
