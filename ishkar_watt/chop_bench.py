@@ -30,6 +30,8 @@ def main():
         readings = {key: measure.reading(times, values, FIRST_END + index * HOLD - measure.CX_PERIOD,
                                          FIRST_END + index * HOLD) for index, key in enumerate(order)}
         figures = measure.chop_figures(readings)
+        last_end = FIRST_END + (len(order) - 1) * HOLD
+        figures["ripple_mv"] = measure.ripple(times, values, last_end - measure.CX_PERIOD, last_end) * 1e3
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"chop bench: {error}", file=sys.stderr)
         return 1

@@ -39,6 +39,23 @@ def reading(times, values, start, stop):
     return area / (stop - start)
 
 
+def ripple(times, values, start, stop):
+    """Peak-to-peak of a piecewise-linear record over [start, stop], a whole number of cx periods."""
+    periods = (stop - start) / CX_PERIOD
+    if periods < 0.5 or abs(periods - round(periods)) > 1e-3:
+        raise MeasureError(f"ripple window of {(stop - start) * 1e6:.3f} us is not a whole number of "
+                           f"{CX_PERIOD * 1e6:.0f} us cx periods")
+    if len(times) < 2 or start < times[0] - 1e-12 or stop > times[-1] + 1e-12:
+        raise MeasureError(f"ripple window {start * 1e6:.2f} to {stop * 1e6:.2f} us lies outside the record")
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    for edge in (start, stop):
+        index = next(i for i in range(1, len(times)) if times[i] >= edge)
+        t0, t1 = times[index - 1], times[index]
+        weight = (edge - t0) / (t1 - t0) if t1 > t0 else 1.0
+        inside.append(values[index - 1] + weight * (values[index] - values[index - 1]))
+    return max(inside) - min(inside)
+
+
 def read_record(path):
     """Two-column record (time, value) as written by ngspice's wrdata."""
     times, values = [], []

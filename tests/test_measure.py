@@ -49,6 +49,35 @@ def test_one_co_period_would_read_the_square_term():
     assert area / (2 * measure.CLK_PERIOD) == pytest.approx(0.56)
 
 
+def triangle_record(peak, stop):
+    """A 1 V level with a 400 kHz triangle of the given peak on it, sampled every 0.625 us."""
+    times = [index * measure.CLK_PERIOD / 4 for index in range(int(stop / (measure.CLK_PERIOD / 4)) + 1)]
+    values = [1.0 + (0, peak, 0, -peak)[index % 4] for index in range(len(times))]
+    return times, values
+
+
+def test_ripple_peak_to_peak():
+    times, values = triangle_record(0.005, 40e-6)
+    assert measure.ripple(times, values, 20e-6, 30e-6) == pytest.approx(0.010)
+
+
+def test_ripple_sees_a_spike_between_samples():
+    times, values = triangle_record(0.0, 40e-6)
+    times += [25.1e-6, 25.11e-6, 25.12e-6]
+    values += [1.0, 1.03, 1.0]
+    order = sorted(range(len(times)), key=lambda i: times[i])
+    times, values = [times[i] for i in order], [values[i] for i in order]
+    assert measure.ripple(times, values, 20e-6, 30e-6) == pytest.approx(0.03)
+
+
+def test_ripple_refuses_a_partial_window():
+    times, values = triangle_record(0.005, 40e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(times, values, 20e-6, 25e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(times, values, 35e-6, 45e-6)
+
+
 def test_reading_outside_record_fails():
     times, values = square_record(0, 20e-6)
     with pytest.raises(measure.MeasureError):
