@@ -57,7 +57,7 @@ def stimulus(y_signs, codes):
 def run_readings(header, cells, folder, name, y_signs, codes):
     lines, stop = stimulus(y_signs, codes)
     deck = "\n".join([f"ishkar-watt trim {name}", header, cells, spice.inline(FIXTURE)] + lines + [
-        ".control", "set num_threads=1", "set xtrtol=7", "option method=gear reltol=1e-3",
+        ".control", "set num_threads=1", "set xtrtol=7", "option method=gear reltol=1e-4",
         "save v(outp) v(outn) v(xdut.co)", f"tran 200n {stop:.9g} uic", "let vout = v(outp) - v(outn)",
         f"wrdata {name}.dat vout",
         # a frozen sequencer fails the run instead of reading a wrong gain
