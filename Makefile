@@ -4,8 +4,10 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/spice/%.spice)
 PYTHON     ?= python3
 CORNERS    := tt slow_cold fast_hot
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE       := signoff/tl_core.toml
 
-.PHONY: all netlists rtl typ corners mc trim test signoff clean logic-bench
+.PHONY: all netlists rtl typ corners mc trim test signoff clean logic-bench layout pex post
 
 all: netlists rtl
 
@@ -71,3 +73,24 @@ logic-bench: build/rtl/chop_seq_tb.vvp
 build/rtl/chop_seq_tb.vvp: rtl/chop_seq.sv tests/rtl/chop_seq_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s chop_seq_tb $^
+
+# LAYOUT
+# The drawn core: Magic draws it, signoff extracts and matches it, and the core's benches rerun on it.
+layout: build/layout/tl_core.gds
+
+build/layout/tl_core.gds: layout/tl_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+pex: layout netlists
+	signoff extract $(CORE)
+
+post: pex all
+	for corner in $(CORNERS); do \
+		signoff sim $(CORE) core_dc --corner $$corner || exit 1; \
+	done
+	signoff sim $(CONFIG) dcgrid --corner tt
+	signoff sim $(CONFIG) chop --corner tt --samples 0
+
+doc/tl_core.png: build/layout/tl_core.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
