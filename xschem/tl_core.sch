@@ -686,56 +686,3 @@ C {lab_pin.sym} 6420 880 0 0 {name=l264 lab=qb}
 T {output cascode} 6500 820 0 0 0.2 0.2 {}
 T {Loop W/L 0.375 balances moderate inversion at 0.4 uA against mobility reduction at 3.6 uA.
 W/L 0.25 or 1 gives two to three times the core nonlinearity.} 3920 -620 0 0 0.25 0.25 {}
-T {WIRE LOADS} 7120 -520 0 0 0.4 0.4 {}
-C {capa.sym} 7200 -400 0 0 {name=Cw1 m=1 value=8f}
-C {lab_pin.sym} 7200 -430 0 0 {name=l265 lab=xa}
-C {lab_pin.sym} 7200 -370 0 0 {name=l266 lab=vss}
-T {wire load estimate} 7260 -410 0 0 0.2 0.2 {}
-C {capa.sym} 7200 -280 0 0 {name=Cw2 m=1 value=8f}
-C {lab_pin.sym} 7200 -310 0 0 {name=l267 lab=xb}
-C {lab_pin.sym} 7200 -250 0 0 {name=l268 lab=vss}
-T {wire load estimate} 7260 -290 0 0 0.2 0.2 {}
-C {capa.sym} 7200 -160 0 0 {name=Cw3 m=1 value=6f}
-C {lab_pin.sym} 7200 -190 0 0 {name=l269 lab=oa}
-C {lab_pin.sym} 7200 -130 0 0 {name=l270 lab=vss}
-T {wire load estimate} 7260 -170 0 0 0.2 0.2 {}
-C {capa.sym} 7200 -40 0 0 {name=Cw4 m=1 value=6f}
-C {lab_pin.sym} 7200 -70 0 0 {name=l271 lab=ob}
-C {lab_pin.sym} 7200 -10 0 0 {name=l272 lab=vss}
-T {wire load estimate} 7260 -50 0 0 0.2 0.2 {}
-C {capa.sym} 7200 80 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 7200 50 0 0 {name=l273 lab=nba}
-C {lab_pin.sym} 7200 110 0 0 {name=l274 lab=vss}
-T {wire load estimate} 7260 70 0 0 0.2 0.2 {}
-C {capa.sym} 7200 200 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 7200 170 0 0 {name=l275 lab=nbb}
-C {lab_pin.sym} 7200 230 0 0 {name=l276 lab=vss}
-T {wire load estimate} 7260 190 0 0 0.2 0.2 {}
-C {capa.sym} 7200 320 0 0 {name=Cw7 m=1 value=4f}
-C {lab_pin.sym} 7200 290 0 0 {name=l277 lab=ra}
-C {lab_pin.sym} 7200 350 0 0 {name=l278 lab=vss}
-T {wire load estimate} 7260 310 0 0 0.2 0.2 {}
-C {capa.sym} 7200 440 0 0 {name=Cw8 m=1 value=4f}
-C {lab_pin.sym} 7200 410 0 0 {name=l279 lab=rb}
-C {lab_pin.sym} 7200 470 0 0 {name=l280 lab=vss}
-T {wire load estimate} 7260 430 0 0 0.2 0.2 {}
-C {capa.sym} 7200 560 0 0 {name=Cw9 m=1 value=4f}
-C {lab_pin.sym} 7200 530 0 0 {name=l281 lab=rxp}
-C {lab_pin.sym} 7200 590 0 0 {name=l282 lab=vss}
-T {wire load estimate} 7260 550 0 0 0.2 0.2 {}
-C {capa.sym} 7200 680 0 0 {name=Cw10 m=1 value=4f}
-C {lab_pin.sym} 7200 650 0 0 {name=l283 lab=ryp}
-C {lab_pin.sym} 7200 710 0 0 {name=l284 lab=vss}
-T {wire load estimate} 7260 670 0 0 0.2 0.2 {}
-C {capa.sym} 7200 800 0 0 {name=Cw11 m=1 value=4f}
-C {lab_pin.sym} 7200 770 0 0 {name=l285 lab=ryn}
-C {lab_pin.sym} 7200 830 0 0 {name=l286 lab=vss}
-T {wire load estimate} 7260 790 0 0 0.2 0.2 {}
-C {capa.sym} 7200 920 0 0 {name=Cw12 m=1 value=10f}
-C {lab_pin.sym} 7200 890 0 0 {name=l287 lab=vcp}
-C {lab_pin.sym} 7200 950 0 0 {name=l288 lab=vss}
-T {wire load estimate} 7260 910 0 0 0.2 0.2 {}
-C {capa.sym} 7200 1040 0 0 {name=Cw13 m=1 value=10f}
-C {lab_pin.sym} 7200 1010 0 0 {name=l289 lab=ib_core}
-C {lab_pin.sym} 7200 1070 0 0 {name=l290 lab=vss}
-T {wire load estimate} 7260 1030 0 0 0.2 0.2 {}
