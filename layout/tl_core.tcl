@@ -64,7 +64,7 @@ set well_gap 2.0       ;# NW.b1 asks 1.8 between wells of different nets
 set ring 0.36          ;# tap rings, so that their ThickGateOx is 0.86 wide (TGO.f)
 set tap_margin_x 0.3   ;# PMOS diffusion to its own n-tap ring
 set tap_margin_y 0.8
-set track_pitch 1.2
+set track_pitch 2.0
 set channel_margin 1.0
 set array_gap 1.5
 set trunk_pitch 2.5
@@ -196,6 +196,7 @@ proc draw_channel {stubs y0} {
         set y [expr {$y0 + $index * $track_pitch}]
         set xmin 1e9
         set xmax -1e9
+        set xs {}
         foreach stub $stubs {
             lassign $stub stub_net x ys
             if {$stub_net ne $net} continue
@@ -205,10 +206,11 @@ proc draw_channel {stubs y0} {
                 rect metal2 [expr {$x - 0.1}] $ys [expr {$x + 0.1}] [expr {$y + 0.15}]
             }
             via via2 $x $y
+            lappend xs $x
             set xmin [expr {min($xmin, $x)}]
             set xmax [expr {max($xmax, $x)}]
         }
-        lappend tracks [list $net $y $xmin $xmax]
+        lappend tracks [list $net $y $xmin $xmax $xs]
         incr index
     }
 }
@@ -412,26 +414,57 @@ lassign [draw_row p $cascodes_p [expr {$y + $array_gap}]] y row_width
 set width [expr {max($width, $row_width)}]
 
 # TRUNKS
-# One Metal4 trunk a net, for nets in more than one channel and for every port
-set trunk_x [expr {$width + 2.0}]
+# One Metal4 trunk a net, for nets in more than one channel and for every port. Each trunk runs
+# over the arrays near the median of its net's stubs, which keeps the Metal3 tracks short.
+set trunks {}
 foreach net [lsort -unique [lmap track $tracks {lindex $track 0}]] {
-    set ys [lmap track $tracks {expr {[lindex $track 0] eq $net ? [lindex $track 1] : [continue]}}]
-    set is_port [expr {$net in $ports}]
-    if {[llength $ys] < 2 && !$is_port} {
-        foreach track $tracks {
-            lassign $track track_net ty xmin xmax
-            if {$track_net eq $net} {
-                rect metal3 [expr {$xmin - 0.15}] [expr {$ty - 0.15}] [expr {$xmax + 0.15}] [expr {$ty + 0.15}]
-            }
-        }
+    set xs {}
+    set ys {}
+    foreach track $tracks {
+        if {[lindex $track 0] ne $net} continue
+        lappend ys [lindex $track 1]
+        lappend xs {*}[lindex $track 4]
+    }
+    if {[llength $ys] < 2 && !($net in $ports)} {
+        lappend trunks [list $net "" $ys]
         continue
     }
+    set xs [lsort -real $xs]
+    lappend trunks [list $net [lindex $xs [expr {[llength $xs] / 2}]] $ys]
+}
+
+# spread the trunks to their pitch, in the order of their wished positions
+set placed {}
+set previous -1e9
+foreach trunk [lsort -real -index 1 [lmap trunk $trunks {expr {[lindex $trunk 1] eq "" ? [continue] : $trunk}}]] {
+    lassign $trunk net x ys
+    set x [expr {max($x, $previous + $trunk_pitch)}]
+    set x [expr {round($x * 100) / 100.0}]
+    lappend placed [list $net $x $ys]
+    set previous $x
+}
+
+foreach trunk $trunks {
+    lassign $trunk net x ys
+    if {$x ne ""} continue
+    foreach track $tracks {
+        lassign $track track_net ty xmin xmax
+        if {$track_net eq $net} {
+            rect metal3 [expr {$xmin - 0.15}] [expr {$ty - 0.15}] [expr {$xmax + 0.15}] [expr {$ty + 0.15}]
+        }
+    }
+}
+foreach trunk $placed {
+    lassign $trunk net trunk_x ys
     foreach track $tracks {
         lassign $track track_net ty xmin xmax
         if {$track_net ne $net} continue
-        rect metal3 [expr {$xmin - 0.15}] [expr {$ty - 0.15}] [expr {$trunk_x + 0.15}] [expr {$ty + 0.15}]
+        set x1 [expr {min($xmin, $trunk_x) - 0.15}]
+        set x2 [expr {max($xmax, $trunk_x, $x1 + 0.5) + 0.15}]
+        rect metal3 $x1 [expr {$ty - 0.15}] $x2 [expr {$ty + 0.15}]
         via via3 $trunk_x $ty
     }
+    set is_port [expr {$net in $ports}]
     set ytop [expr {$is_port ? $y + 2.0 : [tcl::mathfunc::max {*}$ys] + 0.15}]
     rect metal4 [expr {$trunk_x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$trunk_x + 0.15}] $ytop
     if {$is_port} {
@@ -439,7 +472,6 @@ foreach net [lsort -unique [lmap track $tracks {lindex $track 0}]] {
         label $net c metal4
         port make [expr {[lsearch $ports $net] + 1}]
     }
-    set trunk_x [expr {$trunk_x + $trunk_pitch}]
 }
 
 # OUTPUT
