@@ -32,26 +32,24 @@ array set pins {
 }
 set ports {vdd vss gxp gxn gyp gyn ibias_a ibias_b ib_core iop ion}
 
-# ARRAYS
-# name, type, unit W, unit L, row 0 from left to right. Row 1 repeats row 0 in reverse, so the
-# two units of every device sit point-symmetric about the array centre.
-set arrays {
-    {gm_mirror    n 0.5 4  {MIxp MN1 MN4 MIxn MN5 MIyp MN2 MN7 MIyn MN3 MN6}}
-    {loop_bias    n 1   4  {MDa MSa MDb MSb}}
-    {output_n     n 2   4  {MOa MOa1 MOa2 MOb MOb1 MOb2}}
-    {reference_p  p 4   4  {MRxp MP1 MRyp MP2 MP3 MRyn MP4}}
-    {output_p     p 4   4  {MRa MQa MRb MQb}}
-    {loop_a       p 3   16 {M3a M4a M1a M2a MCa MKa}}
-    {loop_b       p 3   16 {M3b M4b M1b M2b MCb MKb}}
-}
-
-# Unmatched devices, one row each with no dummies: name, W, L
-set cascodes_n {
-    {MK1 0.5 8} {MK2 0.5 8} {MN1c 4 1} {MN2c 4 1} {MN3c 4 1} {MN4c 4 1} {MN5c 4 1} {MN6c 4 1}
-    {MN7c 4 1} {MOac 4 1} {MOa1c 4 1} {MOa2c 4 1} {MObc 4 1} {MOb1c 4 1} {MOb2c 4 1}
-}
-set cascodes_p {
-    {MK3 1 4} {MP1c 8 1} {MP2c 8 1} {MP3c 8 1} {MP4c 8 1} {MQac 8 1} {MQbc 8 1}
+# FLOORPLAN
+# From the bottom up, each block next to the blocks that share its nets, to keep the trunks short.
+# An array gives its name, type, unit W and L and row 0 from left to right. Row 1 repeats row 0 in
+# reverse, so the two units of every device sit point-symmetric about the array centre. A row of
+# unmatched devices gives name, W and L of each, and has no dummies.
+set floorplan {
+    {array gm_mirror   n 0.5 4  {MIxp MN1 MN4 MIxn MN5 MIyp MN2 MN7 MIyn MN3 MN6}}
+    {row   n {{MK1 0.5 8} {MK2 0.5 8} {MN1c 4 1} {MN2c 4 1} {MN3c 4 1} {MN4c 4 1} {MN5c 4 1}
+              {MN6c 4 1} {MN7c 4 1}}}
+    {row   p {{MK3 1 4} {MP1c 8 1} {MP2c 8 1} {MP3c 8 1} {MP4c 8 1}}}
+    {array reference_p p 4   4  {MRxp MP1 MRyp MP2 MP3 MRyn MP4}}
+    {array loop_a      p 3   16 {M3a M4a M1a M2a MCa MKa}}
+    {array loop_b      p 3   16 {M3b M4b M1b M2b MCb MKb}}
+    {array loop_bias   n 1   4  {MDa MSa MDb MSb}}
+    {array output_n    n 2   4  {MOa MOa1 MOa2 MOb MOb1 MOb2}}
+    {row   n {{MOac 4 1} {MOa1c 4 1} {MOa2c 4 1} {MObc 4 1} {MOb1c 4 1} {MOb2c 4 1}}}
+    {row   p {{MQac 8 1} {MQbc 8 1}}}
+    {array output_p    p 4   4  {MRa MQa MRb MQb}}
 }
 
 # SPACINGS (um)
@@ -401,17 +399,18 @@ cellname rename (UNNAMED) tl_core
 load tl_core
 box values 0 0 0 0
 
-set y 0
+set y [expr {-$array_gap}]
 set width 0
-lassign [draw_row n $cascodes_n $y] y row_width
-set width [expr {max($width, $row_width)}]
-foreach spec $arrays {
-    lassign $spec name type w l row0
-    lassign [draw_array $name $type $w $l $row0 [expr {$y + $array_gap}]] y array_width
-    set width [expr {max($width, $array_width)}]
+foreach block $floorplan {
+    if {[lindex $block 0] eq "array"} {
+        lassign $block kind name type w l row0
+        lassign [draw_array $name $type $w $l $row0 [expr {$y + $array_gap}]] y block_width
+    } else {
+        lassign $block kind type devices
+        lassign [draw_row $type $devices [expr {$y + $array_gap}]] y block_width
+    }
+    set width [expr {max($width, $block_width)}]
 }
-lassign [draw_row p $cascodes_p [expr {$y + $array_gap}]] y row_width
-set width [expr {max($width, $row_width)}]
 
 # TRUNKS
 # One Metal4 trunk a net, for nets in more than one channel and for every port. Each trunk runs
@@ -465,7 +464,7 @@ foreach trunk $placed {
         via via3 $trunk_x $ty
     }
     set is_port [expr {$net in $ports}]
-    set ytop [expr {$is_port ? $y + 2.0 : [tcl::mathfunc::max {*}$ys] + 0.15}]
+    set ytop [expr {[tcl::mathfunc::max {*}$ys] + ($is_port ? 1.5 : 0.15)}]
     rect metal4 [expr {$trunk_x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$trunk_x + 0.15}] $ytop
     if {$is_port} {
         box values [expr {$trunk_x - 0.15}] [expr {$ytop - 1.0}] [expr {$trunk_x + 0.15}] $ytop
