@@ -1,6 +1,3 @@
-# Batch Magic script: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/tl_core.tcl
-# Run from the project root. Writes build/layout/tl_core.gds.
-
 # DEVICES
 # Drain, gate, source and bulk of each schematic device. Every matched device is drawn as the two
 # units _1 and _2 of the schematic.
