@@ -125,7 +125,7 @@ C {lab_pin.sym} 660 490 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 620 520 0 0 {name=l74 lab=pushp}
 C {lab_pin.sym} 660 550 0 1 {name=l75 lab=outp}
 C {lab_pin.sym} 660 520 0 1 {name=l76 lab=vdd}
-T {pull-up 2.5 uA, covers Rf and the sense resistor up to 1 V of swing} 680 560 0 0 0.2 0.2 {}
+T {pull-up 2.5 uA, covers Rf and the sense resistor up to 1.1 V of swing} 680 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 520 0 0 {name=ML2 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 940 520 0 0 {name=l78 lab=pushn}
@@ -152,22 +152,22 @@ C {lab_pin.sym} 2220 520 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 2260 550 0 1 {name=l91 lab=pushn}
 C {lab_pin.sym} 2260 520 0 1 {name=l92 lab=vdd}
 T {triode, as MAB1} 2280 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2560 520 0 0 {name=RZ1 w=0.5e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 520 0 0 {name=RZ1 w=0.5e-6 l=330e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2560 490 0 1 {name=l93 lab=millerp}
 C {lab_pin.sym} 2560 550 0 1 {name=l94 lab=firstp}
-T {152 kOhm nulling, about four times 1/gm of M5, puts the zero near 6 MHz in the left half plane} 2600 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2880 520 0 0 {name=RZ2 w=0.5e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {168 kOhm nulling, about five times 1/gm of M5, puts the zero near 6 MHz in the left half plane} 2600 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2880 520 0 0 {name=RZ2 w=0.5e-6 l=330e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2880 490 0 1 {name=l95 lab=millern}
 C {lab_pin.sym} 2880 550 0 1 {name=l96 lab=firstn}
-T {152 kOhm nulling, as RZ1} 2920 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 520 0 0 {name=CC1 model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+T {168 kOhm nulling, as RZ1} 2920 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 520 0 0 {name=CC1 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 490 0 1 {name=l97 lab=millerp}
 C {lab_pin.sym} 3200 550 0 1 {name=l98 lab=outp}
-T {Miller 0.18 pF, loop crossover near 5 MHz at tt} 3240 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3520 520 0 0 {name=CC2 model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+T {Miller 0.20 pF, loop crossover near 5 MHz at tt} 3240 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3520 520 0 0 {name=CC2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3520 490 0 1 {name=l99 lab=millern}
 C {lab_pin.sym} 3520 550 0 1 {name=l100 lab=outn}
-T {Miller 0.18 pF} 3560 560 0 0 0.2 0.2 {}
+T {Miller 0.20 pF} 3560 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RF1 w=0.5e-6 l=1238e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 1 {name=l101 lab=outp}
 C {lab_pin.sym} 0 810 0 1 {name=l102 lab=inn}
@@ -184,22 +184,22 @@ C {sg13g2_pr/cap_cmim.sym} 960 780 0 0 {name=CF2 model=cap_cmim w=8.9e-6 l=8.9e-
 C {lab_pin.sym} 960 750 0 1 {name=l107 lab=inp}
 C {lab_pin.sym} 960 810 0 1 {name=l108 lab=outn}
 T {Cf 0.12 pF} 1000 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RS1 w=0.5e-6 l=2953e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RS1 w=0.5e-6 l=3937e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1010 0 1 {name=l109 lab=outp}
 C {lab_pin.sym} 0 1070 0 1 {name=l110 lab=cm}
-T {1.5 MOhm CM sense, linear at any swing and 0.73 uA of load at 1.1 V} 40 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 1040 0 0 {name=RS2 w=0.5e-6 l=2953e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2 MOhm CM sense, linear at any swing and 0.55 uA of load at 1.1 V} 40 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 1040 0 0 {name=RS2 w=0.5e-6 l=3937e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 1010 0 1 {name=l111 lab=outn}
 C {lab_pin.sym} 320 1070 0 1 {name=l112 lab=cm}
-T {1.5 MOhm CM sense} 360 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1040 0 0 {name=CS1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {2 MOhm CM sense} 360 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 1040 0 0 {name=CS1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 1010 0 1 {name=l113 lab=outp}
 C {lab_pin.sym} 640 1070 0 1 {name=l114 lab=cm}
-T {0.1 pF carries the CM sense above the resistors' own pole} 680 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 1040 0 0 {name=CS2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {0.12 pF carries the CM sense above the resistors' own pole} 680 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 1040 0 0 {name=CS2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 1010 0 1 {name=l115 lab=outn}
 C {lab_pin.sym} 960 1070 0 1 {name=l116 lab=cm}
-T {0.1 pF, as CS1} 1000 1080 0 0 0.2 0.2 {}
+T {0.12 pF, as CS1} 1000 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1040 0 0 {name=MA1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1010 0 1 {name=l117 lab=cmtail}
 C {lab_pin.sym} 1260 1040 0 0 {name=l118 lab=cm}
