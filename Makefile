@@ -75,8 +75,10 @@ build/layout/tl_core.gds: layout/tl_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
+# The macro's benches simulate the extraction without its tied-off dummies, which only cost run time.
 pex: layout netlists
 	signoff extract $(CORE)
+	$(PYTHON) tools/drop_shorted.py build/extracted/tl_core.spice build/pex/tl_core.spice
 
 post: pex all
 	for corner in $(CORNERS); do \

@@ -18,7 +18,7 @@ def main():
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     lines = spice.inline(Path(DECK).read_text()).splitlines()
     try:
-        log = spice.run("\n".join([lines[0], header, cells] + lines[1:]) + "\n", folder, "chop")
+        log = spice.run_ladder("\n".join([lines[0], header, cells] + lines[1:]) + "\n", folder, "chop")
         supply = re.search(r"^supply_ua\s*=\s*(\S+)", log, re.MULTILINE)
         if not supply:
             raise measure.MeasureError("the deck printed no supply_ua")

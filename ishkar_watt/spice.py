@@ -3,7 +3,9 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -52,6 +54,35 @@ def run(deck_text, folder, name, timeout=1800):
         detail = bad[0] if bad else f"exit {result.returncode}"
         raise SimulationError(f"{name}: {detail} (log {log})")
     return text
+
+
+# TOLERANCE LADDER
+# The sampled chopped benches start loose to keep CI inside its CPU budget. A run that stops with a
+# timestep too small (always at vref so far) is repeated at the next rung; the readings of the first
+# two rungs agreed within 0.01 % of gain on the chop bench at tt.
+LADDER = [(2e-3, 15), (1e-3, 7), (1e-4, 7)]
+
+
+def with_tolerance(deck_text, reltol, xtrtol):
+    text, found = re.subn(r"(?m)^set xtrtol=\S+$", f"set xtrtol={xtrtol}", deck_text)
+    text, options = re.subn(r"(?m)^(\.?option method=gear) reltol=\S+$", rf"\1 reltol={reltol:g}", text)
+    if found != 1 or options != 1:
+        raise SimulationError("a ladder deck needs exactly one xtrtol line and one gear reltol option")
+    return text
+
+
+def run_ladder(deck_text, folder, name, timeout=1800):
+    """Run a deck down the tolerance ladder until it reaches its end; other errors stop at once."""
+    for rung, (reltol, xtrtol) in enumerate(LADDER):
+        try:
+            return run(with_tolerance(deck_text, reltol, xtrtol), folder, name, timeout)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or rung == len(LADDER) - 1:
+                raise
+            kept = Path(folder) / f"{name}.reltol{reltol:g}.log"
+            shutil.copyfile(Path(folder) / f"{name}.log", kept)
+            print(f"{name}: stopped at reltol {reltol:g} ({error}), rerun at {LADDER[rung + 1][0]:g}",
+                  file=sys.stderr)
 
 
 def read_columns(path):

@@ -59,13 +59,13 @@ def stimulus(y_signs, codes):
 def run_readings(header, cells, folder, name, y_signs, codes):
     lines, stop = stimulus(y_signs, codes)
     deck = "\n".join([f"ishkar-watt trim {name}", header, cells, spice.inline(FIXTURE)] + lines + [
-        ".control", "set num_threads=1", "set xtrtol=7", "option method=gear reltol=1e-3",
+        ".control", "set num_threads=1", "set xtrtol=15", "option method=gear reltol=2e-3",
         f"save v(outp) v(outn) v(xdut.co) v({TIA_P}) v({TIA_N})", f"tran 200n {stop:.9g} uic",
         "let vout = v(outp) - v(outn)", f"wrdata {name}.dat vout", f"wrdata {name}_tia.dat v({TIA_P}) v({TIA_N})",
         # a frozen sequencer fails the run instead of reading a wrong gain
         f"meas tran co_running when v(xdut.co)=0.6 cross={int((stop - 20e-6) / 2.5e-6) - 4}",
         "quit", ".endc", ".end"]) + "\n"
-    spice.run(deck, folder, name)
+    spice.run_ladder(deck, folder, name)
     times, values = measure.read_record(Path(folder) / f"{name}.dat")
     windows = [(START + (k + 1) * HOLD - measure.CX_PERIOD, START + (k + 1) * HOLD) for k in range(len(y_signs))]
     readings = [measure.reading(times, values, start, stop) for start, stop in windows]

@@ -168,14 +168,14 @@ C {sg13g2_pr/cap_cmim.sym} 3520 520 0 0 {name=CC2 model=cap_cmim w=11.5e-6 l=11.
 C {lab_pin.sym} 3520 490 0 1 {name=l99 lab=millern}
 C {lab_pin.sym} 3520 550 0 1 {name=l100 lab=outn}
 T {Miller 0.20 pF} 3560 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RF1 w=0.5e-6 l=1238e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RF1 w=0.5e-6 l=1304e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 1 {name=l101 lab=outp}
 C {lab_pin.sym} 0 810 0 1 {name=l102 lab=inn}
-T {Rf 0.629 MOhm, 0.625 MOhm times t(16), 0.5 um wide for about 60 fF an end} 40 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=RF2 w=0.5e-6 l=1238e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rf 0.66 MOhm centres code 16 on 400 /V at tt with the drawn core, 0.5 um wide for about 60 fF an end} 40 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=RF2 w=0.5e-6 l=1304e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 750 0 1 {name=l103 lab=outn}
 C {lab_pin.sym} 320 810 0 1 {name=l104 lab=inp}
-T {Rf 0.629 MOhm} 360 820 0 0 0.2 0.2 {}
+T {Rf 0.66 MOhm} 360 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 780 0 0 {name=CF1 model=cap_cmim w=8.9e-6 l=8.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 750 0 1 {name=l105 lab=inn}
 C {lab_pin.sym} 640 810 0 1 {name=l106 lab=outp}

@@ -1,0 +1,69 @@
+import pytest
+
+from ishkar_watt import spice
+
+DECK = "title\n.control\nset xtrtol=15\noption method=gear reltol=2e-3\ntran 1n 1u\n.endc\n.end\n"
+
+
+def test_tolerance_is_rewritten():
+    text = spice.with_tolerance(DECK, 1e-4, 7)
+    assert "set xtrtol=7\n" in text and "option method=gear reltol=0.0001\n" in text
+
+
+def test_tolerance_needs_its_lines():
+    with pytest.raises(spice.SimulationError):
+        spice.with_tolerance(DECK.replace("set xtrtol=15\n", ""), 1e-3, 7)
+
+
+def test_ladder_reruns_only_after_a_timestep_stop(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(text, folder, name, timeout=1800):
+        decks.append(text)
+        (tmp_path / f"{name}.log").write_text("log\n")
+        if len(decks) == 1:
+            raise spice.SimulationError("chop: doAnalyses: TRAN:  Timestep too small; time = 1e-5")
+        return "done"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    assert spice.run_ladder(DECK, tmp_path, "chop") == "done"
+    assert "reltol=0.002" in decks[0] and "reltol=0.001" in decks[1] and "xtrtol=7" in decks[1]
+    assert (tmp_path / "chop.reltol0.002.log").exists()
+
+
+def test_ladder_stops_on_other_errors(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(text, folder, name, timeout=1800):
+        calls.append(text)
+        raise spice.SimulationError("chop: singular matrix")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        spice.run_ladder(DECK, tmp_path, "chop")
+    assert len(calls) == 1
+
+
+def test_ladder_gives_up_after_its_last_rung(tmp_path, monkeypatch):
+    def fake_run(text, folder, name, timeout=1800):
+        (tmp_path / f"{name}.log").write_text("log\n")
+        raise spice.SimulationError("chop: timestep too small")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        spice.run_ladder(DECK, tmp_path, "chop")
+
+
+def test_only_tied_off_dummies_are_dropped():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("drop_shorted", spice.ROOT / "tools/drop_shorted.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    text = ("X0 p2 rxp vdd vdd sg13_hv_pmos w=4u l=4u\n"
+            "X1 vdd vdd vdd vdd sg13_hv_pmos w=3u l=16u\n"
+            "X2 vss vss vss vss sg13_hv_nmos w=2u l=4u\n"
+            "X3 vss vss vss vdd sg13_hv_pmos w=2u l=4u\n"
+            "C0 vdd vss 1f\n")
+    kept, dropped = module.drop_shorted(text)
+    assert dropped == 2
+    assert "X0 " in kept and "X3 " in kept and "C0 " in kept and "X1 " not in kept and "X2 " not in kept
