@@ -12,8 +12,8 @@ vyn ys_n 0 sin(1.65 -0.025 11k)
 set num_threads=1
 * xspice gates drop trtol to 1 for the whole circuit otherwise
 set xtrtol=7
-* at reltol 1e-3 the run stopped with a timestep too small at vref before its window ended
-option method=gear reltol=1e-4
+* a run that stops with a timestep too small is repeated at reltol 1e-4 (tools/deck.py --ladder)
+option method=gear reltol=1e-3
 save v(outp) v(outn) v(xdut.co)
 tran 200n 1.1m uic
 let vout = v(outp) - v(outn)

@@ -71,17 +71,27 @@ def with_tolerance(deck_text, reltol, xtrtol):
     return text
 
 
+def deck_tolerance(deck_text):
+    reltol = re.search(r"(?m)^\.?option method=gear reltol=(\S+)$", deck_text)
+    xtrtol = re.search(r"(?m)^set xtrtol=(\S+)$", deck_text)
+    if not reltol or not xtrtol:
+        raise SimulationError("a ladder deck needs exactly one xtrtol line and one gear reltol option")
+    return float(reltol.group(1)), int(xtrtol.group(1))
+
+
 def run_ladder(deck_text, folder, name, timeout=1800):
-    """Run a deck down the tolerance ladder until it reaches its end; other errors stop at once."""
-    for rung, (reltol, xtrtol) in enumerate(LADDER):
+    """Run a deck at its own tolerance, then down the tighter rungs of the ladder after a timestep stop."""
+    own = deck_tolerance(deck_text)
+    rungs = [own] + [rung for rung in LADDER if rung[0] < own[0]]
+    for index, (reltol, xtrtol) in enumerate(rungs):
         try:
             return run(with_tolerance(deck_text, reltol, xtrtol), folder, name, timeout)
         except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or rung == len(LADDER) - 1:
+            if "timestep too small" not in str(error).lower() or index == len(rungs) - 1:
                 raise
             kept = Path(folder) / f"{name}.reltol{reltol:g}.log"
             shutil.copyfile(Path(folder) / f"{name}.log", kept)
-            print(f"{name}: stopped at reltol {reltol:g} ({error}), rerun at {LADDER[rung + 1][0]:g}",
+            print(f"{name}: stopped at reltol {reltol:g} ({error}), rerun at {rungs[index + 1][0]:g}",
                   file=sys.stderr)
 
 

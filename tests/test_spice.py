@@ -67,3 +67,19 @@ def test_only_tied_off_dummies_are_dropped():
     kept, dropped = module.drop_shorted(text)
     assert dropped == 2
     assert "X0 " in kept and "X3 " in kept and "C0 " in kept and "X1 " not in kept and "X2 " not in kept
+
+
+def test_ladder_starts_at_the_deck_tolerance(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(text, folder, name, timeout=1800):
+        decks.append(text)
+        (tmp_path / f"{name}.log").write_text("log\n")
+        raise spice.SimulationError("tones: timestep too small")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        spice.run_ladder(DECK.replace("reltol=2e-3", "reltol=1e-3").replace("xtrtol=15", "xtrtol=7"),
+                         tmp_path, "tones")
+    assert len(decks) == 2
+    assert "reltol=0.001" in decks[0] and "reltol=0.0001" in decks[1]

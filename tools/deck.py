@@ -11,12 +11,16 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def main(argv=None):
-    args = spice.parse_command_arguments(spice.command_arguments(__doc__, "deck"), argv)
-    lines = Path(args.deck).read_text().splitlines()
+    parser = spice.command_arguments(__doc__, "deck")
+    parser.add_argument("--ladder", action="store_true",
+                        help="after a timestep stop, rerun at the tighter tolerances of the ladder")
+    args = spice.parse_command_arguments(parser, argv)
+    lines = spice.inline(Path(args.deck).read_text()).splitlines()
     text = "\n".join([lines[0], Path(args.header).read_text().rstrip(),
                       f".include {Path(args.netlist).resolve()}"] + lines[1:]) + "\n"
     try:
-        log = spice.run(text, args.dir, Path(args.deck).stem)
+        runner = spice.run_ladder if args.ladder else spice.run
+        log = runner(text, args.dir, Path(args.deck).stem)
     except spice.SimulationError as error:
         print(f"deck: {error}", file=sys.stderr)
         return 1
