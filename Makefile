@@ -4,10 +4,12 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/spice/%.spice)
 PYTHON     ?= python3
 CORNERS    := tt slow_cold fast_hot
+CROSSINGS  := ss_hot ff_cold_low ff_hot_low ss_passive_bcs ff_passive_wcs
+CROSS_BENCHES := gm_loop core_dc tia_loop tia_step bias_loop bias_trim bias_start phase_gen lpf_chop step
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE       := signoff/tl_core.toml
 
-.PHONY: all netlists rtl typ corners trim test signoff clean logic-bench layout pex post
+.PHONY: all netlists rtl typ corners crossings trim test signoff clean logic-bench layout pex post
 
 all: netlists rtl
 
@@ -45,6 +47,13 @@ corners: all
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) chop --corner $$corner --samples 0 || exit 1; \
 		signoff sim $(CONFIG) trim --corner $$corner --samples 0 || exit 1; \
+	done
+
+# each block's shortest bench where process, temperature, supply and passives cross
+crossings: all
+	for corner in $(CROSSINGS); do \
+		signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $$corner --out build/crossings/$$corner \
+			> build/crossings-$$corner.log 2>&1 || echo "$$corner: a bench failed, see build/crossings-$$corner.log"; \
 	done
 
 trim:

@@ -17,6 +17,11 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Sourcing cascodes in triode at fast_hot (32 mV short).** Raising the cascode bias starved the output copies at slow_cold, so that was undone. The narrower loop devices raised the loop diode's Vsg, which restored 103 mV of margin.
 - **Ibias sink short of headroom at code 31, slow_cold (54 mV).** The sinks feeding the stacks were widened from 1/4 um to 2/4 um, which gives 117 mV.
 
+- **Splitting the matched devices lowered the core's gain.** Half-width units of the 1/4 and 6/16 um devices moved the core's own gain error from -3.55 % to -5.00 % and the chopped gain from -0.81 % to -2.21 % at tt, a narrow-width effect. Total W/L is kept and the trim absorbs it.
+- **First drawing carried 2.87 pF of wiring.** The loop node xa alone had 197 fF against an 8 fF estimate, which raised b to 322.5 ns and dropped the chopped gain to -6.62 % at tt. Trunks now run over the arrays at each net's stubs on a 2 um pitch, and the cascode rows sit beside their mirrors, which gives 1.44 pF and -3.83 %.
+- **KLayout TGO.f on a tap ring.** A 0.3 um tap ring far from any device grew only 0.84 um of ThickGateOx. The tap rings are 0.36 um wide.
+- **LVS refused the estimated wire loads.** The schematic's Cw capacitors are ideal elements. They were removed once the core was drawn.
+
 ## TIA
 
 - **Latch at power-up with both outputs at vdd.** Rf pulled the inputs up, the PMOS pair turned off and the first-stage nodes rested at vss, so the output devices never turned on. 50 nA PMOS keepers now feed the first-stage nodes.
@@ -24,6 +29,17 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Supply 14.2 uA, over its 14 uA share.** The NMOS bias mirror copied 8 % high from channel-length modulation at high Vds. The bias units are now L = 4 um.
 
 - **Output railed on every chopping edge.** Each cx or cy edge flips the product, a 2.1 V differential step at the TIA output. The fixed 3 uA pull-ups could not source Rf and the filter current, so the falling side ran to the rail, the output common mode fell to 0.6 V, the inputs left the core's compliance and the chain took 5 us to recover. The chopped gain read -17.8 % at code 16. The first-stage nodes now drive the pull-up gates through 0.2 pF (class AB), biased by long triode PMOS, and Rf was raised to 0.83 MOhm with Cf scaled to keep Rf Cf, which centres the gain.
+
+- **Slow reversal with a weak-inversion input pair.** An 8/0.5 um pair on a 1 uA tail slewed at about 4 V/us and left a TIA settling area of 185 ns after the 3.2 uA full-scale reversal. The current-mirror TIA uses a 2/2 um pair on a 1.5 uA tail with Cc cut to 0.2 pF, which gives 5.4 to 6.3 V/us and 91 to 115 ns over the corners.
+- **Phase margin 58 deg at fast_hot with a 61 kOhm nulling resistor.** The zero sat well above the crossover while the Rf Cf doublet took about 20 deg. The resistor is now 168 kOhm, a left-half-plane zero near 6 MHz; 200 kOhm dropped slow_cold to 50 deg.
+- **Common-mode loop lost at +/-1.0 V a side.** With 1 MOhm CM sense resistors the AC-coupled pull-ups (2.5 uA at DC) could not source Rf and the sense resistor together. The sense resistors are now 2 MOhm. The outputs hold +/-1.1 V at tt and slow_cold but only about +/-1.0 V at fast_hot, which still covers full scale at code 0 plus 3-sigma core offset (+/-0.86 V).
+- **tia_step had no operating point with the chopper held off.** The off chopper left the filter nodes floating, gmin and source stepping failed, and a bad fallback solution read 19.9 uA at slow_cold. The bench ties each filter node to vref through 1 GOhm.
+- **Slew rate read at ten times full scale was meaningless.** The ideal current sources drove the inputs to +/-5 V. The slew rate is now read from a doubled reversal, timing each output through its middle volt.
+
+## Guarded demodulator
+
+- **Gain 3.6 % low at code 16 with Rf at 0.625 MOhm times t(16).** The settling loss that the guard removed was about 20 % of gain, not 23 %, and the static chain reads 0.964 of nominal. With the drawn core the chopped gain was -5.06 % at tt, so Rf was raised to 0.66 MOhm, which centres code 16 at tt.
+- **A clock-gated guard would glitch.** An AND of clk with the chopping enable glitches for one clk-to-q delay when chopping stops. guard is the exclusive-or of a rising-edge register and a falling-edge register that copies it, so each guard edge comes from one register.
 
 ## Phase generator and filter
 
@@ -35,7 +51,11 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Loop-gain copy broke on a port net.** The measurement put its short after the subcircuit's end and wrote a zero-ohm resistor, which became 1e-12 ohm, so the operating point never converged. The split is now joined by a zero-volt source inside the measured copy.
 - **Whole-macro runs far too slow.** With a 10 ns output step ngspice also capped its internal step at 10 ns, so 20 us of the macro took 98 s. The benches now ask for 200 ns output points and let the step control refine the edges, with the trapezoidal method at the default tolerance (23 s for the same 20 us).
 - **Sequencer lost clock edges under co-simulation.** With the RTL in Icarus through d_cosim, the counter froze or stepped twice within a few cx periods whenever the gear method was used. d_cosim cannot abandon a timestep, and the analog solver rejected about a fifth of its steps, so clock edges seen in rejected steps were lost. The sequencer now runs as its Yosys gate netlist in XSPICE digital primitives, which roll back with the analog solver, and every chopped bench fails its run if co stops toggling.
-- **Timestep too small at vref.** Runs stopped 30 to 35 ns after a clk edge, as a chopper phase turned on: two of eight mismatch samples with the trapezoidal method at reltol 1e-3 (156 and 221 us), the typical chop run with gear at reltol 2e-3 (246 us, also with 10 pF on vref or gmin raised), and with rshunt added (106 us). Gear at reltol 1e-3 ran the typical chop bench to its end, so every whole-macro bench now uses it. The device behind it is not found yet.
-- **Tone run stops at 971 us.** With gear at reltol 1e-3 the 1.1 ms tone run still stops with a timestep too small at vref, before its 1 ms window ends (971 us in the CI run of commit 9caad69). The tone bench now runs gear at reltol 1e-4 with xtrtol=7 and reaches 1.1 ms: at tt the 1 kHz term is +0.26 % and the 21 kHz term -0.05 % against nominal, in 25.1 CPU-minutes (signoff sim, tt). This is a simulator setting, not a circuit fix; the device behind the stop is still not confirmed.
+- **Timestep too small at vref.** Runs stopped 30 to 35 ns after a clk edge, as a chopper phase turned on: two of eight mismatch samples with the trapezoidal method at reltol 1e-3 (156 and 221 us), the typical chop run with gear at reltol 2e-3 (246 us, also with 10 pF on vref or gmin raised), and with rshunt added (106 us). Gear at reltol 1e-3 ran the typical chop bench to its end, so every whole-macro bench now uses it. The device behind it is the CMFB reference pair of the TIA, whose gates sat on the vref pin (see below).
+- **Tone run stops at 971 us.** With gear at reltol 1e-3 the 1.1 ms tone run still stops with a timestep too small at vref, before its 1 ms window ends (971 us in the CI run of commit 9caad69). The tone bench now runs gear at reltol 1e-4 with xtrtol=7 and reaches 1.1 ms: at tt the 1 kHz term is +0.26 % and the 21 kHz term -0.05 % against nominal, in 25.1 CPU-minutes (signoff sim, tt). This was a simulator setting, not a circuit fix.
+- **The device behind the stop at vref.** The tone deck at gear, reltol 1e-3 and xtrtol=7 (commit 0958cdd, tt, one ngspice run) stopped at 838.785 us, 33 ns after a clk edge, as the output chopper's second phase turned on, with "trouble with node vref". Through the 1 kOhm source the pin current swung by up to 59 nA at each phase edge. Two copies of the same deck were run with one group of vref's gate loads moved to an ideal 1.2 V source inside the macro. With the bias block's two gates (the reference op-amp's input and the start-up pull-up) moved, the run stopped earlier, at 216 us, again at vref. With the TIA's CMFB reference pair (XMB, XMD) moved, it ran to 1.1 ms in 9.9 minutes. The CMFB reference gates now take vref through an rppd and cap_cmim low-pass inside the TIA, so the sense pairs' common source does not kick the pin.
+- **Whole-macro runs doubled in length with the guard and the drawn core.** On the chop bench at tt with reltol 1e-3 and xtrtol=7, the guard raised the Newton iterations from 83,016 to 108,730 (its hold edges double the switching events of the output chopper), and the extracted core's 144 tied-off dummies cost 36 % more time per iteration (365 s against 269 s on the schematic core). The macro's benches now simulate the extraction without its tied-off dummies (tools/drop_shorted.py), which matched the full extraction to 0.0002 % of gain. The sampled benches start at reltol 2e-3 with xtrtol=15, which took 154 s against 300 s and moved the readings by 0.009 % of gain and 0.0001 % FS of offset.
+- **Timestep stops at the input pins.** With the new TIA, guard and drawn core, tone runs at reltol 1e-3 stopped with a timestep too small at xp (193.8 us), at yp with reltol 2e-3 (131.3 us), at xp with chgtol 1e-13 (428.8 us) and at vref or yp with 1 pF added on each input pin (21.3 and 31.3 us). cshunt of 1 fF changed nothing. The stops come 33 to 40 ns after a clk edge, as a chopper phase turns on. The chopped benches now run down a tolerance ladder (2e-3 with xtrtol=15, then 1e-3, then 1e-4, each with xtrtol=7 after the first): a run that stops is repeated at the next rung, its log kept beside the new one. This is a simulator workaround, not a circuit fix.
+- **Two signoff sim runs of one bench collided.** They share the default output folder. Each parallel run gets its own --out folder.
 - **Noise operating point fails with the class-AB TIA.** The .noise run of the static chain no longer finds its operating point at tt (gmin and source stepping fail, the transient fallback too). It gave 241 nV/rtHz before the TIA change. Not fixed.
 - **Operating point failed in mismatch samples.** The transient operating point stopped with a timestep too small in most samples. Every whole-macro bench now ramps both supplies in 10 us from zero (uic), which needs no operating point and also exercises start-up.
