@@ -11,6 +11,7 @@ vhigh s_high 0 {vdig}
 xb_cx cx s_low vdig 0 sg13g2_buf_1
 xb_cy cy s_low vdig 0 sg13g2_buf_1
 xb_co co s_low vdig 0 sg13g2_buf_1
+xb_g guard s_low vdig 0 sg13g2_buf_1
 xb_t4 t4 s_high vdig 0 sg13g2_buf_1
 xb_t3 t3 s_low vdig 0 sg13g2_buf_1
 xb_t2 t2 s_low vdig 0 sg13g2_buf_1
@@ -26,12 +27,15 @@ rxn xs_n xn 1k
 ryp ys_p yp 1k
 ryn ys_n yn 1k
 
-xchain vdd 0 vdig vref xp xn yp yn outp outn cx cy co t4 t3 t2 t1 t0 ishkar_watt_analog
+xchain vdd 0 vdig vref xp xn yp yn outp outn cx cy co guard t4 t3 t2 t1 t0 ishkar_watt_analog
 cl_p outp 0 2p
 cl_n outn 0 2p
 
 .control
 set num_threads=1
+* the operating point falls back to a transient one; the log shows that the phases sit at the rails
+op
+print v(xchain.px1) v(xchain.px2) v(xchain.py1) v(xchain.py2) v(xchain.po1) v(xchain.po2)
 * white floor at the chopping frequency, where the chopped chain puts the 1 kHz band
 noise v(outp,outn) vxd lin 3 99k 101k
 setplot noise1

@@ -51,7 +51,9 @@ def run(deck_text, folder, name, timeout=1800):
            if re.search(r"(?i)\berror\b|no such vector|singular matrix|timestep too small|failed", line)
            and "warning" not in line.lower()]
     if result.returncode != 0 or bad:
-        detail = bad[0] if bad else f"exit {result.returncode}"
+        # a timestep stop also fails every later meas; name the stop, which the ladder acts on
+        stops = [line for line in bad if "timestep too small" in line.lower()]
+        detail = (stops or bad or [f"exit {result.returncode}"])[0]
         raise SimulationError(f"{name}: {detail} (log {log})")
     return text
 

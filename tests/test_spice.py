@@ -83,3 +83,15 @@ def test_ladder_starts_at_the_deck_tolerance(tmp_path, monkeypatch):
                          tmp_path, "tones")
     assert len(decks) == 2
     assert "reltol=0.001" in decks[0] and "reltol=0.0001" in decks[1]
+
+
+def test_a_timestep_stop_is_named_before_the_meas_it_broke(tmp_path, monkeypatch):
+    import subprocess
+
+    def fake_ngspice(command, cwd, capture_output, text, timeout):
+        return subprocess.CompletedProcess(command, 0, stdout=" meas tran co_running when v(co)=0.6 cross=82 failed!\n",
+                                           stderr="doAnalyses: TRAN:  Timestep too small; time = 2.6e-05\n")
+
+    monkeypatch.setattr(spice.subprocess, "run", fake_ngspice)
+    with pytest.raises(spice.SimulationError, match="(?i)timestep too small"):
+        spice.run("deck\n", tmp_path, "trim_room")
