@@ -12,8 +12,8 @@ vyn ys_n 0 sin(1.65 -0.025 11k)
 set num_threads=1
 * xspice gates drop trtol to 1 for the whole circuit otherwise
 set xtrtol=7
-* a run that stops with a timestep too small is repeated at reltol 1e-4 (tools/deck.py --ladder)
-option method=gear reltol=1e-3
+* at reltol 1e-3 and 2e-3 the 1.1 ms run stopped with a timestep too small at xp, yp or vref
+option method=gear reltol=1e-4
 save v(outp) v(outn) v(xdut.co)
 tran 200n 1.1m uic
 let vout = v(outp) - v(outn)

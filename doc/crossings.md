@@ -1,0 +1,14 @@
+# Crossings
+
+The macro is signed off at tt, slow_cold (ss, -40 C, 3.0 V, passives wcs) and fast_hot (ff, 105 C, 3.6 V, passives bcs). We also ran each block's shortest bench once where the process corner crosses the other conditions: ss hot, ff cold and ff hot at the low supply, and the passives against the transistors. These runs are outside CI. The corners are in signoff/crossings.toml, `make crossings` runs them, and tools/crossings_table.py writes the table in crossings.table.md from the run's spec tables. The figures below come from that run on commit 375c98b's design (the drawn core, the guarded demodulator and the current-mirror TIA), with `signoff sim` on each crossing corner.
+
+Every locked row that these benches carry holds at every crossing: TIA differential and common-mode phase margin, TIA unity-gain bandwidth, bias loop and both transconductor loop phase margins. So do the project rows for the phase generator (gap, edges, skew, hold), the core's own nonlinearity, the trim weights, bias start-up and the TIA supply.
+
+These project stretch rows miss at the crossings:
+
+- **Chain residual at the end of the guard.** 0.12 to 0.26 % at ss_passive_bcs, ss_hot and ff_cold_low, 0.86 % at ff_hot_low and 1.12 % at ff_passive_wcs, against 0.05 %. The three signed-off corners read 0.0032, 0.016 and 0.0001 %. The step bench holds the choppers static, so after its full-scale step the TIA also charges the output filter through the demodulator, which conducts all the time there. We expect that load current (2 V across 270 kOhm, 7.4 uA at first) to outrun the class-AB pull-up at the hot ff crossings, but no run has confirmed it. In chopping mode the guard keeps the demodulator open during the reversal, so the static bench may overstate the error there. The hot ff crossings are kept as listed misses.
+- **Chain settling area b.** 267 to 444 ns against the 130 ns target, as at the signed-off corners (missed everywhere).
+- **TIA settling area alone.** 131 ns at ss_hot and 130 ns at ff_passive_wcs against 120 ns, where Rf is at wcs.
+- **Filter pole while chopping.** 23.9 to 36.4 kHz. The row is held at tt only, because the pole follows the rppd and cap_cmim corners by design and the gain is trimmed at each corner. The 21 kHz product term moves with it.
+
+The whole-macro benches (chop, trim, tones, dcgrid, startup) were not run at the crossings.
