@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again for three
-more cases found by reading the plan and the specification. Each row below is a failing case that
-held for the plan, the fix now in the design, and the run or test that covers it. Figures name the
-run that made them. Unless named otherwise, a result is from the sign-off run of .ci/run on a
-clean clone of commit 5d9fa8d, on the schematic netlists.
+The plan was reviewed before design work by reviewers who had no part in it, again for three
+more cases found by reading the plan and the specification, and a third time (the last nine rows)
+after the first whole macro ran at every corner. Each row below is a failing case that held for the
+plan, the fix now in the design, and the run or test that covers it. Figures name the run that made
+them. Unless named otherwise, a result is from the sign-off run of .ci/run on a clean clone of
+commit 4389f4f, with tl_core on its extraction and the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -21,15 +22,16 @@ clean clone of commit 5d9fa8d, on the schematic netlists.
      - Rf sized so that code 16 gives 400 /V at tt with the measured chopped gain; the TIA is biased
        from a resistor-defined current.
      - step bench prints b_ns (chain_settling_area row); chop.gain_untrimmed_pct at every corner;
-       tones at tt. b is 281 to 292 ns over the corners (stretch row missed); the chopped gain at code
-       16 is -0.81, -0.73 and -1.17 % at tt, slow_cold and fast_hot. At tt the 1 kHz tone product
-       is +0.26 % against nominal (product_1k row).
+       tones at tt. b is 332 to 369 ns over the corners (stretch row missed). Since the guarded
+       demodulator the settling falls outside the demodulator's windows, and Rf (0.66 MOhm) centres
+       code 16: the chopped gain is +0.0003, +1.09 and -0.25 % at tt, slow_cold and fast_hot.
    * - Output filter pole moved by the 2 pF loads, so the 21 kHz term falls from 0.814 to 0.78.
      - serious
-     - 9 pF across the outputs, 270 kOhm a side with the chopper on-resistance; the 21 kHz nominal is
+     - 9 pF across the outputs, 135 kOhm a side with the chopper on-resistance, which the
+       guarded demodulator conducts half of each clk period (270 kOhm mean); the 21 kHz nominal is
        0.5 V times 0.814.
-     - lpf_pole bench through the static demodulator with the 2 pF loads (filter_pole row): 29.5 kHz
-       and 0.815 at 21 kHz at tt (signoff sim, tt). tones.p21k_err_pct at tt is -0.05 % (product_21k row).
+     - lpf_chop bench, the filter with its demodulator switched by co under a guard wave and the
+       2 pF loads (filter_pole row): 29.50 kHz at tt. The tones row at tt is given in the README.
    * - Readings over one co period keep the cx and cy offset terms, 4 % of gain with a 2 mV
        transconductor offset.
      - serious
@@ -40,33 +42,34 @@ clean clone of commit 5d9fa8d, on the schematic netlists.
    * - Demodulator average read before the filter settles reads 0.8 to 1.6 % FS of false offset.
      - serious
      - Readings start at least 43 us (eight loaded filter time constants) after the last change.
-     - chop bench holds each state 55 us and reads the last 10 us; the offset row at every corner
-       and sample: 0.015, 0.062 and 0.0025 % FS at tt, slow_cold and fast_hot. The
-       mismatch samples are not simulated in CI (pending). The check of a longer settle against the
-       43 us reading at tt was not run.
+     - chop bench holds each state 54 us and reads the last 10 us; the offset row at every corner
+       and sample: 0.012, 0.050 and 0.003 % FS at tt, slow_cold and fast_hot, and at most 0.104 %
+       FS over the 24 mismatch samples. The check of a longer settle against the 43 us reading at tt
+       was not run.
    * - TIA phase margin with a 1 MOhm rppd and its end capacitance.
      - serious
-     - Complementary core outputs halve Rf to about 0.69 MOhm at 0.5 um; Cf about 0.12 pF.
+     - Complementary core outputs halve Rf; with the guard it is 0.66 MOhm at 0.5 um, Cf 0.12 pF.
      - tia_loop at every corner with Rf at its drawn width, the real chopper and lpf at the outputs.
-       PM 70.3 to 107.2 deg, CMFB PM 85.3 to 94.4 deg, unity crossing 4.56 to 6.88 MHz. The
-       input-node capacitance is a sum of parts (about 125 fF), not a printed figure.
+       PM 67.6 to 79.0 deg, CMFB PM 60.6 to 78.9 deg, unity crossing 3.40 to 6.41 MHz. The
+       input-node capacitance is a sum of parts, not a printed figure.
    * - Core supply budget at I0 = Ibias = 2 uA gives 94 uA for the macro.
      - moderate
      - I0 = 1.2 uA, Ibias = 1.6 uA, Rx = Ry = 62.5 kOhm.
-     - chop.supply_ua at tt: 78.8 uA. The current of each block at the operating point is not listed
-       yet.
+     - chop.supply_ua at tt: 76.56 uA (75.1 to 77.8 uA over the samples). The TIA draws 13.48 uA
+       (tia_step at tt) and the core 34.8 uA (core_dc at tt); the other blocks' currents are not
+       listed.
    * - Gain-error margin after one trim used up by settling drift and the half step near code 3.
      - moderate
      - Code 16 centred by design; the trim routine fits 1/gain as a line in the code.
-     - trim bench at every corner and sample; tests/test_trim.py on synthetic dies. Codes 15, 12 and 17 leave 0.28, 3.59 and -2.26 % at tt,
-       slow_cold and fast_hot; mismatch samples not simulated in CI (pending).
+     - trim bench at every corner and sample; tests/test_trim.py on synthetic dies. Codes 16, 17
+       and 15 leave -0.002, -0.12 and +0.97 % at tt, slow_cold and fast_hot, and the 24 mismatch
+       samples stay within -0.86 to +1.16 % (codes 10 to 21).
    * - CI time with 400 standard-cell transistors in every run.
      - serious
      - The logic runs as its synthesised gates in XSPICE with kit buffers at its outputs (d_cosim
        lost clock edges on rejected timesteps); every bench sets minutes; the circuit fault aims at
        the AC loop bench.
-     - CI wall time 1694 s and 81 CPU-minutes (README), with the mismatch samples of the chopped benches
-       refused in CI for time (pending); tones and chop were timed at tt first.
+     - See the row on the CI budget with the mismatch samples below.
    * - Core offset demodulated through co edge skew, 1.3 mV at 5 ns of skew.
      - moderate
      - Both phase edges of a chopper are turned off by the fast NMOS pull-downs of the level
@@ -96,3 +99,70 @@ clean clone of commit 5d9fa8d, on the schematic netlists.
        so, and the trim bench loads over the third edge.
      - logic bench loads code 28 on the first, second and third edges: 16, 16 and 28, as the rule
        says (make logic-bench, 0 mismatches).
+   * - CI budget with the mismatch samples: chop and trim run 27 times each, 500 to 800
+       CPU-minutes at the first cut's run times.
+     - serious
+     - xtrtol in every deck with the sequencer's gates; the sampled benches start at reltol 2e-3 with
+       xtrtol=15 and fall back to 1e-3 and 1e-4 after a timestep stop; the macro simulates the core's
+       extraction without its tied-off dummies.
+     - chop at tt with and without xtrtol=7 (commit 0958cdd and its parent): 0.0145 against
+       0.0116 % FS, -0.808 against -0.844 %; trim 0.282 against 0.237 % at code 15. The samples run
+       in CI. The budget is not met: CI_CPU_SENTENCE
+   * - Settling drift of the gain between 27 C and the corner, +3.5 to +4.5 % of gain from
+       e_settle = 23 %.
+     - serious
+     - Guarded demodulator: guard from chop_seq holds the output chopper open from each rising clk
+       edge to the next falling one; Rf 0.66 MOhm; filter 135 kOhm a side.
+     - Drift of the code-16 gain from 27 C and 3.3 V to the corner on the corner's process
+       (tools/gain_drift.py, once outside CI, schematic core): +2.96 % at slow_cold and -2.67 % at
+       fast_hot before the guard (commit 0958cdd), +0.58 % and +0.27 % after it (commit 6129773).
+       Trim at every corner and sample: -0.86 to +1.16 %. step.residual_pct at the end of the guard
+       is 0.26, 0.10 and 1.65 % at tt, slow_cold and fast_hot on the drawn core (guard_settling
+       stretch row missed; 0.0032, 0.016 and 0.0001 % on the schematic core).
+   * - CMFB with no loop gain at full scale: plain sense pairs steer fully at +/-0.35 to 0.5 V.
+     - serious
+     - Two 2 MOhm rppd resistors average the outputs onto the CM node, linear at any swing; a PMOS
+       pair compares it with vref and steers the first-stage diode loads.
+     - tia_loop_fs at the full-scale, code-0 operating point (0.59 to 0.71 V a side): CM loop gain
+       69.7 to 71.4 dB and CM PM 59.1 to 77.4 deg over the corners. trim.tia_low_v over the samples:
+       0.116 V lowest (fast_hot sample), read over whole reading windows, so it includes the
+       swings at the chopping edges.
+   * - Tone run stopped at vref, 35 ns after a clk edge.
+     - serious
+     - The CMFB reference gates take vref through 1 MOhm of rppd and 1 pF of cap_cmim.
+     - Three tone runs at reltol 1e-3 of commit 0958cdd: as drawn it stopped at 838.8 us at vref;
+       with the bias block's vref gates moved to an ideal source it stopped at 216 us; with the
+       CMFB reference pair moved it reached 1.1 ms. Since the guard and the drawn core, chopped
+       runs also stop at xp and yp at every tolerance tried above 1e-4, so the tone run uses 1e-4
+       (doc/failures.md). The product rows at tt are in the README.
+   * - Common centroid with single-unit devices.
+     - serious
+     - Every matched device of tl_core is two equal units (110 devices).
+     - make layout prints every matched group's centroid offset as 0.000 um. signoff run on
+       signoff/tl_core.toml: DRC clean, LVS matched, core_dc 0.056, 0.080 and 0.090 % FS on the
+       extraction at tt, slow_cold and fast_hot; dcgrid 0.115, 0.177 and 0.077 % FS and chop on the
+       extracted core in the macro.
+   * - Current-mirror first stage and slew.
+     - moderate
+     - B = 2 for the first stage's swing and current; the slew comes from the class-AB drive.
+     - tia_step with a 3.2 uA full-scale reversal: slew 5.9 to 6.4 V/us, peak slope 103 to 115 %
+       of it; TIA supply 13.48 uA at tt (tia_supply row).
+   * - Two logic models named in the plan.
+     - moderate
+     - The macro runs the sequencer as gates; the RTL runs in Icarus for the logic bench.
+     - Every chopped bench fails its run when co stops toggling (co_running meas in chop, trim and
+       tones).
+   * - Output ripple of the unguarded demodulator, 0.11 to 0.18 V peak to peak at 400 kHz.
+     - serious
+     - Guarded demodulator, 10 mV target.
+     - chop.ripple_mv in the last full-scale window (output_ripple stretch row): 0.99, 2.00 and
+       5.99 mV at tt, slow_cold and fast_hot. In the 24 mismatch samples the ripple was 47 to 233
+       mV, likely the core's offset demodulated to 200 kHz (not confirmed); the row is not held over
+       the samples.
+   * - TIA topology against the specification.
+     - serious
+     - Current-mirror op-amp: PMOS pair into diode NMOS loads mirrored at B = 2 onto the
+       first-stage outputs with PMOS current-source loads, common-source outputs with Miller
+       compensation and class-AB pull-ups.
+     - tia_loop, tia_step and the chain step at every corner (figures above); TIA supply 13.48 uA at
+       tt.

@@ -19,14 +19,18 @@ class MeasureError(ValueError):
 
 # READINGS
 
-def reading(times, values, start, stop):
-    """Mean of a piecewise-linear record over [start, stop], a whole number of cx periods."""
+def check_window(times, start, stop, what):
     periods = (stop - start) / CX_PERIOD
     if periods < 0.5 or abs(periods - round(periods)) > 1e-3:
-        raise MeasureError(f"window of {(stop - start) * 1e6:.3f} us is not a whole number of "
+        raise MeasureError(f"{what} of {(stop - start) * 1e6:.3f} us is not a whole number of "
                            f"{CX_PERIOD * 1e6:.0f} us cx periods")
     if len(times) < 2 or start < times[0] - 1e-12 or stop > times[-1] + 1e-12:
-        raise MeasureError(f"window {start * 1e6:.2f} to {stop * 1e6:.2f} us lies outside the record")
+        raise MeasureError(f"{what} {start * 1e6:.2f} to {stop * 1e6:.2f} us lies outside the record")
+
+
+def reading(times, values, start, stop):
+    """Mean of a piecewise-linear record over [start, stop], a whole number of cx periods."""
+    check_window(times, start, stop, "window")
     area = 0.0
     for index in range(1, len(times)):
         t0, t1 = times[index - 1], times[index]
@@ -41,12 +45,7 @@ def reading(times, values, start, stop):
 
 def ripple(times, values, start, stop):
     """Peak-to-peak of a piecewise-linear record over [start, stop], a whole number of cx periods."""
-    periods = (stop - start) / CX_PERIOD
-    if periods < 0.5 or abs(periods - round(periods)) > 1e-3:
-        raise MeasureError(f"ripple window of {(stop - start) * 1e6:.3f} us is not a whole number of "
-                           f"{CX_PERIOD * 1e6:.0f} us cx periods")
-    if len(times) < 2 or start < times[0] - 1e-12 or stop > times[-1] + 1e-12:
-        raise MeasureError(f"ripple window {start * 1e6:.2f} to {stop * 1e6:.2f} us lies outside the record")
+    check_window(times, start, stop, "ripple window")
     inside = [value for time, value in zip(times, values) if start <= time <= stop]
     for edge in (start, stop):
         index = next(i for i in range(1, len(times)) if times[i] >= edge)

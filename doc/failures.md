@@ -40,6 +40,8 @@ Each entry is a failure met while building the macro, with its cause and the fix
 
 - **Gain 3.6 % low at code 16 with Rf at 0.625 MOhm times t(16).** The settling loss that the guard removed was about 20 % of gain, not 23 %, and the static chain reads 0.964 of nominal. With the drawn core the chopped gain was -5.06 % at tt, so Rf was raised to 0.66 MOhm, which centres code 16 at tt.
 - **A clock-gated guard would glitch.** An AND of clk with the chopping enable glitches for one clk-to-q delay when chopping stops. guard is the exclusive-or of a rising-edge register and a falling-edge register that copies it, so each guard edge comes from one register.
+- **Residual at the end of the guard on the drawn core.** The chain step reads 0.26, 0.10 and 1.65 % of the reversal 1.125 us after the step at tt, slow_cold and fast_hot, against 0.0032, 0.016 and 0.0001 % on the schematic core with Rf at 0.63 MOhm. The static step bench also charges the output filter through the demodulator, which conducts all the time there, so it may overstate the chopped case. The trim rows hold at every corner and sample (-0.86 to +1.16 %). Not fixed; the guard_settling stretch row stays missed.
+- **Ripple of 0.2 V in the mismatch samples.** The guarded demodulator leaves 1 to 6 mV of ripple at the three corners, but in the 24 mismatch samples the chop bench read 47 to 233 mV peak to peak in its last full-scale window. The likely source is the core's offset, which reverses with co and reaches the filter as a 200 kHz term; no run has confirmed it. Not fixed; the output_ripple stretch row is held at the nominal runs only.
 
 ## Phase generator and filter
 
