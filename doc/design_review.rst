@@ -107,7 +107,8 @@ commit 4389f4f, with tl_core on its extraction and the other blocks on their sch
        extraction without its tied-off dummies.
      - chop at tt with and without xtrtol=7 (commit 0958cdd and its parent): 0.0145 against
        0.0116 % FS, -0.808 against -0.844 %; trim 0.282 against 0.237 % at code 15. The samples run
-       in CI. The budget is not met: CI_CPU_SENTENCE
+       in CI. The budget is not met: the CI run of commit 4389f4f took 4002 s and 355
+       CPU-minutes, 194 of them in trim, whose runs stopped and were repeated 28 times.
    * - Settling drift of the gain between 27 C and the corner, +3.5 to +4.5 % of gain from
        e_settle = 23 %.
      - serious

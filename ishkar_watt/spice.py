@@ -93,8 +93,9 @@ def run_ladder(deck_text, folder, name, timeout=1800):
                 raise
             kept = Path(folder) / f"{name}.reltol{reltol:g}.log"
             shutil.copyfile(Path(folder) / f"{name}.log", kept)
-            print(f"{name}: stopped at reltol {reltol:g} ({error}), rerun at {rungs[index + 1][0]:g}",
-                  file=sys.stderr)
+            # the stopped run's log is kept beside the new one; the note names it and the rung
+            print(f"{name}: rerun at reltol {rungs[index + 1][0]:g} after the run at {reltol:g} ended early "
+                  f"(its log is {kept.name})", file=sys.stderr)
 
 
 def read_columns(path):

@@ -57,7 +57,7 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Tone run stops at 971 us.** With gear at reltol 1e-3 the 1.1 ms tone run still stops with a timestep too small at vref, before its 1 ms window ends (971 us in the CI run of commit 9caad69). The tone bench now runs gear at reltol 1e-4 with xtrtol=7 and reaches 1.1 ms: at tt the 1 kHz term is +0.26 % and the 21 kHz term -0.05 % against nominal, in 25.1 CPU-minutes (signoff sim, tt). This was a simulator setting, not a circuit fix.
 - **The device behind the stop at vref.** The tone deck at gear, reltol 1e-3 and xtrtol=7 (commit 0958cdd, tt, one ngspice run) stopped at 838.785 us, 33 ns after a clk edge, as the output chopper's second phase turned on, with "trouble with node vref". Through the 1 kOhm source the pin current swung by up to 59 nA at each phase edge. Two copies of the same deck were run with one group of vref's gate loads moved to an ideal 1.2 V source inside the macro. With the bias block's two gates (the reference op-amp's input and the start-up pull-up) moved, the run stopped earlier, at 216 us, again at vref. With the TIA's CMFB reference pair (XMB, XMD) moved, it ran to 1.1 ms in 9.9 minutes. The CMFB reference gates now take vref through an rppd and cap_cmim low-pass inside the TIA, so the sense pairs' common source does not kick the pin.
 - **Whole-macro runs doubled in length with the guard and the drawn core.** On the chop bench at tt with reltol 1e-3 and xtrtol=7, the guard raised the Newton iterations from 83,016 to 108,730 (its hold edges double the switching events of the output chopper), and the extracted core's 144 tied-off dummies cost 36 % more time per iteration (365 s against 269 s on the schematic core). The macro's benches now simulate the extraction without its tied-off dummies (tools/drop_shorted.py), which matched the full extraction to 0.0002 % of gain. The sampled benches start at reltol 2e-3 with xtrtol=15, which took 154 s against 300 s and moved the readings by 0.009 % of gain and 0.0001 % FS of offset.
-- **Timestep stops at the input pins.** With the new TIA, guard and drawn core, tone runs at reltol 1e-3 stopped with a timestep too small at xp (193.8 us), at yp with reltol 2e-3 (131.3 us), at xp with chgtol 1e-13 (428.8 us) and at vref or yp with 1 pF added on each input pin (21.3 and 31.3 us). cshunt of 1 fF changed nothing. The stops come 33 to 40 ns after a clk edge, as a chopper phase turns on. The chopped benches now run down a tolerance ladder (2e-3 with xtrtol=15, then 1e-3, then 1e-4, each with xtrtol=7 after the first): a run that stops is repeated at the next rung, its log kept beside the new one. This is a simulator workaround, not a circuit fix.
+- **Timestep stops at the input pins.** With the new TIA, guard and drawn core, tone runs at reltol 1e-3 stopped with a timestep too small at xp (193.8 us), at yp with reltol 2e-3 (131.3 us), at xp with chgtol 1e-13 (428.8 us) and at vref or yp with 1 pF added on each input pin (21.3 and 31.3 us). cshunt of 1 fF changed nothing. The stops come 33 to 40 ns after a clk edge, as a chopper phase turns on. In the CI run of commit 4389f4f the tone run stopped at xp at reltol 1e-4 too (768.8 us), so the product rows are pending. The chopped benches now run down a tolerance ladder (2e-3 with xtrtol=15, then 1e-3, then 1e-4, each with xtrtol=7 after the first): a run that stops is repeated at the next rung, its log kept beside the new one. This is a simulator workaround, not a circuit fix.
 - **Two signoff sim runs of one bench collided.** They share the default output folder. Each parallel run gets its own --out folder.
 - **Noise operating point fails with the class-AB TIA.** The .noise run of the static chain no longer finds its operating point at tt (gmin and source stepping fail, the transient fallback too). It gave 241 nV/rtHz before the TIA change. Not fixed.
 - **Operating point failed in mismatch samples.** The transient operating point stopped with a timestep too small in most samples. Every whole-macro bench now ramps both supplies in 10 us from zero (uic), which needs no operating point and also exercises start-up.
