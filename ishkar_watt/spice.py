@@ -59,9 +59,9 @@ def run(deck_text, folder, name, timeout=1800):
 
 
 # TOLERANCE LADDER
-# The sampled chopped benches start loose to keep CI inside its CPU budget. A run that stops with a
-# timestep too small (always at vref so far) is repeated at the next rung; the readings of the first
-# two rungs agreed within 0.01 % of gain on the chop bench at tt.
+# The chopped benches start loose to save CPU time. A run that stops with a timestep too small (at
+# vref, xp, yp or a buffer node so far) is repeated at the next rung; the readings of the first two
+# rungs agreed within 0.01 % of gain on the chop bench at tt.
 LADDER = [(2e-3, 15), (1e-3, 7), (1e-4, 7)]
 
 
