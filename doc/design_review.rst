@@ -6,7 +6,7 @@ more cases found by reading the plan and the specification, and a third time (th
 after the first whole macro ran at every corner. Each row below is a failing case that held for the
 plan, the fix now in the design, and the run or test that covers it. Figures name the run that made
 them. Unless named otherwise, a result is from the sign-off run of .ci/run on a clean clone of
-commit 4389f4f, with tl_core on its extraction and the other blocks on their schematics.
+commit 073f0e8, with tl_core on its extraction and the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +107,8 @@ commit 4389f4f, with tl_core on its extraction and the other blocks on their sch
        extraction without its tied-off dummies.
      - chop at tt with and without xtrtol=7 (commit 0958cdd and its parent): 0.0145 against
        0.0116 % FS, -0.808 against -0.844 %; trim 0.282 against 0.237 % at code 15. The samples run
-       in CI. The budget is not met: the CI run of commit 4389f4f took 4002 s and 355
-       CPU-minutes, 194 of them in trim, whose runs stopped and were repeated 28 times.
+       in CI. The budget is not met: the CI run of commit 073f0e8 took 3310 s and 291
+       CPU-minutes, 156 of them in trim, whose runs were repeated 28 times after timestep stops.
    * - Settling drift of the gain between 27 C and the corner, +3.5 to +4.5 % of gain from
        e_settle = 23 %.
      - serious
