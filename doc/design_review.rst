@@ -31,7 +31,7 @@ commit 073f0e8, with tl_core on its extraction and the other blocks on their sch
        guarded demodulator conducts half of each clk period (270 kOhm mean); the 21 kHz nominal is
        0.5 V times 0.814.
      - lpf_chop bench, the filter with its demodulator switched by co under a guard wave and the
-       2 pF loads (filter_pole row): 29.50 kHz at tt. The tones row at tt is given in the README.
+       2 pF loads (filter_pole row): 29.50 kHz at tt. The 21 kHz product row is pending (tone run stops).
    * - Readings over one co period keep the cx and cy offset terms, 4 % of gain with a 2 mV
        transconductor offset.
      - serious
@@ -135,7 +135,7 @@ commit 073f0e8, with tl_core on its extraction and the other blocks on their sch
        with the bias block's vref gates moved to an ideal source it stopped at 216 us; with the
        CMFB reference pair moved it reached 1.1 ms. Since the guard and the drawn core, chopped
        runs also stop at xp and yp at every tolerance tried above 1e-4, so the tone run uses 1e-4
-       (doc/failures.md). The product rows at tt are in the README.
+       (doc/failures.md). The product rows stay pending: the CI tone run stopped at 768.8 us.
    * - Common centroid with single-unit devices.
      - serious
      - Every matched device of tl_core is two equal units (110 devices).
