@@ -72,6 +72,11 @@ def run_readings(header, cells, folder, name, y_signs, codes):
     return readings, lowest_output(Path(folder) / f"{name}_tia.dat", windows)
 
 
+def relative_gain(plus, minus):
+    """Gain at x = +50 mV from the readings at y = +50 and -50 mV, relative to nominal."""
+    return (plus - minus) / (2 * trim.NOMINAL_GAIN * 0.05 * 0.05)
+
+
 def lowest_output(path, windows):
     """Lowest TIA output pin voltage inside the reading windows."""
     low = None
@@ -104,7 +109,7 @@ def main():
     except (spice.SimulationError, measure.MeasureError, trim.TrimError, ValueError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
-    gain = (held[0] - held[1]) / (2 * trim.NOMINAL_GAIN * 0.05 * 0.05)
+    gain = relative_gain(*held)
     print(f"trim_code = {code}")
     print(f"predicted_residual_pct = {predicted:.4g}")
     print(f"gain_error_pct = {(gain - 1) * 100:.4g}")

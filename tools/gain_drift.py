@@ -4,13 +4,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ishkar_watt import measure, spice, trim, trim_bench  # noqa: E402
+from ishkar_watt import measure, spice, trim_bench  # noqa: E402
 
 
 def gain(header, cells, folder, name):
-    """Gain at x = +50 mV from the readings at y = +50 and -50 mV, relative to nominal."""
-    plus, minus = trim_bench.run_readings(header, cells, folder, name, [1, -1], [16, 16])
-    return (plus - minus) / (2 * trim.NOMINAL_GAIN * 0.05 * 0.05)
+    readings, _ = trim_bench.run_readings(header, cells, folder, name, [1, -1], [16, 16])
+    return trim_bench.relative_gain(*readings)
 
 
 def main(argv=None):
