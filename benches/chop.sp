@@ -13,7 +13,7 @@ vyn ys_n 0 pwl(0 1.65 60u 1.65 60.5u 1.625 114u 1.625 114.5u 1.675 168u 1.675 16
 
 .control
 set num_threads=1
-* xspice gates drop trtol to 1 for the whole circuit otherwise; the bench tightens both after a stop
+* xspice gates drop trtol to 1 for the whole circuit otherwise
 set xtrtol=15
 option method=gear reltol=2e-3
 save v(outp) v(outn) v(xdut.co) i(vdd) i(vdig)

@@ -20,7 +20,7 @@ vyn ys_n 0 1.65
 set num_threads=1
 * xspice gates drop trtol to 1 for the whole circuit otherwise
 set xtrtol=7
-* a run that stops with a timestep too small is repeated at reltol 1e-4 (tools/deck.py --ladder)
+* a run that stops with a timestep too small is repeated (tools/deck.py --ladder)
 option method=gear reltol=1e-3
 save v(outp) v(outn) v(xdut.xanalog.ibias_a) v(xdut.xanalog.tiap) v(xdut.xanalog.tian)
 tran 200n 150u uic

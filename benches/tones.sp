@@ -1,6 +1,7 @@
 ishkar-watt product terms of 10 and 11 kHz tones at code 16
 .include benches/include/macro_fixture.spice
 .include benches/include/chopping_pins.spice
+.include benches/include/edge_steps.spice
 
 * 50 mV differential tones, 25 mV on each side
 vxp xs_p 0 sin(1.65 0.025 10k)
@@ -11,9 +12,8 @@ vyn ys_n 0 sin(1.65 -0.025 11k)
 .control
 set num_threads=1
 * xspice gates drop trtol to 1 for the whole circuit otherwise
-set xtrtol=7
-* at reltol 1e-3 and 2e-3 the 1.1 ms run stopped with a timestep too small at xp, yp or vref
-option method=gear reltol=1e-4
+set xtrtol=15
+option method=gear reltol=2e-3
 save v(outp) v(outn) v(xdut.co)
 tran 200n 1.1m uic
 let vout = v(outp) - v(outn)

@@ -58,43 +58,46 @@ def run(deck_text, folder, name, timeout=1800):
     return text
 
 
-# TOLERANCE LADDER
-# The chopped benches start loose to save CPU time. A run that stops with a timestep too small (at
-# vref, xp, yp or a buffer node so far) is repeated at the next rung; the readings of the first two
-# rungs agreed within 0.01 % of gain on the chop bench at tt.
-LADDER = [(2e-3, 15), (1e-3, 7), (1e-4, 7)]
+# RETRIES
+# A whole-macro run can stop with a timestep too small where a Newton step overshoots into a bias at
+# which the kit's MOS model returns NaN. The stop depends on the Newton path, so a stopped run is
+# repeated with abstol raised tenfold, which moves the path at no extra cost, and then with the
+# timestep breakpoints of edge_steps.spice, which cost about 70 % more CPU time but held every run.
+EDGE_STEPS = ".include benches/include/edge_steps.spice"
+ABSTOL = 1e-11
 
 
-def with_tolerance(deck_text, reltol, xtrtol):
-    text, found = re.subn(r"(?m)^set xtrtol=\S+$", f"set xtrtol={xtrtol}", deck_text)
-    text, options = re.subn(r"(?m)^(\.?option method=gear) reltol=\S+$", rf"\1 reltol={reltol:g}", text)
-    if found != 1 or options != 1:
-        raise SimulationError("a ladder deck needs exactly one xtrtol line and one gear reltol option")
+def with_abstol(deck_text, abstol=ABSTOL):
+    text, found = re.subn(r"(?m)^(\.?option method=gear reltol=\S+)$", rf"\1 abstol={abstol:g}", deck_text)
+    if found != 1:
+        raise SimulationError("a retried deck needs exactly one gear reltol option line")
     return text
 
 
-def deck_tolerance(deck_text):
-    reltol = re.search(r"(?m)^\.?option method=gear reltol=(\S+)$", deck_text)
-    xtrtol = re.search(r"(?m)^set xtrtol=(\S+)$", deck_text)
-    if not reltol or not xtrtol:
-        raise SimulationError("a ladder deck needs exactly one xtrtol line and one gear reltol option")
-    return float(reltol.group(1)), int(xtrtol.group(1))
+def with_edge_steps(deck_text):
+    lines = deck_text.splitlines()
+    if lines.count(".control") != 1:
+        raise SimulationError("a retried deck needs exactly one .control line")
+    at = lines.index(".control")
+    return "\n".join(lines[:at] + inline(EDGE_STEPS).splitlines() + lines[at:]) + "\n"
+
+
+RETRIES = [("as written", lambda text: text), (f"abstol {ABSTOL:g}", with_abstol),
+           ("edge breakpoints", with_edge_steps)]
 
 
 def run_ladder(deck_text, folder, name, timeout=1800):
-    """Run a deck at its own tolerance, then down the tighter rungs of the ladder after a timestep stop."""
-    own = deck_tolerance(deck_text)
-    rungs = [own] + [rung for rung in LADDER if rung[0] < own[0]]
-    for index, (reltol, xtrtol) in enumerate(rungs):
+    """Run a deck, and repeat it down the retries after a timestep stop."""
+    for index, (label, change) in enumerate(RETRIES):
         try:
-            return run(with_tolerance(deck_text, reltol, xtrtol), folder, name, timeout)
+            return run(change(deck_text), folder, name, timeout)
         except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or index == len(rungs) - 1:
+            if "timestep too small" not in str(error).lower() or index == len(RETRIES) - 1:
                 raise
-            kept = Path(folder) / f"{name}.reltol{reltol:g}.log"
+            kept = Path(folder) / f"{name}.stop{index + 1}.log"
             shutil.copyfile(Path(folder) / f"{name}.log", kept)
-            # the stopped run's log is kept beside the new one; the note names it and the rung
-            print(f"{name}: rerun at reltol {rungs[index + 1][0]:g} after the run at {reltol:g} ended early "
+            # the note names the kept log and the retry, never the simulator's stop message
+            print(f"{name}: repeated with {RETRIES[index + 1][0]} after the run {label} ended early "
                   f"(its log is {kept.name})", file=sys.stderr)
 
 

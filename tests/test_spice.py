@@ -5,30 +5,39 @@ from ishkar_watt import spice
 DECK = "title\n.control\nset xtrtol=15\noption method=gear reltol=2e-3\ntran 1n 1u\n.endc\n.end\n"
 
 
-def test_tolerance_is_rewritten():
-    text = spice.with_tolerance(DECK, 1e-4, 7)
-    assert "set xtrtol=7\n" in text and "option method=gear reltol=0.0001\n" in text
+def test_abstol_is_added_to_the_option_line():
+    text = spice.with_abstol(DECK)
+    assert "option method=gear reltol=2e-3 abstol=1e-11\n" in text
 
 
-def test_tolerance_needs_its_lines():
+def test_abstol_needs_its_option_line():
     with pytest.raises(spice.SimulationError):
-        spice.with_tolerance(DECK.replace("set xtrtol=15\n", ""), 1e-3, 7)
+        spice.with_abstol(DECK.replace("option method=gear reltol=2e-3\n", ""))
 
 
-def test_ladder_reruns_only_after_a_timestep_stop(tmp_path, monkeypatch):
+def test_edge_steps_go_ahead_of_the_control_block():
+    text = spice.with_edge_steps(DECK)
+    assert text.index("vedge1 ") < text.index(".control") and "vramp " in text
+    with pytest.raises(spice.SimulationError):
+        spice.with_edge_steps(DECK.replace(".control\n", ""))
+
+
+def test_ladder_repeats_only_after_a_timestep_stop(tmp_path, monkeypatch):
     decks = []
 
     def fake_run(text, folder, name, timeout=1800):
         decks.append(text)
         (tmp_path / f"{name}.log").write_text("log\n")
-        if len(decks) == 1:
+        if len(decks) < 3:
             raise spice.SimulationError("chop: doAnalyses: TRAN:  Timestep too small; time = 1e-5")
         return "done"
 
     monkeypatch.setattr(spice, "run", fake_run)
     assert spice.run_ladder(DECK, tmp_path, "chop") == "done"
-    assert "reltol=0.002" in decks[0] and "reltol=0.001" in decks[1] and "xtrtol=7" in decks[1]
-    assert (tmp_path / "chop.reltol0.002.log").exists()
+    assert decks[0] == DECK
+    assert "abstol=1e-11" in decks[1] and "vedge1" not in decks[1]
+    assert "vedge1" in decks[2] and "abstol" not in decks[2]
+    assert (tmp_path / "chop.stop1.log").exists() and (tmp_path / "chop.stop2.log").exists()
 
 
 def test_ladder_stops_on_other_errors(tmp_path, monkeypatch):
@@ -67,22 +76,6 @@ def test_only_tied_off_dummies_are_dropped():
     kept, dropped = module.drop_shorted(text)
     assert dropped == 2
     assert "X0 " in kept and "X3 " in kept and "C0 " in kept and "X1 " not in kept and "X2 " not in kept
-
-
-def test_ladder_starts_at_the_deck_tolerance(tmp_path, monkeypatch):
-    decks = []
-
-    def fake_run(text, folder, name, timeout=1800):
-        decks.append(text)
-        (tmp_path / f"{name}.log").write_text("log\n")
-        raise spice.SimulationError("tones: timestep too small")
-
-    monkeypatch.setattr(spice, "run", fake_run)
-    with pytest.raises(spice.SimulationError):
-        spice.run_ladder(DECK.replace("reltol=2e-3", "reltol=1e-3").replace("xtrtol=15", "xtrtol=7"),
-                         tmp_path, "tones")
-    assert len(decks) == 2
-    assert "reltol=0.001" in decks[0] and "reltol=0.0001" in decks[1]
 
 
 def test_a_timestep_stop_is_named_before_the_meas_it_broke(tmp_path, monkeypatch):

@@ -13,7 +13,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 def main(argv=None):
     parser = spice.command_arguments(__doc__, "deck")
     parser.add_argument("--ladder", action="store_true",
-                        help="after a timestep stop, rerun at the tighter tolerances of the ladder")
+                        help="after a timestep stop, repeat the run down the retries of spice.run_ladder")
     args = spice.parse_command_arguments(parser, argv)
     lines = spice.inline(Path(args.deck).read_text()).splitlines()
     text = "\n".join([lines[0], Path(args.header).read_text().rstrip(),
