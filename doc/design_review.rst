@@ -133,9 +133,12 @@ commit 073f0e8, with tl_core on its extraction and the other blocks on their sch
      - The CMFB reference gates take vref through 1 MOhm of rppd and 1 pF of cap_cmim.
      - Three tone runs at reltol 1e-3 of commit 0958cdd: as drawn it stopped at 838.8 us at vref;
        with the bias block's vref gates moved to an ideal source it stopped at 216 us; with the
-       CMFB reference pair moved it reached 1.1 ms. Since the guard and the drawn core, chopped
-       runs also stop at xp and yp at every tolerance tried above 1e-4, so the tone run uses 1e-4
-       (doc/failures.md). The product rows stay pending: the CI tone run stopped at 768.8 us.
+       CMFB reference pair moved it reached 1.1 ms. Since the guard and the drawn core, runs
+       stop again at xp, yp and vref: a Newton overshoot reaches a bias where the kit's PSP model
+       returns NaN (found by trapping the first invalid operation in its eval). The tone deck now
+       places timestep breakpoints after every clk edge; the 1.1 ms run at tt reached its end at
+       reltol 2e-3 with the 1 kHz term -0.09 % and the 21 kHz term -0.14 % against nominal
+       (CI deck of commit 073f0e8 with the breakpoints added, outside CI).
    * - Common centroid with single-unit devices.
      - serious
      - Every matched device of tl_core is two equal units (110 devices).

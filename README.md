@@ -73,7 +73,7 @@ On a machine with the tools below:
     make typ              # the whole macro with 10 and 11 kHz tones: the 1 and 21 kHz product terms
     make test             # the project's tests (what .ci/run calls before the sign-off)
 
-The tone run behind `make typ` uses gear at reltol 1e-4, because at 1e-3 and 2e-3 it stopped with a timestep too small. It is the longest bench (see Run times).
+The tone run behind `make typ` places timestep breakpoints after every clk edge, without which it stopped with a timestep too small (see Simulation). It is the longest single run (see Run times).
 
 ## Make targets
 
@@ -109,7 +109,7 @@ layout/tl_core.tcl draws tl_core from the kit's devices in Magic: the four input
 
 ## Simulation
 
-Every deck with the sequencer's gates sets xtrtol, because ngspice otherwise lowers trtol to 1 for the whole circuit. On the chop bench at tt (commit 0958cdd, before the guard) xtrtol=7 moved the readings from 0.0145 to 0.0116 % FS of offset and from -0.808 to -0.844 % of gain, and the trim bench from 0.282 % (code 15) to 0.237 % (code 15). The guard and the drawn core then doubled the cost of a chopped run, so the sampled benches (chop and trim) start at gear with reltol 2e-3 and xtrtol=15, which halved the run time and moved the chop readings by 0.009 % of gain. Chopped runs stop now and then with a timestep too small at an input pin or vref, 33 to 40 ns after a clk edge, at every tolerance tried above 1e-4. chop, trim and startup therefore run down a ladder: a run that stops is repeated at reltol 1e-3 and then 1e-4 (xtrtol=7), and the stopped run's log is kept beside the new one. The tone run starts at 1e-4. doc/failures.md lists the runs behind this.
+Every deck with the sequencer's gates sets xtrtol, because ngspice otherwise lowers trtol to 1 for the whole circuit. On the chop bench at tt (commit 0958cdd, before the guard) xtrtol=7 moved the readings from 0.0145 to 0.0116 % FS of offset and from -0.808 to -0.844 % of gain, and the trim bench from 0.282 % (code 15) to 0.237 % (code 15). The guard and the drawn core then doubled the cost of a chopped run, so the sampled benches (chop and trim) start at gear with reltol 2e-3 and xtrtol=15, which halved the run time and moved the chop readings by 0.009 % of gain. Whole-macro runs stop now and then with a timestep too small. The kit's PSP model has no Newton limiting, and a Newton step that overshoots far past the rails (in the phase generator's delay inverters, the TIA or the level shifters, mostly 20 to 40 ns after a clk edge, or during the supply ramp) can reach a bias where the model returns NaN, which every retry of that time point then starts from. benches/include/edge_steps.spice puts a breakpoint every 5 ns for 55 ns after each clk edge and through the first 12 us, which holds the step near 2 ns there and ran every stopped deck that was tried to its end, at 1.7 times the CPU time. The tone run always includes it, at reltol 2e-3. chop, trim and startup run without it first, because a repeat costs less than the breakpoints on every run: a run that stops is repeated with abstol at 1e-11, which moves the Newton path, and then with the breakpoints, and the stopped run's log is kept beside the new one. doc/failures.md lists the runs behind this.
 
 ## Pins
 
