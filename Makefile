@@ -8,8 +8,9 @@ CROSSINGS  := ss_hot ff_cold_low ff_hot_low ss_passive_bcs ff_passive_wcs
 CROSS_BENCHES := gm_loop core_dc tia_loop tia_step bias_loop bias_trim bias_start phase_gen lpf_chop step
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE       := signoff/tl_core.toml
+RUN        ?= build/signoff/ishkar_watt
 
-.PHONY: all netlists rtl typ corners crossings trim test signoff clean logic-bench layout pex post
+.PHONY: all netlists rtl typ corners crossings trim test signoff clean logic-bench layout pex post datasheet
 
 all: netlists rtl
 
@@ -59,6 +60,12 @@ crossings: all
 trim:
 	@test -n "$(DUT)" || { echo "usage: make trim DUT=meas.csv"; exit 2; }
 	$(PYTHON) -m ishkar_watt.trim $(DUT)
+
+# DATASHEET
+# LABEL names the run in the datasheet and its plots, for example "the CI run of commit abc1234".
+datasheet:
+	@test -n "$(LABEL)" || { echo 'usage: make datasheet LABEL="the run'"'"'s name" [RUN=build/signoff/ishkar_watt]'; exit 2; }
+	$(PYTHON) tools/datasheet.py $(RUN) "$(LABEL)" --core $(dir $(patsubst %/,%,$(RUN)))tl_core
 
 test: all
 	$(PYTHON) -m pytest -q tests
