@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 CLK_PERIOD = 2.5e-6                 # 400 kHz master clock
 CX_PERIOD = 4 * CLK_PERIOD          # a reading spans whole cx periods
 FULL_SCALE_V = 1.0                  # outp - outn at x = y = +50 mV, gain 400 /V
@@ -92,27 +94,12 @@ def chop_figures(readings):
 
 def bilinear_residual(points):
     """Largest |z - (a + b x + c y + d x y)| of a least-squares fit; points are (x, y, z)."""
-    rows = [[1.0, x, y, x * y] for x, y, _ in points]
-    target = [z for _, _, z in points]
-    normal = [[sum(r[i] * r[j] for r in rows) for j in range(4)] for i in range(4)]
-    rhs = [sum(r[i] * t for r, t in zip(rows, target)) for i in range(4)]
-    coeffs = solve(normal, rhs)
-    return max(abs(t - sum(c * v for c, v in zip(coeffs, r))) for r, t in zip(rows, target)), coeffs
-
-
-def solve(matrix, rhs):
-    size = len(rhs)
-    a = [row[:] + [value] for row, value in zip(matrix, rhs)]
-    for col in range(size):
-        pivot = max(range(col, size), key=lambda r: abs(a[r][col]))
-        if abs(a[pivot][col]) < 1e-300:
-            raise MeasureError("grid does not span a bilinear fit")
-        a[col], a[pivot] = a[pivot], a[col]
-        for row in range(size):
-            if row != col:
-                factor = a[row][col] / a[col][col]
-                a[row] = [u - factor * v for u, v in zip(a[row], a[col])]
-    return [a[i][size] / a[i][i] for i in range(size)]
+    rows = np.array([[1.0, x, y, x * y] for x, y, _ in points])
+    target = np.array([z for _, _, z in points])
+    coeffs, _, rank, _ = np.linalg.lstsq(rows, target, rcond=None)
+    if rank < 4:
+        raise MeasureError("grid does not span a bilinear fit")
+    return float(np.max(np.abs(target - rows @ coeffs))), [float(c) for c in coeffs]
 
 
 def read_grid(path, header, states=1):
