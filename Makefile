@@ -8,8 +8,9 @@ CROSSINGS  := ss_hot ff_cold_low ff_hot_low ss_passive_bcs ff_passive_wcs
 CROSS_BENCHES := gm_loop core_dc tia_loop tia_step bias_loop bias_trim bias_start phase_gen lpf_chop step
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE       := signoff/tl_core.toml
+CORNER     ?= tt
 
-.PHONY: all netlists rtl typ corners crossings trim test signoff clean logic-bench layout pex post
+.PHONY: all netlists rtl typ corners crossings trim model test signoff clean logic-bench layout pex post
 
 all: netlists rtl
 
@@ -59,6 +60,11 @@ crossings: all
 trim:
 	@test -n "$(DUT)" || { echo "usage: make trim DUT=meas.csv"; exit 2; }
 	$(PYTHON) -m ishkar_watt.trim $(DUT)
+
+# fitted parameters and model figures at one corner; the run folder keeps the CSVs for the datasheet
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+	@column -s, -t build/model/spec/model/$(CORNER)/model_parameters.csv
 
 test: all
 	$(PYTHON) -m pytest -q tests
