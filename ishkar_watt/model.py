@@ -12,7 +12,6 @@ from . import measure
 
 CLK_PERIOD = measure.CLK_PERIOD
 GUARD = CLK_PERIOD / 2              # demodulator held open from each rising clk edge, 50 % duty
-NOMINAL_GAIN = 400.0                # /V at code 16
 FULL_SCALE_INPUT = 0.05             # V, x and y
 CORE_BIAS = 1.6e-6                  # Ibias of the core_dc bench
 STEP_TIME = 40e-6                   # input edge of the chain step deck

@@ -99,8 +99,9 @@ def fit_blocks(header, netlist, folder, corner_only=True):
 
 def model_gain(params):
     """Relative gain from the model's own readings at x = +50 mV, y = +50 and -50 mV."""
-    plus, _ = model.reading(params, 0.05, 0.05)
-    minus, _ = model.reading(params, 0.05, -0.05)
+    full = model.FULL_SCALE_INPUT
+    plus, _ = model.reading(params, full, full)
+    minus, _ = model.reading(params, full, -full)
     return trim_bench.relative_gain(plus, minus)
 
 
@@ -123,7 +124,7 @@ def main():
 
         # MODEL FIGURES
         gain_model = model_gain(corner)
-        _, ripple = model.reading(corner, 0.05, 0.05)
+        _, ripple = model.reading(corner, model.FULL_SCALE_INPUT, model.FULL_SCALE_INPUT)
         freqs, amplitudes = model.tone_run(corner)
         sfdr, spur_hz = model.sfdr_db(freqs, amplitudes)
         rows = model.parameter_rows(corner, room) + [
