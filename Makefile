@@ -9,8 +9,9 @@ CROSS_BENCHES := gm_loop core_dc tia_loop tia_step bias_loop bias_trim bias_star
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE       := signoff/tl_core.toml
 RUN        ?= build/signoff/ishkar_watt
+CORNER     ?= tt
 
-.PHONY: all netlists rtl typ corners crossings trim test signoff clean logic-bench layout pex post datasheet
+.PHONY: all netlists rtl typ corners crossings trim model test signoff clean logic-bench layout pex post datasheet
 
 all: netlists rtl
 
@@ -66,6 +67,11 @@ trim:
 datasheet:
 	@test -n "$(LABEL)" || { echo 'usage: make datasheet LABEL="the run'"'"'s name" [RUN=build/signoff/ishkar_watt]'; exit 2; }
 	$(PYTHON) tools/datasheet.py $(RUN) "$(LABEL)" --core $(dir $(patsubst %/,%,$(RUN)))tl_core
+
+# fitted parameters and model figures at one corner; the run folder keeps the CSVs for the datasheet
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+	@column -s, -t build/model/spec/model/$(CORNER)/model_parameters.csv
 
 test: all
 	$(PYTHON) -m pytest -q tests
