@@ -90,9 +90,13 @@ The tone run behind `make typ` places timestep breakpoints after every clk edge,
 | `make test` | pytest tests of the reading, trim, loop-gain and simulation code |
 | `make logic-bench` | self-checking Icarus bench and reset test of the sequencer |
 | `make signoff` | `signoff run` on signoff/ishkar_watt.toml |
+| `make model` | the model bench at CORNER (tt by default): fits the model to its block simulations, prints the fitted parameters, gain_agree_pct and sfdr_db |
+| `make datasheet LABEL=...` | doc/datasheet.md and its plots in doc/datasheet/ from a sign-off run's folder (RUN, build/signoff/ishkar_watt by default) |
 | `doc/tl_core.png` | the layout picture, from tools/layout_png.py with KLayout |
 
-`make model` and `make datasheet` are not built yet (see signoff/pending).
+## Model
+
+ishkar_watt/model.py is the behavioural model of the macro. Its gain is K = 8 Rf Rb / (Rx Ry Vref t(code)) with the bias copy ratio, the transconductors' square and cube terms, the core's fitted transfer w(p, q), the settling residual at the end of the guard, the output filter and the output chopper's injection offset. Its noise figure is a .noise estimate of the static chain and says so. The model bench (ishkar_watt/model_bench.py) fits every parameter at the corner from block simulations: the drawn resistors, bias_trim, gm_gain, core_dc, the chain step, lpf_pole, lpf_chop and noise. Away from tt it repeats the gain blocks at 27 C and 3.3 V on the same process for the drift. It then reads the chopped macro's gain at code 16 (x = +50 mV, y = +/-50 mV) and prints the difference (gain_agree_pct). The SFDR comes from a 10 ms record of the model with the 10 and 11 kHz tones at 50 mV, chopping, the guarded demodulator and the loaded filter, a periodic Hann window, and the largest term from 0 to 50 kHz outside the main lobes of 1 and 21 kHz against the 1 kHz term. The fitted parameters and the spectrum stay in the run folder for the datasheet (doc/datasheet.md, from `make datasheet`).
 
 ## Tools
 

@@ -62,3 +62,11 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Two signoff sim runs of one bench collided.** They share the default output folder. Each parallel run gets its own --out folder.
 - **Noise operating point fails with the class-AB TIA.** The .noise run of the static chain no longer finds its operating point at tt (gmin and source stepping fail, the transient fallback too). It gave 241 nV/rtHz before the TIA change. Not fixed.
 - **Operating point failed in mismatch samples.** The transient operating point stopped with a timestep too small in most samples. Every whole-macro bench now ramps both supplies in 10 us from zero (uic), which needs no operating point and also exercises start-up.
+
+## Model and datasheet
+
+- **The static step deck overstates the chopped settling residual.** With the choppers static the demodulator conducts all the time, so after the step the TIA also charges the output filter and droops (about 4.7 % of full scale at fast_hot, where the step bench reads 1.65 %). The model fits the TIA output against the drop across the demodulator from 1 us after the step and removes that droop. The residual at the end of the guard then reads -0.14 % at tt, +0.02 % at fast_hot and -0.10 % at slow_cold, and the model agrees with the transistors within 0.3 % of gain (model bench, commit 34bfdd5 of the model's branch).
+- **The model's record was clocked from floating-point time.** floor(t/T) and t mod T disagreed at period boundaries, so single samples were demodulated with the wrong sign (gain 0.75 % low and 18.7 mV of ripple at tt). The chopping states and the guard now come from the integer sample index.
+- **The planted model fault stops the noise block.** With one TIA feedback resistor at twice its length (or Rx at a quarter of its length), the noise deck's operating point fails at vref and its transient fallback stops too, so the model bench exits and its rows read "not measured", which fails the model_gain_agreement row. The fault is therefore caught by a failed bench rather than by a moved figure. In one diagnostic run at tt with the noise block left out (not committed) the agreement moved to 32.6 % (transistors 1.497 against the model's 1.009 of nominal gain). Not changed.
+- **The model's fault can be caught only by what the model leaves out.** Every model parameter is fitted from a block simulation, so a slip inside a fitted block moves the model and the transistors together. K reads Rf from the first feedback resistor only, as its equation defines it, so the planted slip makes the two halves differ. A model that read both halves would not catch it.
+- **The first datasheet plot was over 100 kB.** Antialiased lines in the DC transfer plot gave 101.7 kB. The plots are saved as 64-colour palette PNGs, 10 to 26 kB.
