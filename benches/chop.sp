@@ -14,8 +14,8 @@ vyn ys_n 0 pwl(0 1.65 60u 1.65 60.5u 1.625 114u 1.625 114.5u 1.675 168u 1.675 16
 .control
 set num_threads=1
 * xspice gates drop trtol to 1 for the whole circuit otherwise
-set xtrtol=15
-option method=gear reltol=2e-3
+set xtrtol=30
+option method=gear reltol=5e-3
 save v(outp) v(outn) v(xdut.co) i(vdd) i(vdig)
 tran 200n 276u uic
 let vout = v(outp) - v(outn)

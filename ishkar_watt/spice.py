@@ -60,9 +60,9 @@ def run(deck_text, folder, name, timeout=1800):
 
 # RETRIES
 # A whole-macro run can stop with a timestep too small where a Newton step overshoots into a bias at
-# which the kit's MOS model returns NaN. The stop depends on the Newton path, so a stopped run is
-# repeated with abstol raised tenfold, which moves the path at no extra cost, and then with the
-# timestep breakpoints of edge_steps.spice, which cost about 70 % more CPU time but held every run.
+# which the kit's MOS model returns NaN. A stopped run is repeated with the timestep breakpoints of
+# edge_steps.spice, which cost about 70 % more CPU time and held every run tried, so they are not on
+# every run; a last repeat also raises abstol tenfold, which moves the Newton path.
 EDGE_STEPS = ".include benches/include/edge_steps.spice"
 ABSTOL = 1e-11
 
@@ -82,8 +82,8 @@ def with_edge_steps(deck_text):
     return "\n".join(lines[:at] + inline(EDGE_STEPS).splitlines() + lines[at:]) + "\n"
 
 
-RETRIES = [("as written", lambda text: text), (f"abstol {ABSTOL:g}", with_abstol),
-           ("edge breakpoints", with_edge_steps)]
+RETRIES = [("as written", lambda text: text), ("edge breakpoints", with_edge_steps),
+           (f"edge breakpoints and abstol {ABSTOL:g}", lambda text: with_abstol(with_edge_steps(text)))]
 
 
 def run_ladder(deck_text, folder, name, timeout=1800):

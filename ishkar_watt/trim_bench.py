@@ -59,7 +59,7 @@ def stimulus(y_signs, codes):
 def run_readings(header, cells, folder, name, y_signs, codes):
     lines, stop = stimulus(y_signs, codes)
     deck = "\n".join([f"ishkar-watt trim {name}", header, cells, spice.inline(FIXTURE)] + lines + [
-        ".control", "set num_threads=1", "set xtrtol=15", "option method=gear reltol=2e-3",
+        ".control", "set num_threads=1", "set xtrtol=30", "option method=gear reltol=5e-3",
         f"save v(outp) v(outn) v(xdut.co) v({TIA_P}) v({TIA_N})", f"tran 200n {stop:.9g} uic",
         "let vout = v(outp) - v(outn)", f"wrdata {name}.dat vout", f"wrdata {name}_tia.dat v({TIA_P}) v({TIA_N})",
         # a frozen sequencer fails the run instead of reading a wrong gain

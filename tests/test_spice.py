@@ -35,8 +35,8 @@ def test_ladder_repeats_only_after_a_timestep_stop(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run)
     assert spice.run_ladder(DECK, tmp_path, "chop") == "done"
     assert decks[0] == DECK
-    assert "abstol=1e-11" in decks[1] and "vedge1" not in decks[1]
-    assert "vedge1" in decks[2] and "abstol" not in decks[2]
+    assert "vedge1" in decks[1] and "abstol" not in decks[1]
+    assert "vedge1" in decks[2] and "abstol=1e-11" in decks[2]
     assert (tmp_path / "chop.stop1.log").exists() and (tmp_path / "chop.stop2.log").exists()
 
 
