@@ -9,7 +9,7 @@ CROSS_BENCHES := gm_loop core_dc tia_loop tia_step bias_loop bias_trim bias_star
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE       := signoff/tl_core.toml
 
-.PHONY: all netlists rtl typ corners crossings trim test signoff clean logic-bench layout pex post
+.PHONY: all netlists rtl typ corners crossings trim test signoff clean logic-bench flow layout pex post
 
 all: netlists rtl
 
@@ -75,6 +75,10 @@ logic-bench: build/rtl/chop_seq_tb.vvp
 build/rtl/chop_seq_tb.vvp: rtl/chop_seq.sv tests/rtl/chop_seq_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s chop_seq_tb $^
+
+# The sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	flow/run.sh
 
 # LAYOUT
 # The drawn core: Magic draws it, signoff extracts and matches it, and the core's benches rerun on it.
