@@ -11,7 +11,7 @@ CORE       := signoff/tl_core.toml
 RUN        ?= build/signoff/ishkar_watt
 CORNER     ?= tt
 
-.PHONY: all netlists rtl typ corners crossings trim model test signoff clean logic-bench layout pex post datasheet
+.PHONY: all netlists rtl typ corners crossings trim model test signoff clean logic-bench flow layout pex post datasheet
 
 all: netlists rtl
 
@@ -88,6 +88,10 @@ logic-bench: build/rtl/chop_seq_tb.vvp
 build/rtl/chop_seq_tb.vvp: rtl/chop_seq.sv tests/rtl/chop_seq_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s chop_seq_tb $^
+
+# The sequencer through the kit's stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	flow/run.sh
 
 # LAYOUT
 # The drawn core: Magic draws it, signoff extracts and matches it, and the core's benches rerun on it.
