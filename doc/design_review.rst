@@ -138,7 +138,8 @@ commit 073f0e8, with tl_core on its extraction and the other blocks on their sch
        returns NaN (found by trapping the first invalid operation in its eval). The tone deck now
        places timestep breakpoints after every clk edge; the 1.1 ms run at tt reached its end at
        reltol 2e-3 with the 1 kHz term -0.09 % and the 21 kHz term -0.14 % against nominal
-       (CI deck of commit 073f0e8 with the breakpoints added, outside CI).
+       (CI deck of commit 073f0e8 with the breakpoints added, outside CI). Outside CI at commit
+       bfb8bcb (signoff sim tones): slow_cold +0.96 % and -5.33 %, fast_hot -0.28 % and +5.18 %.
    * - Common centroid with single-unit devices.
      - serious
      - Every matched device of tl_core is two equal units (110 devices).
