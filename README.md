@@ -111,6 +111,17 @@ ishkar_watt/model.py is the behavioural model of the macro. Its gain is K = 8 Rf
 
 flow/run.sh takes chop_seq through the stock ORFS flow for ihp-sg13g2 (flow/config.mk, flow/constraint.sdc) with CORNERS = slow fast, all of its work under build/flow. The SDC gives the 400 kHz clock, a 5 % early and late derate, and output delays that leave the chain nearly all of the guard to settle; rst_n is asynchronous and bounded by a 1000 ns maximum delay. After routing, OpenROAD times the block at each corner on its own, with only that corner's Liberty loaded, and ishkar_watt/flow_report.py prints the worst setup and hold slack and the detailed-route violations (the flow bench, `make flow`). The routed block holds 62 cells, 12 of them flip-flops, on a 95 x 95 um die.
 
+## Planted faults
+
+Each is a patch in tests/faults that signoff applies to a copy of the project, and whose first lines say that it is a deliberate test bug.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| miller_without_nulling | the TIA's Miller capacitors without their nulling resistor | tia_phase_margin |
+| feedback_resistor_double_length | one TIA feedback resistor drawn at twice its length | model_gain_agreement (the model bench's noise block then finds no operating point, so the row reads "not measured") |
+| trim_load_during_reset | the trim register loads while the reset synchroniser holds the sequencer | logic_mismatches |
+| copy_gate_on_wrong_diode | a core copy's gate on the wrong input diode in the layout script | tl_core LVS |
+
 ## Layout
 
 ![tl_core](doc/tl_core.png)
