@@ -34,6 +34,8 @@ cl_n outn 0 2p
 .control
 set num_threads=1
 * the operating point falls back to a transient one; the log shows that the phases sit at the rails
+* a 2 ns step in that transient avoids the Newton overshoot that stops it (see Simulation in the README)
+optran 1 1 1 2n 10u 0
 op
 print v(xchain.px1) v(xchain.px2) v(xchain.py1) v(xchain.py2) v(xchain.po1) v(xchain.po2)
 * white floor at the chopping frequency, where the chopped chain puts the 1 kHz band

@@ -19,9 +19,9 @@ vyn ys_n 0 1.65
 .control
 set num_threads=1
 * xspice gates drop trtol to 1 for the whole circuit otherwise
-set xtrtol=7
+set xtrtol=30
 * a run that stops with a timestep too small is repeated (tools/deck.py --ladder)
-option method=gear reltol=1e-3
+option method=gear reltol=5e-3
 save v(outp) v(outn) v(xdut.xanalog.ibias_a) v(xdut.xanalog.tiap) v(xdut.xanalog.tian)
 tran 200n 150u uic
 * settled values from the last 20 us

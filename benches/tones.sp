@@ -2,6 +2,7 @@ ishkar-watt product terms of 10 and 11 kHz tones at code 16
 .include benches/include/macro_fixture.spice
 .include benches/include/chopping_pins.spice
 .include benches/include/edge_steps.spice
+.include benches/include/ramp_steps.spice
 
 * 50 mV differential tones, 25 mV on each side
 vxp xs_p 0 sin(1.65 0.025 10k)

@@ -60,10 +60,11 @@ def run(deck_text, folder, name, timeout=1800):
 
 # RETRIES
 # A whole-macro run can stop with a timestep too small where a Newton step overshoots into a bias at
-# which the kit's MOS model returns NaN. A stopped run is repeated with the timestep breakpoints of
-# edge_steps.spice, which cost about 70 % more CPU time and held every run tried, so they are not on
-# every run; a last repeat also raises abstol tenfold, which moves the Newton path.
+# which the kit's MOS model returns NaN. A stopped run is repeated with timestep breakpoints after
+# every clk edge, then once more with breakpoints through the supply ramp as well and abstol raised
+# tenfold. The breakpoints cost 40 to 70 % more CPU time, so they are not on every run.
 EDGE_STEPS = ".include benches/include/edge_steps.spice"
+RAMP_STEPS = ".include benches/include/ramp_steps.spice"
 ABSTOL = 1e-11
 
 
@@ -74,16 +75,19 @@ def with_abstol(deck_text, abstol=ABSTOL):
     return text
 
 
-def with_edge_steps(deck_text):
+def with_steps(deck_text, *includes):
     lines = deck_text.splitlines()
     if lines.count(".control") != 1:
         raise SimulationError("a retried deck needs exactly one .control line")
     at = lines.index(".control")
-    return "\n".join(lines[:at] + inline(EDGE_STEPS).splitlines() + lines[at:]) + "\n"
+    added = [line for include in includes for line in inline(include).splitlines()]
+    return "\n".join(lines[:at] + added + lines[at:]) + "\n"
 
 
-RETRIES = [("as written", lambda text: text), ("edge breakpoints", with_edge_steps),
-           (f"edge breakpoints and abstol {ABSTOL:g}", lambda text: with_abstol(with_edge_steps(text)))]
+RETRIES = [("as written", lambda text: text),
+           ("edge breakpoints", lambda text: with_steps(text, EDGE_STEPS)),
+           (f"edge and ramp breakpoints and abstol {ABSTOL:g}",
+            lambda text: with_abstol(with_steps(text, EDGE_STEPS, RAMP_STEPS)))]
 
 
 def run_ladder(deck_text, folder, name, timeout=1800):

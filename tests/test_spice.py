@@ -15,11 +15,11 @@ def test_abstol_needs_its_option_line():
         spice.with_abstol(DECK.replace("option method=gear reltol=2e-3\n", ""))
 
 
-def test_edge_steps_go_ahead_of_the_control_block():
-    text = spice.with_edge_steps(DECK)
-    assert text.index("vedge1 ") < text.index(".control") and "vramp " in text
+def test_steps_go_ahead_of_the_control_block():
+    text = spice.with_steps(DECK, spice.EDGE_STEPS, spice.RAMP_STEPS)
+    assert text.index("vedge1 ") < text.index("vramp ") < text.index(".control")
     with pytest.raises(spice.SimulationError):
-        spice.with_edge_steps(DECK.replace(".control\n", ""))
+        spice.with_steps(DECK.replace(".control\n", ""), spice.EDGE_STEPS)
 
 
 def test_ladder_repeats_only_after_a_timestep_stop(tmp_path, monkeypatch):
@@ -35,8 +35,8 @@ def test_ladder_repeats_only_after_a_timestep_stop(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run)
     assert spice.run_ladder(DECK, tmp_path, "chop") == "done"
     assert decks[0] == DECK
-    assert "vedge1" in decks[1] and "abstol" not in decks[1]
-    assert "vedge1" in decks[2] and "abstol=1e-11" in decks[2]
+    assert "vedge1" in decks[1] and "vramp" not in decks[1] and "abstol" not in decks[1]
+    assert "vedge1" in decks[2] and "vramp" in decks[2] and "abstol=1e-11" in decks[2]
     assert (tmp_path / "chop.stop1.log").exists() and (tmp_path / "chop.stop2.log").exists()
 
 

@@ -1,13 +1,11 @@
-* TIMESTEP BREAKPOINTS
+* TIMESTEP BREAKPOINTS AFTER EACH CLK EDGE
 * The kit's MOS model has no Newton limiting, and a step of several ns across a chopper phase edge
-* or the supply ramp can overshoot to a bias where it returns NaN; the run then stops with a timestep
-* too small. These unconnected sources put a breakpoint every 5 ns for 55 ns after each clk edge and
-* through the first 12 us, which holds the step near 2 ns there.
+* can overshoot to a bias where it returns NaN; the run then stops with a timestep too small. These
+* unconnected sources put a breakpoint every 5 ns for 55 ns after each clk edge, which holds the step
+* near 2 ns there.
 vedge1 edge1 0 pulse(0 1 1.25u 5n 5n 5n 1.25u)
 vedge2 edge2 0 pulse(0 1 1.27u 5n 5n 5n 1.25u)
 vedge3 edge3 0 pulse(0 1 1.29u 5n 5n 5n 1.25u)
-vramp ramp 0 pulse(0 1 0 5n 5n 5n 20n 600)
 redge1 edge1 0 1meg
 redge2 edge2 0 1meg
 redge3 edge3 0 1meg
-rramp ramp 0 1meg
