@@ -118,7 +118,7 @@ Each is a patch in tests/faults that signoff applies to a copy of the project, a
 | Patch | Slip | Caught by |
 |---|---|---|
 | miller_without_nulling | the TIA's Miller capacitors without their nulling resistor | tia_phase_margin |
-| feedback_resistor_double_length | one TIA feedback resistor drawn at twice its length | model_gain_agreement (the model bench's noise block then finds no operating point, so the row reads "not measured") |
+| feedback_resistor_double_length | one TIA feedback resistor drawn at twice its length | model_gain_agreement (26 to 33 % over the corners on a patched copy, commit 7151ff9) |
 | trim_load_during_reset | the trim register loads while the reset synchroniser holds the sequencer | logic_mismatches |
 | copy_gate_on_wrong_diode | a core copy's gate on the wrong input diode in the layout script | tl_core LVS |
 

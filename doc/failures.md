@@ -67,6 +67,6 @@ Each entry is a failure met while building the macro, with its cause and the fix
 
 - **The static step deck overstates the chopped settling residual.** With the choppers static the demodulator conducts all the time, so after the step the TIA also charges the output filter and droops (about 4.7 % of full scale at fast_hot, where the step bench reads 1.65 %). The model fits the TIA output against the drop across the demodulator from 1 us after the step and removes that droop. The residual at the end of the guard then reads -0.14 % at tt, +0.02 % at fast_hot and -0.10 % at slow_cold, and the model agrees with the transistors within 0.3 % of gain (model bench, commit 34bfdd5 of the model's branch).
 - **The model's record was clocked from floating-point time.** floor(t/T) and t mod T disagreed at period boundaries, so single samples were demodulated with the wrong sign (gain 0.75 % low and 18.7 mV of ripple at tt). The chopping states and the guard now come from the integer sample index.
-- **The planted model fault stops the noise block.** With one TIA feedback resistor at twice its length (or Rx at a quarter of its length), the noise deck's operating point fails at vref and its transient fallback stops too, so the model bench exits and its rows read "not measured", which fails the model_gain_agreement row. The fault is therefore caught by a failed bench rather than by a moved figure. In one diagnostic run at tt with the noise block left out (not committed) the agreement moved to 32.6 % (transistors 1.497 against the model's 1.009 of nominal gain). Not changed.
+- **The planted model fault stopped the noise block.** With one TIA feedback resistor at twice its length (or Rx at a quarter of its length), the noise deck's operating point failed at vref and its transient fallback stopped too, so the model bench exited and its rows read "not measured". signoff does not count that as caught (the CI run of commit 7da3500 failed its faults check). The noise deck now steps its transient operating point at 2 ns (optran), which found the operating point with the fault and left the unpatched noise figures unchanged (243.78, 231.96 and 247.29 nV/rtHz). On a patched copy the model rows then read an agreement of 26 to 33 % over the three corners against the 2 % limit (commit 7151ff9, signoff sim model).
 - **The model's fault can be caught only by what the model leaves out.** Every model parameter is fitted from a block simulation, so a slip inside a fitted block moves the model and the transistors together. K reads Rf from the first feedback resistor only, as its equation defines it, so the planted slip makes the two halves differ. A model that read both halves would not catch it.
 - **The first datasheet plot was over 100 kB.** Antialiased lines in the DC transfer plot gave 101.7 kB. The plots are saved as 64-colour palette PNGs, 10 to 26 kB.
