@@ -19,34 +19,34 @@ tl_core is drawn with Magic (layout/tl_core.tcl) and every whole-macro bench sim
 
 ## Results
 
-The table is spec/table.md of the sign-off run in .ci/run on a clean clone of commit 073f0e8 (2026-12-23, empty HOME, 3310 s wall and 291 CPU-minutes on 8 cores). Every whole-macro bench simulates tl_core from its extraction and the other blocks from their schematics, which signoff prints as "on the schematic"; core_nonlinearity, on the extraction alone, reads "met". The run ended `SIGNOFF OPEN ishkar_watt (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` with tl_core `SIGNOFF PASS tl_core: 6 passed; not applicable: lef, rebuilt, goals`. pytest passed 66 tests. The "not measured" rows are on signoff/pending with their reasons: the model and the logic flow are not built, and the 1.1 ms tone run stops with a timestep too small (768.8 us at reltol 1e-4 in this run).
+The table is spec/table.md of the sign-off run in .ci/run on a clean clone of commit 0dae39a (2026-12-23, empty HOME, 2283 s wall and 189 CPU-minutes on 8 cores). Every whole-macro bench simulates tl_core from its extraction and the other blocks from their schematics, which signoff prints as "on the schematic"; core_nonlinearity, on the extraction alone, reads "met". The run ended `SIGNOFF PASS ishkar_watt: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` with tl_core `SIGNOFF PASS tl_core: 6 passed; not applicable: lef, rebuilt, goals`, and every planted fault was caught. pytest passed 135 tests. signoff/pending is empty. The datasheet (doc/datasheet.md, from `make datasheet`) is generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, vdd and vdig together, chopping, x = y = +50 mV | at most 90 | 76.56 | uA | tt | 76.56 | 76.56 | met on the schematic |
-| Gain error with the code found at 27 C and 3.3 V, then held | at least -5, at most 5 | 0.9719 | % | fast_hot | -0.1155 | 0.9719 | met on the schematic |
-| Gain error after one trim, every mismatch sample | at least -5, at most 5 | 1.161 | % | slow_cold sample 3 | -0.8633 | 1.161 | met on the schematic |
-| Residual offset with chopping, before trim | at most 0.5 | 0.050474 | % FS | slow_cold | 0.0029939 | 0.050474 | met on the schematic |
-| Residual offset with chopping, before trim, every mismatch sample | at most 0.5 | 0.10365 | % FS | slow_cold sample 5 | 0.0013244 | 0.10365 | met on the schematic |
+| Supply current, vdd and vdig together, chopping, x = y = +50 mV | at most 90 | 76.51 | uA | tt | 76.51 | 76.51 | met on the schematic |
+| Gain error with the code found at 27 C and 3.3 V, then held | at least -5, at most 5 | 1.044 | % | slow_cold | -0.06773 | 1.044 | met on the schematic |
+| Gain error after one trim, every mismatch sample | at least -5, at most 5 | 1.252 | % | fast_hot sample 5 | -0.9118 | 1.252 | met on the schematic |
+| Residual offset with chopping, before trim | at most 0.5 | 0.052148 | % FS | slow_cold | 0.0016227 | 0.052148 | met on the schematic |
+| Residual offset with chopping, before trim, every mismatch sample | at most 0.5 | 0.10577 | % FS | slow_cold sample 5 | 0.006227 | 0.10577 | met on the schematic |
 | DC nonlinearity against a bilinear fit, 5 x 5 grid, choppers static, four states averaged | at most 0.5 | 0.17679 | % FS | slow_cold | 0.076683 | 0.17679 | met on the schematic |
 | TIA differential loop phase margin | at least 55 | 67.55 | deg | fast_hot | 67.55 | 79.04 | met on the schematic |
 | TIA common-mode loop phase margin | at least 50 | 60.61 | deg | fast_hot | 60.61 | 78.92 | met on the schematic |
 | TIA unity-gain bandwidth | at least 2 | 3.401 | MHz | fast_hot | 3.401 | 6.409 | met on the schematic |
-| SFDR 0 to 50 kHz against the 1 kHz product, 10 and 11 kHz tones at 50 mV (model) | at least 42 |  | dB |  |  |  | not measured |
-| 1 kHz product term against nominal, 10 and 11 kHz tones at 50 mV, code 16 | at least -10, at most 10 |  | % |  |  |  | not measured |
-| 21 kHz product term against nominal after the output filter, code 16 | at least -10, at most 10 |  | % |  |  |  | not measured |
-| Four-quadrant chopped gain at code 16 against nominal, inside the trim's reach | at least -15, at most 15 | 1.0895 | % | slow_cold | -0.24697 | 1.0895 | met on the schematic |
+| SFDR 0 to 50 kHz against the 1 kHz product, 10 and 11 kHz tones at 50 mV (model) | at least 42 | 68.174 | dB | slow_cold | 68.174 | 75.761 | met on the schematic |
+| 1 kHz product term against nominal, 10 and 11 kHz tones at 50 mV, code 16 | at least -10, at most 10 | -0.085149 | % | tt | -0.085149 | -0.085149 | met on the schematic |
+| 21 kHz product term against nominal after the output filter, code 16 | at least -10, at most 10 | -0.1436 | % | tt | -0.1436 | -0.1436 | met on the schematic |
+| Four-quadrant chopped gain at code 16 against nominal, inside the trim's reach | at least -15, at most 15 | 1.0584 | % | slow_cold | -0.34384 | 1.0584 | met on the schematic |
 | Bias reference loop phase margin | at least 55 | 65.34 | deg | fast_hot | 65.34 | 65.94 | met on the schematic |
 | x transconductor local loop phase margin | at least 55 | 64.57 | deg | slow_cold | 64.57 | 86.66 | met on the schematic |
 | y transconductor local loop phase margin | at least 55 | 64.56 | deg | slow_cold | 64.56 | 86.68 | met on the schematic |
-| Start-up from a 10 us supply ramp until bias and output common mode settle | at most 100 | 10.049 | us | slow_cold | 8.6606 | 10.049 | met on the schematic |
-| Model gain against the transistors at code 16, magnitude of the difference | at most 2 |  | % |  |  |  | not measured |
+| Start-up from a 10 us supply ramp until bias and output common mode settle | at most 100 | 10.054 | us | slow_cold | 8.6382 | 10.054 | met on the schematic |
+| Model gain against the transistors at code 16, magnitude of the difference | at most 2 | 0.3088 | % | slow_cold | 0.03912 | 0.3088 | met on the schematic |
 | Self-checking sequencer and trim register bench, RTL in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown output bits after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-route violations of the logic block | at most 0 |  |  |  |  |  | not measured |
-| Residual offset with chopping, stretch goal, every mismatch sample | at most 0.1 | 0.10365 | % FS | slow_cold sample 5 | 0.0013244 | 0.10365 | missed on the schematic (stretch) |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 99.283 | ns | tt | 99.283 | 99.283 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1127 | ns | tt | 0.1127 | 0.1127 | met |
+| Detailed-route violations of the logic block | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Residual offset with chopping, stretch goal, every mismatch sample | at most 0.1 | 0.10577 | % FS | slow_cold sample 5 | 0.006227 | 0.10577 | missed on the schematic (stretch) |
 | Input-referred noise on x at 1 kHz, y = 50 mV, estimate from .noise | at most 300 | 247.29 | nV/rtHz | fast_hot | 231.96 | 247.29 | met on the schematic (stretch) |
 | Settling area b of the chain after a full-scale step, choppers static (design near 110 ns) | at most 130 | 368.85 | ns | fast_hot | 332.06 | 368.85 | missed on the schematic (stretch) |
 | Chain error at the end of the demodulator guard, 1.125 us after a full-scale reversal, share of the reversal | at most 0.05 | 1.6499 | % | fast_hot | 0.097207 | 1.6499 | missed on the schematic (stretch) |
@@ -59,7 +59,7 @@ The table is spec/table.md of the sign-off run in .ci/run on a clean clone of co
 | Longer non-overlap gap of the two phase edges | at most 50 | 44.53 | ns | slow_cold | 32.34 | 44.53 | met on the schematic (stretch) |
 | Slowest 10 to 90 % edge of a chopper phase at the chopper load | at most 10 | 0.70238 | ns | slow_cold | 0.66011 | 0.70238 | met on the schematic (stretch) |
 | Differential pole of the output filter while chopping, demodulator switched by co under a guard wave, 2 pF loads | at least 28, at most 31 | 29.499 | kHz | tt | 29.499 | 29.499 | met on the schematic (stretch) |
-| Peak-to-peak output ripple in the last full-scale reading window of the chop bench, chopping | at most 10 | 5.986 | mV | fast_hot | 0.98757 | 5.986 | met on the schematic (stretch) |
+| Peak-to-peak output ripple in the last full-scale reading window of the chop bench, chopping | at most 10 | 3.3337 | mV | fast_hot | 1.5167 | 3.3337 | met on the schematic (stretch) |
 | Highest chopper phase voltage while hold is high, phase generator under a guard wave | at most 0.3 | 0.024437 | V | fast_hot | 0.019537 | 0.024437 | met on the schematic (stretch) |
 | tl_core alone against a bilinear fit, 5 x 5 grid, FS 0.8 uA of (iop - ion) / 2 | at most 0.3 | 0.089809 | % FS | fast_hot | 0.055536 | 0.089809 | met (stretch) |
 | Worst step error of the binary Ibias trim | at most 0.1 | 0.00078677 | LSB | fast_hot | 0.00063582 | 0.00078677 | met on the schematic (stretch) |
@@ -158,26 +158,28 @@ The trim routine (`make trim DUT=meas.csv`) takes a CSV with the header `x_mv,y_
 
 ## Run times
 
-Minutes of each run in the CI run of commit 073f0e8, from its folder's first and last file, with up to eight runs sharing the 8 cores, so they stand for CPU minutes. Reruns counts the runs that the tolerance ladder repeated after a timestep stop. The whole run took 291 CPU-minutes (user and system time of .ci/run and its children) and 3310 s of wall time. This is over the 200 CPU-minute budget; see doc/failures.md.
+Minutes of each run in the CI run of commit 0dae39a, from its folder's first and last file, with up to eight runs sharing the 8 cores, so they stand for CPU minutes. Repeats counts the runs repeated with timestep breakpoints after a stop (see Simulation). The whole run took 189 CPU-minutes (user and system time of .ci/run and its children) and 2283 s of wall time.
 
-| Bench | Runs | Minutes per run | Minutes in all | Reruns |
+| Bench | Runs | Minutes per run | Minutes in all | Repeats |
 |---|---|---|---|---|
-| trim | 27 | 2.9 to 11.4 | 156.1 | 28 |
-| chop | 27 | 1.9 to 10.1 | 96.2 | 11 |
-| tones | 1 | 23.9 | 23.9 | 0 |
-| startup | 3 | 1.8 to 2.0 | 5.7 | 0 |
-| dcgrid | 3 | 1.0 | 2.9 | 0 |
-| step | 3 | 0.4 | 1.3 | 0 |
-| phase_gen | 3 | 0.4 | 1.1 | 0 |
+| trim | 27 | 2.0 to 5.2 | 86.9 | 30 |
+| chop | 27 | 1.4 to 4.1 | 56.8 | 8 |
+| tones | 1 | 13.5 | 13.5 | 0 |
+| model | 3 | 2.4 to 3.8 | 8.7 | 1 |
+| startup | 3 | 0.8 to 1.9 | 3.6 | 1 |
+| dcgrid | 3 | 1.0 to 1.1 | 3.1 | 0 |
+| step | 3 | 0.5 | 1.4 | 0 |
+| phase_gen | 3 | 0.4 | 1.2 | 0 |
+| flow | 1 | 0.7 | 0.7 | 0 |
+| noise | 3 | 0.1 to 0.5 | 0.6 | 0 |
 | gm_loop | 3 | 0.2 | 0.6 | 0 |
 | lpf_chop | 1 | 0.5 | 0.5 | 0 |
-| noise | 3 | 0.1 to 0.2 | 0.3 | 0 |
-| bias_trim | 3 | 0.1 | 0.2 | 0 |
 | core_dc | 3 | 0.1 | 0.2 | 0 |
+| bias_trim | 3 | 0.1 | 0.2 | 0 |
 | tia_step | 3 | 0.1 | 0.2 | 0 |
 | bias_start | 3 | 0.0 | 0.1 | 0 |
 | tia_loop_fs | 3 | 0.0 | 0.1 | 0 |
 | tia_loop | 3 | 0.0 | 0.1 | 0 |
 | bias_loop | 3 | 0.0 | 0.0 | 0 |
 | logic | 1 | 0.0 | 0.0 | 0 |
-| all benches | | | 289.7 | |
+| all benches | | | 178.5 | |
