@@ -70,3 +70,8 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **The planted model fault stopped the noise block.** With one TIA feedback resistor at twice its length (or Rx at a quarter of its length), the noise deck's operating point failed at vref and its transient fallback stopped too, so the model bench exited and its rows read "not measured". signoff does not count that as caught (the CI run of commit 7da3500 failed its faults check). The noise deck now steps its transient operating point at 2 ns (optran), which found the operating point with the fault and left the unpatched noise figures unchanged (243.78, 231.96 and 247.29 nV/rtHz). On a patched copy the model rows then read an agreement of 26 to 33 % over the three corners against the 2 % limit (commit 7151ff9, signoff sim model).
 - **The model's fault can be caught only by what the model leaves out.** Every model parameter is fitted from a block simulation, so a slip inside a fitted block moves the model and the transistors together. K reads Rf from the first feedback resistor only, as its equation defines it, so the planted slip makes the two halves differ. A model that read both halves would not catch it.
 - **The first datasheet plot was over 100 kB.** Antialiased lines in the DC transfer plot gave 101.7 kB. The plots are saved as 64-colour palette PNGs, 10 to 26 kB.
+
+## Logic flow
+
+- **The stock power grid stopped the floorplan.** A 49 um core from the default utilisation was too narrow for the TopMetal2 straps (PDN-0185). The flow uses an explicit 60 x 60 um core on a 95 x 95 um die.
+- **The first timing script printed both slacks as 0.0000.** OpenSTA's worst-slack call returns seconds; the script converts with sta::time_sta_ui before printing.
