@@ -11,7 +11,7 @@ CORE       := signoff/tl_core.toml
 RUN        ?= build/signoff/ishkar_watt
 CORNER     ?= tt
 
-.PHONY: all netlists rtl typ corners crossings trim model test signoff clean logic-bench flow layout pex post datasheet
+.PHONY: all netlists rtl typ corners crossings trim model test signoff clean logic-bench flow layout pex post datasheet requirements
 
 all: netlists rtl
 
@@ -41,18 +41,25 @@ build/spice/chop_seq_logic.spice: build/rtl/chop_seq.json tools/logic_netlist.py
 benches/include/dcgrid_stimulus.spice: tools/dcgrid_stimulus.py ishkar_watt/measure.py
 	$(PYTHON) tools/dcgrid_stimulus.py
 
+# PYTHON PACKAGES
+# Installed from requirements.txt only where one of them is missing, so a fresh machine needs no other step.
+requirements:
+	@$(PYTHON) -c "import pytest, numpy, matplotlib, PIL" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # DAILY WORK
-typ: all
+# The whole-macro benches simulate the drawn core's extraction, so typ builds it first.
+typ: all pex requirements
 	signoff sim $(CONFIG) tones --corner tt
 
-corners: all
+corners: all pex requirements
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) chop --corner $$corner --samples 0 || exit 1; \
 		signoff sim $(CONFIG) trim --corner $$corner --samples 0 || exit 1; \
 	done
 
 # each block's shortest bench where process, temperature, supply and passives cross
-crossings: all
+crossings: all pex requirements
 	for corner in $(CROSSINGS); do \
 		signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $$corner --out build/crossings/$$corner \
 			> build/crossings-$$corner.log 2>&1 || echo "$$corner: a bench failed, see build/crossings-$$corner.log"; \
@@ -69,14 +76,14 @@ datasheet:
 	$(PYTHON) tools/datasheet.py $(RUN) "$(LABEL)" --core $(dir $(patsubst %/,%,$(RUN)))tl_core
 
 # fitted parameters and model figures at one corner; the run folder keeps the CSVs for the datasheet
-model: all
+model: all pex requirements
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
 	@column -s, -t build/model/spec/model/$(CORNER)/model_parameters.csv
 
-test: all
+test: all requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all pex requirements
 	signoff run $(CONFIG)
 
 clean:

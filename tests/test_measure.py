@@ -225,3 +225,96 @@ def test_dcgrid_record_refuses_a_stopped_sequencer(tmp_path):
     write_dcgrid_records(tmp_path, frozen_state=0)
     with pytest.raises(measure.MeasureError):
         measure.dcgrid_record(tmp_path / "dcgrid.dat", tmp_path / "dcgrid.csv", tmp_path / "dcgrid_state.dat")
+
+
+# HELD OUTPUT
+
+def held_record(levels, window=60e-6, first=18.75e-6, blip=None):
+    """pavg and pavg_valid as the integrator gives them: pavg settles to its level 10 ns before
+    pavg_valid rises for the last three clk periods of each window, and leaves it 10 ns after the fall.
+    blip = (time, height) adds one short spike to pavg."""
+    times, values, flag_times, flag = [0.0], [0.0], [0.0], [0.0]
+    for index, level in enumerate(levels):
+        start = first + index * window
+        rise = start + 21 * measure.CLK_PERIOD
+        fall = start + 24 * measure.CLK_PERIOD
+        points = [(start, 0.0), (rise - 20e-9, 0.3), (rise - 10e-9, level), (fall + 10e-9, level),
+                  (fall + 20e-9, 0.0)]
+        if blip is not None and rise < blip[0] < fall:
+            points[3:3] = [(blip[0] - 1e-9, level), (blip[0], level + blip[1]), (blip[0] + 1e-9, level)]
+        times += [time for time, _ in points]
+        values += [value for _, value in points]
+        flag_times += [rise - 1e-9, rise, fall - 1e-9, fall]
+        flag += [0.0, 1.2, 1.2, 0.0]
+    return times, values, flag_times, flag
+
+
+def windows_of(count, window=60e-6, first=18.75e-6):
+    return [(first + index * window, first + (index + 1) * window) for index in range(count)]
+
+
+def test_held_readings_take_the_valid_span_only():
+    times, values, flag_times, flag = held_record([0.25, -0.5])
+    readings = measure.held_readings(times, values, flag_times, flag, windows_of(2), 0.6)
+    assert readings[0][0] == pytest.approx(0.25, abs=1e-6)
+    assert readings[1][0] == pytest.approx(-0.5, abs=1e-6)
+    assert readings[0][1] < 1e-6
+
+
+def test_held_readings_refuse_a_missing_or_short_valid_span():
+    times, values, flag_times, flag = held_record([0.25, -0.5])
+    missing = [0.0 if time > 78.75e-6 else level for time, level in zip(flag_times, flag)]
+    with pytest.raises(measure.MeasureError):
+        measure.held_readings(times, values, flag_times, missing, windows_of(2), 0.6)
+    times, values, flag_times, flag = held_record([0.25])
+    short = [(time if time < 75e-6 else time - 1e-6) for time in flag_times]
+    with pytest.raises(measure.MeasureError):
+        measure.held_readings(times, values, short, flag, windows_of(1), 0.6)
+
+
+def test_held_ripple_peak_to_peak():
+    middle = 18.75e-6 + 22.5 * measure.CLK_PERIOD
+    times, values, flag_times, flag = held_record([0.25], blip=(middle, 0.0012))
+    (mean, peak), = measure.held_readings(times, values, flag_times, flag, windows_of(1), 0.6)
+    assert peak == pytest.approx(0.0012, abs=1e-9)
+    assert mean == pytest.approx(0.25, abs=1e-6)
+
+
+QUADRANTS = {(0, 0): 0.001, (1, 1): 1.0, (1, -1): -1.0, (-1, 1): -1.0, (-1, -1): 1.0}
+
+
+def test_pavg_figures_known_answer():
+    held = {key: value * 1.02 + 0.002 for key, value in QUADRANTS.items()}
+    figures = measure.pavg_figures(QUADRANTS, held)
+    assert figures["pavg_gain_pct"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["pavg_offset_pct_fs"] == pytest.approx(0.302, abs=1e-9)
+    # offset: the (0, 0) reading 0.00302 V beats the quadrant pairs' 0.002 V
+    # largest |held - analog| / |analog| over the full-scale quadrants: (1.02 - 1 + 0.002) for (1, 1)
+    assert figures["pavg_mode_agree_pct"] == pytest.approx(2.2, abs=1e-9)
+
+
+def test_pavg_figures_catch_a_factor_of_two_and_a_swapped_sign():
+    doubled = {key: 2 * value for key, value in QUADRANTS.items()}
+    assert measure.pavg_figures(QUADRANTS, doubled)["pavg_gain_pct"] == pytest.approx(100, abs=1e-9)
+    swapped = {key: -value for key, value in QUADRANTS.items()}
+    figures = measure.pavg_figures(QUADRANTS, swapped)
+    assert figures["pavg_gain_pct"] == pytest.approx(-200, abs=1e-9)
+    assert figures["pavg_mode_agree_pct"] == pytest.approx(200, abs=1e-9)
+
+
+def test_pavg_agreement_takes_the_worst_quadrant_in_either_order():
+    first = {**QUADRANTS, (1, 1): 1.004}
+    second = {**QUADRANTS, (-1, -1): 1.004}
+    assert measure.pavg_figures(QUADRANTS, first)["pavg_mode_agree_pct"] == pytest.approx(0.4)
+    assert measure.pavg_figures(QUADRANTS, second)["pavg_mode_agree_pct"] == pytest.approx(0.4)
+
+
+def test_pavg_figures_refuse_missing_readings():
+    held = dict(QUADRANTS)
+    del held[(1, -1)]
+    with pytest.raises(measure.MeasureError):
+        measure.pavg_figures(QUADRANTS, held)
+    analog = dict(QUADRANTS)
+    del analog[(-1, 1)]
+    with pytest.raises(measure.MeasureError):
+        measure.pavg_figures(analog, QUADRANTS)
