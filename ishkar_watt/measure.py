@@ -178,15 +178,25 @@ def state_at(states, moment):
     return (int(row[3] > high) << 1) | int(row[1] > high)
 
 
-def dcgrid_record(path, out, state_path=None):
-    """Readings of the dcgrid record into the grid CSV; each point's static state is checked."""
+DEMODULATOR_AGREEMENT_V = 0.01    # a wrong sign differs by twice the reading; charging moves it ~1 mV
+
+
+def dcgrid_record(path, out, state_path=None, demodulator_path=None):
+    """Readings of the dcgrid record into the grid CSV; each point's state and sign are checked."""
     times, values = read_record(path)
     states = read_states(state_path) if state_path is not None else None
+    demodulator = read_record(demodulator_path) if demodulator_path is not None else None
     rows = ["x_mv,y_mv,state,vout_v"]
     for end, x_mv, y_mv, state in dcgrid_schedule():
         if states is not None and state_at(states, end - CX_PERIOD / 2) != state:
             raise MeasureError(f"chopper state at {end * 1e6:.1f} us is not {state}")
-        rows.append(f"{x_mv},{y_mv},{state},{reading(times, values, end - CX_PERIOD, end):.9g}")
+        value = reading(times, values, end - CX_PERIOD, end)
+        if demodulator is not None:
+            node = reading(*demodulator, end - CX_PERIOD, end)
+            if abs(node - value) > DEMODULATOR_AGREEMENT_V:
+                raise MeasureError(f"reading {value:.4f} V at {end * 1e6:.1f} us does not match the "
+                                   f"demodulator node's {node:.4f} V")
+        rows.append(f"{x_mv},{y_mv},{state},{value:.9g}")
     Path(out).write_text("\n".join(rows) + "\n")
 
 
@@ -263,7 +273,8 @@ def main(argv=None):
             figures = core_dc(folder / (args.file or "core_dc.csv"))
         elif args.command == "dcgrid":
             if args.file is None:
-                dcgrid_record(folder / "dcgrid.dat", folder / "dcgrid.csv", folder / "dcgrid_state.dat")
+                dcgrid_record(folder / "dcgrid.dat", folder / "dcgrid.csv", folder / "dcgrid_state.dat",
+                              folder / "dcgrid_demodulator.dat")
             figures = dcgrid(folder / (args.file or "dcgrid.csv"))
         elif args.command == "tones":
             times, values = read_record(folder / args.file)

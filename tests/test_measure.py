@@ -211,6 +211,8 @@ def write_dcgrid_records(folder, frozen_state=None):
         values += [x_mv * y_mv / 2500] * 2
         states += [state if frozen_state is None else frozen_state] * 2
     (folder / "dcgrid.dat").write_text("".join(f"{t} {v}\n" for t, v in zip(times, values)))
+    (folder / "dcgrid_demodulator.dat").write_text(
+        "".join(f"{t} {v + 1e-3}\n" for t, v in zip(times, values)))
     (folder / "dcgrid_state.dat").write_text(
         "".join(f"{t} {1.2 * (s & 1)} {t} {1.2 * (s >> 1)}\n" for t, s in zip(times, states)))
 
@@ -225,3 +227,20 @@ def test_dcgrid_record_refuses_a_stopped_sequencer(tmp_path):
     write_dcgrid_records(tmp_path, frozen_state=0)
     with pytest.raises(measure.MeasureError):
         measure.dcgrid_record(tmp_path / "dcgrid.dat", tmp_path / "dcgrid.csv", tmp_path / "dcgrid_state.dat")
+
+
+def test_dcgrid_record_accepts_the_demodulator_node(tmp_path):
+    write_dcgrid_records(tmp_path)
+    measure.dcgrid_record(tmp_path / "dcgrid.dat", tmp_path / "dcgrid.csv", tmp_path / "dcgrid_state.dat",
+                          tmp_path / "dcgrid_demodulator.dat")
+    assert measure.dcgrid(tmp_path / "dcgrid.csv")["nonlin_pct_fs"] < 1e-9
+
+
+def test_dcgrid_record_refuses_a_wrong_demodulator_sign(tmp_path):
+    write_dcgrid_records(tmp_path)
+    rows = (tmp_path / "dcgrid_demodulator.dat").read_text().splitlines()
+    flipped = [f"{t} {-float(v)}" for t, v in (row.split() for row in rows)]
+    (tmp_path / "dcgrid_demodulator.dat").write_text("\n".join(flipped) + "\n")
+    with pytest.raises(measure.MeasureError, match="demodulator"):
+        measure.dcgrid_record(tmp_path / "dcgrid.dat", tmp_path / "dcgrid.csv", tmp_path / "dcgrid_state.dat",
+                              tmp_path / "dcgrid_demodulator.dat")

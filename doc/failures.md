@@ -41,6 +41,7 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Gain 3.6 % low at code 16 with Rf at 0.625 MOhm times t(16).** The settling loss that the guard removed was about 20 % of gain, not 23 %, and the static chain reads 0.964 of nominal. With the drawn core the chopped gain was -5.06 % at tt, so Rf was raised to 0.66 MOhm, which centres code 16 at tt.
 - **A clock-gated guard would glitch.** An AND of clk with the chopping enable glitches for one clk-to-q delay when chopping stops. guard is the exclusive-or of a rising-edge register and a falling-edge register that copies it, so each guard edge comes from one register.
 - **Residual at the end of the guard on the drawn core.** The chain step reads 0.26, 0.10 and 1.65 % of the reversal 1.125 us after the step at tt, slow_cold and fast_hot, against 0.0032, 0.016 and 0.0001 % on the schematic core with Rf at 0.63 MOhm. The static step bench also charges the output filter through the demodulator, which conducts all the time there, so it may overstate the chopped case. The trim rows hold at every corner and sample (-0.86 to +1.16 %). Not fixed; the guard_settling stretch row stays missed.
+- **Residual at the end of the guard while chopping.** The chop_settle bench reads the TIA outputs at each guard end with the clk at 45 % duty and x = y = +50 mV. On the extracted core it reads 1.29, 0.99 and 1.79 % of the reversal at tt, slow_cold and fast_hot, and 0.78 % at tt on the schematic core (signoff sim at commit 5d9413a with the bench added), so most of the error is the circuit's own. Each y-chopper edge overshoots by 20 to 45 % of the reversal about 0.4 us after the edge, and the error then decays with a time constant of about 170 ns (150 ns on the schematic). The x edges are clean. By 2.3 us after the edge the error is below 0.001 %. The node that the extraction slows is the loops' common-gate bias, nba and nbb. With only their extracted capacitors added to the schematic core the bench read 1.10 % at tt, with only xa and xb 0.76 %, and with only oa and ob 0.82 %. Most of their added load is coupling to na1, xa and ca (20, 18 and 18 fF), the sources and wells of M4a, M1a and MKa, which Magic extracts as the 3/16 um gates over their own wells. The floorplan cannot remove that. Moving loop_bias between the loop arrays and the PMOS references below the cascode rows shortened the trunks but cut nba only from 102 to 97 fF and xa from 114 to 109 fF, so the layout was kept. An ideal 3 pF from nba and nbb to vdd brought the bench to 0.41 % at tt (1 pF changed nothing), which is a schematic change. Not fixed; the guard_settling_chopping stretch row is missed.
 - **Ripple of 0.2 V in the mismatch samples.** The guarded demodulator leaves 1 to 6 mV of ripple at the three corners, but in the 24 mismatch samples the chop bench read 47 to 233 mV peak to peak in its last full-scale window. The likely source is the core's offset, which reverses with co and reaches the filter as a 200 kHz term; no run has confirmed it. Not fixed; the output_ripple stretch row is held at the nominal runs only.
 
 ## Phase generator and filter
@@ -59,6 +60,7 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Whole-macro runs doubled in length with the guard and the drawn core.** On the chop bench at tt with reltol 1e-3 and xtrtol=7, the guard raised the Newton iterations from 83,016 to 108,730 (its hold edges double the switching events of the output chopper), and the extracted core's 144 tied-off dummies cost 36 % more time per iteration (365 s against 269 s on the schematic core). The macro's benches now simulate the extraction without its tied-off dummies (tools/drop_shorted.py), which matched the full extraction to 0.0002 % of gain. The sampled benches start at reltol 2e-3 with xtrtol=15, which took 154 s against 300 s and moved the readings by 0.009 % of gain and 0.0001 % FS of offset.
 - **Timestep stops at the input pins.** With the new TIA, guard and drawn core, tone runs at reltol 1e-3 stopped with a timestep too small at xp (193.8 us), at yp with reltol 2e-3 (131.3 us), at xp with chgtol 1e-13 (428.8 us) and at vref or yp with 1 pF added on each input pin (21.3 and 31.3 us). cshunt of 1 fF changed nothing. The stops come 33 to 40 ns after a clk edge, as a chopper phase turns on. In the CI run of commit 4389f4f the tone run stopped at xp at reltol 1e-4 too (768.8 us), so the product rows are pending. The chopped benches now run down a tolerance ladder (2e-3 with xtrtol=15, then 1e-3, then 1e-4, each with xtrtol=7 after the first): a run that stops is repeated at the next rung, its log kept beside the new one. This is a simulator workaround, not a circuit fix.
 - **The cause of the timestep stops.** The stops of the CI run of commit 073f0e8 were repeated from their own decks: eight chop runs that stopped at reltol 2e-3 or 1e-3 stopped again at the same time point, in 5 to 30 s for those that stop early. With `set ngdebug` every node was NaN at the stop. A preloaded library that wrapped the OSDI models' eval function and checked the floating-point invalid flag found the first NaN in psp103.osdi, from log() of a negative argument, at a Newton iterate with terminals at 156 V and -26 V (chop tt sample 6, 23.79 us). The iterates before it had already left the rails: the slow inverters of the phase generator's delay (q1, q2, at 6.1 to 6.2 V), then d2, then px1 at 42 V, after the step had grown to 8 ns 31 ns after a clk edge. Other stops started the same way in the TIA, the level shifters and the bias start-up during the supply ramp. The kit's PSP model has no Newton limiting, so an overshoot that reaches such a bias gives NaN, and the NaN stays in the solution that every retry of that time point starts from, down to the smallest step. Replacing every rppd by a linear resistor, raising abstol, a global tmax of 5 ns, KLU and the trapezoidal method each moved or removed single stops but not all (tmax 5 ns: 3 of 8 still stopped, at about twice the CPU time). Breakpoints every 5 ns for 55 ns after each clk edge and through the first 12 us (benches/include/edge_steps.spice) ran all 8 chop decks and 5 stopped trim decks to their end, at 1.7 times the CPU time of a run without them (216 s against 127 s on the chop deck at tt). The tone deck now always includes them, at reltol 2e-3. The chopped and trim benches, 27 runs each, first run without them, because about half of their runs finish without a stop and a repeat costs less than the breakpoints on every run: a stopped run is repeated with the breakpoints, then with abstol at 1e-11 as well. With abstol raised alone, 3 of 5 repeats stopped again (chop at tt, eight samples). The tolerance ladder (reltol 1e-3, then 1e-4) is gone. This is a simulator workaround. No circuit change removed the overshoots, and the model cannot be changed.
+- **dcgrid readings still moving inside their window.** The bench read the demodulator node, which with the choppers static also carries the output filter's charging current through the demodulator's on-resistance, decaying with the closed filter's 2.7 us. Inside the 10 us window the readings moved by up to 1.4 mV at tt (x = -25, y = -50 mV, state 0: +0.49837 V over the window, +0.49956 V over its last 2.5 us), while the TIA outputs of the same run moved by at most 0.14 mV and their last two 2.5 us slices agreed within 0.01 mV. The chain had settled and the filter had not. The grid is now read at the TIA outputs with the demodulator's static sign (co high crosses it), and the demodulator node checks that sign at every point. nonlin_pct_fs went from 0.115, 0.177 and 0.077 % FS to 0.033, 0.045 and 0.015 % FS at tt, slow_cold and fast_hot (signoff sim at commit 5d9413a with the change, both readings from the same runs).
 - **Two signoff sim runs of one bench collided.** They share the default output folder. Each parallel run gets its own --out folder.
 - **Noise operating point fails with the class-AB TIA.** The .noise run of the static chain no longer finds its operating point at tt (gmin and source stepping fail, the transient fallback too). It gave 241 nV/rtHz before the TIA change. Not fixed.
 - **Operating point failed in mismatch samples.** The transient operating point stopped with a timestep too small in most samples. Every whole-macro bench now ramps both supplies in 10 us from zero (uic), which needs no operating point and also exercises start-up.
