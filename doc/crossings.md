@@ -11,4 +11,18 @@ These project stretch rows miss at the crossings:
 - **TIA settling area alone.** 131 ns at ss_hot and 130 ns at ff_passive_wcs against 120 ns, where Rf is at wcs.
 - **Filter pole while chopping.** 23.9 to 36.4 kHz. The row is held at tt only, because the pole follows the rppd and cap_cmim corners by design and the gain is trimmed at each corner. The 21 kHz product term moves with it.
 
-The whole-macro benches (chop, trim, tones, dcgrid, startup) were not run at the crossings.
+## Gain error after trim
+
+The trim bench was run once at each crossing, without mismatch samples (`signoff sim signoff/crossings.toml trim --samples 0` at commit 953c07e, the extracted core of that commit). It trims at 27 C and 3.3 V on the crossing's process and passives, then reads the gain at the crossing with the code held. Every crossing holds the +/-5 % limit, but the hot crossings take most of the margin.
+
+| Crossing | Code | Predicted residual (%) | Gain error after trim (%) |
+|---|---|---|---|
+| ss_hot | 16 | 0.580 | 3.623 |
+| ff_cold_low | 15 | 0.391 | 0.461 |
+| ff_hot_low | 15 | 0.391 | 3.107 |
+| ss_passive_bcs | 16 | 0.359 | 1.332 |
+| ff_passive_wcs | 16 | -0.491 | 0.304 |
+
+Five of the ten ngspice runs stopped with a timestep too small and were repeated with the edge breakpoints (the room-temperature reading at ff_cold_low, ff_hot_low and ff_passive_wcs, the corner reading at ff_cold_low and ss_passive_bcs).
+
+The other whole-macro benches (chop, tones, dcgrid, startup) were not run at the crossings.
