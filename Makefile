@@ -1,4 +1,4 @@
-CELLS      := gm tl_core tia chopper phase_gen bias lpf
+CELLS      := gm tl_core tia chopper phase_gen bias lpf sampler integ_ota
 CONFIG     := signoff/ishkar_watt.toml
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/spice/%.spice)
@@ -40,6 +40,9 @@ build/spice/chop_seq_logic.spice: build/rtl/chop_seq.json tools/logic_netlist.py
 
 benches/include/dcgrid_stimulus.spice: tools/dcgrid_stimulus.py ishkar_watt/measure.py
 	$(PYTHON) tools/dcgrid_stimulus.py
+
+benches/include/integ_window_stimulus.spice: tools/integ_stimulus.py
+	$(PYTHON) tools/integ_stimulus.py
 
 # DAILY WORK
 typ: all

@@ -1,0 +1,109 @@
+.subckt integ vdd vss vdig vref tiap tian pavgp pavgn int_en trk_a hld_a trk_b hld_b xsign ichop irst
+
+* BIAS
+* The op-amp's 0.45 uA is set by the filtered vref across an rppd less one Vgs, drawn only while MEN in
+* integ_ota conducts. A copy from the bias block would need a new bias port in the macro top.
+xmsrc ibias vrefq srs vss sg13_hv_nmos w=20u l=1u ng=1 m=1
+xrsrc srs vss vss rppd w=0.5e-6 l=2290e-6 m=1 b=0
+
+* PHASE GENERATORS
+* Each p1 conducts while its c is low and each p2 while c is high.
+xpg_en vdd vss vdig int_en vss off offb en enb phase_gen
+xpg_a vdd vss vdig trk_a hld_a xa xab ta tab phase_gen
+xpg_b vdd vss vdig trk_b hld_b xb xbb tb tbb phase_gen
+xpg_s vdd vss vdig xsign vss s1 s1b s2 s2b phase_gen
+xpg_c vdd vss vdig ichop vss c1 c1b c2 c2b phase_gen
+xpg_r vdd vss vdig irst vss run runb rst rstb phase_gen
+
+* SAMPLING BANKS AND POLARITY CHOPPER
+* A bank delivers minus Cs times its sample onto busp, so the straight path takes busp to the
+* inverting input, sumn, whose Ca returns from pavgp.
+xsa vdd vss tiap tian vcm busp busn ta tab xa xab sampler
+xsb vdd vss tiap tian vcm busp busn tb tbb xb xbb sampler
+xpol vdd vss busp busn sumn sump s1 s1b s2 s2b chopper
+
+* OP-AMP
+xota vdd vss sump sumn pavgp pavgn vref vrefq vcm ibias en enb c1 c1b c2 c2b integ_ota
+
+* ACCUMULATION CAPACITORS
+* Ca is 20 units a side, separate instances so that each draws its own mismatch.
+xcap1 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap2 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap3 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap4 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap5 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap6 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap7 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap8 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap9 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap10 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap11 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap12 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap13 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap14 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap15 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap16 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap17 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap18 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap19 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcap20 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan1 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan2 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan3 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan4 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan5 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan6 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan7 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan8 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan9 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan10 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan11 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan12 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan13 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan14 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan15 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan16 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan17 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan18 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan19 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcan20 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+
+* RESET
+* During irst the op-amp runs in unity gain and the output plates of Ca sit on vcm, so Ca stores
+* the offset of the reset's chopper state, which the hold has again after 20 toggles.
+xmrn_p capp run pavgp vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xmrp_p capp runb pavgp vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+xmrn_n capn run pavgn vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xmrp_n capn runb pavgn vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+xmcm_p capp rst vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmcm_n capn rst vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmun_p pavgp rst sumn vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmup_p pavgp rstb sumn vdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+xmun_n pavgn rst sump vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmup_n pavgn rstb sump vdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+
+* IDLE
+* With int_en low the outputs rest on vcm, so a new window starts near the right common mode.
+xmid_p pavgp off vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xmid_n pavgn off vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+
+* COMMON-MODE NODE
+xcvcm1 vcm vss cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcvcm2 vcm vss cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcvcm3 vcm vss cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcvcm4 vcm vss cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcvcm5 vcm vss cap_cmim w=8.1e-6 l=8.1e-6 m=1
+
+* WIRE LOAD ESTIMATES
+cw_busp busp vss 10f
+cw_busn busn vss 10f
+cw_sump sump vss 10f
+cw_sumn sumn vss 10f
+cw_capp capp vss 5f
+cw_capn capn vss 5f
+cw_vcm vcm vss 10f
+cw_tiap tiap vss 5f
+cw_tian tian vss 5f
+cw_pavgp pavgp vss 5f
+cw_pavgn pavgn vss 5f
+.ends integ
