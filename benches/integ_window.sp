@@ -35,7 +35,8 @@ xdut vdd 0 vdig vref tiap tian pavgp pavgn int_en trk_a hld_a trk_b hld_b xsign 
 * TIMESTEP BREAKPOINTS
 * Unconnected sources put a breakpoint every 5 ns for 55 ns after each clk edge, rising and falling.
 * Without them the run stopped with a timestep too small at vref 38 ns after a rising edge, as a
-* phase generator's delayed phase closed.
+* phase generator's delayed phase closed. With them, three of eight mismatch samples still stopped
+* at reltol 1e-3, so the run is at 1e-4.
 vbr1 br1 0 pulse(0 1 0 5n 5n 5n 2.5u)
 vbr2 br2 0 pulse(0 1 20n 5n 5n 5n 2.5u)
 vbr3 br3 0 pulse(0 1 40n 5n 5n 5n 2.5u)
@@ -55,7 +56,7 @@ cl_n pavgn 0 2p
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3
+option method=gear reltol=1e-4
 save v(pavgp) v(pavgn) i(vdd) v(xdut.vcm)
 tran 5n 130u uic
 

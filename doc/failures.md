@@ -75,3 +75,11 @@ Each entry is a failure met while building the macro, with its cause and the fix
 
 - **The stock power grid stopped the floorplan.** A 49 um core from the default utilisation was too narrow for the TopMetal2 straps (PDN-0185). The flow uses an explicit 60 x 60 um core on a 95 x 95 um die.
 - **The first timing script printed both slacks as 0.0000.** OpenSTA's worst-slack call returns seconds; the script converts with sta::time_sta_ui before printing.
+
+## Integrating output
+
+- **No operating point for the integrator bench.** Six phase generators' level-shifter latches left the DC solution without convergence (gmin and source stepping failed). The integ_window bench ramps both supplies in 2 us and starts from zero (uic), as the whole-macro benches do.
+- **CMFB replica at 0.92 V.** The replica's triode sources were 0.5 um wide against 1.5 um in the op-amp, so the narrow-width effect broke the 1:3 ratio and the output common mode sat 0.28 V under vref (operating point at tt). The replica now has the same width at three times the length, and a 0.98 MOhm cascode resistor gives the triode cascodes 0.3 V of Vsd, which leaves 1.13 V; the rest is the tail's channel-length modulation.
+- **Timestep too small at vref, 38 ns after a rising clk edge.** A 72 us integ_window deck at tt and reltol 1e-3 with ichop held stopped at 17.54 us, as a phase generator's delayed phase closed. The bench now puts breakpoints every 5 ns for 55 ns after each rising and falling clk edge, and the same deck ran to its end.
+- **Gain 0.4 % low at tt, not yet mended.** Each ichop toggle swaps the op-amp's core outputs, about 0.1 pF each with the triode CMFB gates, between pavg_p and pavg_n, and the summing nodes jump by 80 to 90 mV until the loop recovers. In the 72 us deck at tt the held +1 V window read 0.9960 V with the choppers toggling and 0.9983 V with ichop held, so the toggles cost about 0.23 % and the rest comes from elsewhere.
+- **Three of eight mismatch samples stopped at reltol 1e-3.** With the edge breakpoints, samples 1, 2 and 5 of integ_window at tt stopped with a timestep too small at vref, 0.6 or 40 ns after a rising edge (32.5, 55.04 and 37.5 us; signoff sim at commit f85b526). A plain resistor in place of the op-amp's vref rppd only moved the stop to tiap at 27.5 us, so the rppd is not the cause. Sample 1 ran past its stop to 40 us at reltol 1e-4, which the bench now uses.
