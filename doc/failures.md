@@ -59,7 +59,7 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Whole-macro runs doubled in length with the guard and the drawn core.** On the chop bench at tt with reltol 1e-3 and xtrtol=7, the guard raised the Newton iterations from 83,016 to 108,730 (its hold edges double the switching events of the output chopper), and the extracted core's 144 tied-off dummies cost 36 % more time per iteration (365 s against 269 s on the schematic core). The macro's benches now simulate the extraction without its tied-off dummies (tools/drop_shorted.py), which matched the full extraction to 0.0002 % of gain. The sampled benches start at reltol 2e-3 with xtrtol=15, which took 154 s against 300 s and moved the readings by 0.009 % of gain and 0.0001 % FS of offset.
 - **Timestep stops at the input pins.** With the new TIA, guard and drawn core, tone runs at reltol 1e-3 stopped with a timestep too small at xp (193.8 us), at yp with reltol 2e-3 (131.3 us), at xp with chgtol 1e-13 (428.8 us) and at vref or yp with 1 pF added on each input pin (21.3 and 31.3 us). cshunt of 1 fF changed nothing. The stops come 33 to 40 ns after a clk edge, as a chopper phase turns on. In the CI run of commit 4389f4f the tone run stopped at xp at reltol 1e-4 too (768.8 us), so the product rows are pending. The chopped benches now run down a tolerance ladder (2e-3 with xtrtol=15, then 1e-3, then 1e-4, each with xtrtol=7 after the first): a run that stops is repeated at the next rung, its log kept beside the new one. This is a simulator workaround, not a circuit fix.
 - **The cause of the timestep stops.** The stops of the CI run of commit 073f0e8 were repeated from their own decks: eight chop runs that stopped at reltol 2e-3 or 1e-3 stopped again at the same time point, in 5 to 30 s for those that stop early. With `set ngdebug` every node was NaN at the stop. A preloaded library that wrapped the OSDI models' eval function and checked the floating-point invalid flag found the first NaN in psp103.osdi, from log() of a negative argument, at a Newton iterate with terminals at 156 V and -26 V (chop tt sample 6, 23.79 us). The iterates before it had already left the rails: the slow inverters of the phase generator's delay (q1, q2, at 6.1 to 6.2 V), then d2, then px1 at 42 V, after the step had grown to 8 ns 31 ns after a clk edge. Other stops started the same way in the TIA, the level shifters and the bias start-up during the supply ramp. The kit's PSP model has no Newton limiting, so an overshoot that reaches such a bias gives NaN, and the NaN stays in the solution that every retry of that time point starts from, down to the smallest step. Replacing every rppd by a linear resistor, raising abstol, a global tmax of 5 ns, KLU and the trapezoidal method each moved or removed single stops but not all (tmax 5 ns: 3 of 8 still stopped, at about twice the CPU time). Breakpoints every 5 ns for 55 ns after each clk edge and through the first 12 us (benches/include/edge_steps.spice) ran all 8 chop decks and 5 stopped trim decks to their end, at 1.7 times the CPU time of a run without them (216 s against 127 s on the chop deck at tt). The tone deck now always includes them, at reltol 2e-3. The chopped and trim benches, 27 runs each, first run without them, because about half of their runs finish without a stop and a repeat costs less than the breakpoints on every run: a stopped run is repeated with the breakpoints, then with abstol at 1e-11 as well. With abstol raised alone, 3 of 5 repeats stopped again (chop at tt, eight samples). The tolerance ladder (reltol 1e-3, then 1e-4) is gone. This is a simulator workaround. No circuit change removed the overshoots, and the model cannot be changed.
-- **Counting the stops, and where the iterates leave the rails.** The chop bench at tt with eight mismatch samples (signoff sim at commit 5d9413a) stopped in 4 of its 9 runs: samples 1 and 5 on the supply ramp (4.38 and 4.45 us, sample 1 again at 4.10 us with the edge breakpoints), samples 4 and 6 at 128.789 and 206.287 us, 39 and 37 ns after a clk edge. The logs name only vref, xp or yp, because every node is NaN by then. A preloaded library that wraps the PSP model's eval and prints each instance whose terminal voltages pass a set limit named the nodes. On a deck of the three phase generators with their chopper loads and 276 us of chopping edges, run at the chop deck's settings (gear, reltol 5e-3, xtrtol=30), the first iterates off the rails were the nodes inside the three-high PMOS stacks of the phase gates (t1, s1, t2, s2 at 50 to 90 V, then ih at -3.9 kV, then NaN), at a guard edge and at clk edges, and the phase node p1 at -17 to -24 V on a 20 ns step taken from an edge's breakpoint. That deck stopped in 5 of 10 seeds at tt, 2 of 5 stopped seeds still stopped with the edge and ramp breakpoints, and a 20 fF cap_cmim on each stack node ran all 5 stopped seeds to their end. In the macro the capacitors did not help: the chop bench at tt, eight samples, on commit 5d9413a with the capacitors added, stopped in 3 of 9 runs (sample 3 at 4.47 us on the ramp, sample 4 at 261.287 us, 37 ns after a clk edge, and sample 5 at 7.18 us on the ramp), so they were not kept. In the macro's stop of sample 4 the first iterates off the rails were the slow delay inverters' outputs (q1 of the y phase generator and q2 of the output one, at 27 V) on a 57 ns step from 5 ns after the clk edge, with their RC node at 0.75 V, as in the stop traced before. On the ramp (the nominal stop of the Schmitt delay below, 4.28 us) the step had grown to 200 ns (the tran step) while the transconductors and the TIA came alive near vdd = 1.4 V, with the gm outputs moving 0.8 V in one step. The stops are not the phase generator's alone, and the repeats stay.
+- **Counting the stops, and where the iterates leave the rails.** The chop bench at tt with eight mismatch samples (signoff sim at commit 5d9413a) stopped in 4 of its 9 runs: samples 1 and 5 on the supply ramp (4.38 and 4.45 us, sample 1 again at 4.10 us with the edge breakpoints), samples 4 and 6 at 128.789 and 206.287 us, 39 and 37 ns after a clk edge. The startup bench at tt, slow_cold and fast_hot stopped once, at slow_cold at 93.78 us (32 ns after a clk edge), and its repeat ran. The logs name only vref, xp or yp, because every node is NaN by then. A preloaded library that wraps the PSP model's eval and prints each instance whose terminal voltages pass a set limit named the nodes. On a deck of the three phase generators with their chopper loads and 276 us of chopping edges, run at the chop deck's settings (gear, reltol 5e-3, xtrtol=30), the first iterates off the rails were the nodes inside the three-high PMOS stacks of the phase gates (t1, s1, t2, s2 at 50 to 90 V, then ih at -3.9 kV, then NaN), at a guard edge and at clk edges, and the phase node p1 at -17 to -24 V on a 20 ns step taken from an edge's breakpoint. That deck stopped in 5 of 10 seeds at tt, 2 of 5 stopped seeds still stopped with the edge and ramp breakpoints, and a 20 fF cap_cmim on each stack node ran all 5 stopped seeds to their end. In the macro the capacitors did not help: the chop bench at tt, eight samples, on commit 5d9413a with the capacitors added, stopped in 3 of 9 runs (sample 3 at 4.47 us on the ramp, sample 4 at 261.287 us, 37 ns after a clk edge, and sample 5 at 7.18 us on the ramp), so they were not kept. In the macro's stop of sample 4 the first iterates off the rails were the slow delay inverters' outputs (q1 of the y phase generator and q2 of the output one, at 27 V) on a 57 ns step from 5 ns after the clk edge, with their RC node at 0.75 V, as in the stop traced before. On the ramp (the nominal stop of the Schmitt delay below, 4.28 us) the step had grown to 200 ns (the tran step) while the transconductors and the TIA came alive near vdd = 1.4 V, with the gm outputs moving 0.8 V in one step. The stops are not the phase generator's alone, and the repeats stay.
 - **A Schmitt delay stopped more often.** The long-L delay inverters were replaced by six-transistor Schmitt inverters with the delay resistors shortened to 144 kOhm, which met every phase_gen row (gap 34.5, 41.1 and 29.2 ns at tt, slow_cold and fast_hot, skew under 0.14 ns, edges under 0.66 ns, hold_phase_v under 0.031 V, 0.21 to 0.27 uA). It stopped in all 4 seeds of the phase-generator deck, and on commit 5d9413a with the Schmitt inverters the nominal chop run at tt stopped on the supply ramp (4.28 us), which it had not done before. The Schmitt's internal PMOS node follows the slow RC node until it trips, and the step had grown to 9.5 ns there, so a hysteresis input only moves the class-A ramp inside the gate. The delay is unchanged.
 - **Two signoff sim runs of one bench collided.** They share the default output folder. Each parallel run gets its own --out folder.
 - **Noise operating point fails with the class-AB TIA.** The .noise run of the static chain no longer finds its operating point at tt (gmin and source stepping fail, the transient fallback too). It gave 241 nV/rtHz before the TIA change. Not fixed.
