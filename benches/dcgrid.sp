@@ -9,7 +9,6 @@ ishkar-watt DC grid with static choppers, four states
 * The stimulus file also carries the clock bursts that load each static state.
 vrst s_rst_n 0 pwl(0 0 12u 0 12.01u {vdig})
 ven s_chop_en 0 0
-vint s_int_en 0 0
 vt4 s_trim4 0 0
 vt3 s_trim3 0 0
 vt2 s_trim2 0 0

@@ -5,7 +5,6 @@ vclk s_clk 0 pwl(0 0 13.098u 0 13.1u {vdig} 14.35u {vdig} 14.352u 0 15.598u 0 15
 + 18.098u 0 18.1u {vdig} 19.35u {vdig} 19.352u 0 20.598u 0 20.6u {vdig} 21.85u {vdig} 21.852u 0)
 vrst s_rst_n 0 pwl(0 0 12u 0 12.01u {vdig})
 ven s_chop_en 0 0
-vint s_int_en 0 0
 vs1 s_state1 0 0
 vs0 s_state0 0 0
 vt4 s_trim4 0 0

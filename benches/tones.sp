@@ -1,8 +1,6 @@
 ishkar-watt product terms of 10 and 11 kHz tones at code 16
 .include benches/include/macro_fixture.spice
 .include benches/include/chopping_pins.spice
-* the integrating output is held off; the tone record reads the analog output
-vint s_int_en 0 0
 .include benches/include/edge_steps.spice
 .include benches/include/ramp_steps.spice
 

@@ -104,60 +104,6 @@ def chop_figures(readings):
             "gain_untrimmed_pct": (product / FULL_SCALE_V - 1) * 100}
 
 
-# HELD OUTPUT
-# pavg is read while pavg_valid is high, three clk periods at the end of each integrator window.
-
-VALID_SPAN = 3 * CLK_PERIOD
-
-
-def flag_spans(times, flag, threshold):
-    """(rise, fall) of each stretch where a logic record is above threshold, edges interpolated."""
-    spans, rise = [], None
-    if flag[0] > threshold:
-        rise = times[0]
-    for index in range(1, len(times)):
-        below, above = flag[index - 1] <= threshold, flag[index] > threshold
-        if below == above:
-            t0, t1 = times[index - 1], times[index]
-            edge = t0 + (threshold - flag[index - 1]) / (flag[index] - flag[index - 1]) * (t1 - t0)
-            if above:
-                rise = edge
-            elif rise is not None:
-                spans.append((rise, edge))
-                rise = None
-    return spans
-
-
-def held_readings(times, values, valid_times, valid_flag, windows, threshold):
-    """Mean and peak-to-peak of the held output over the one valid span inside each (start, stop) window."""
-    spans = flag_spans(valid_times, valid_flag, threshold)
-    results = []
-    for start, stop in windows:
-        inside = [span for span in spans if span[0] >= start and span[1] <= stop]
-        if len(inside) != 1:
-            raise MeasureError(f"{len(inside)} valid spans between {start * 1e6:.2f} and {stop * 1e6:.2f} us, "
-                               "expected one")
-        rise, fall = inside[0]
-        if abs((fall - rise) - VALID_SPAN) > 0.05 * CLK_PERIOD:
-            raise MeasureError(f"valid span of {(fall - rise) * 1e6:.3f} us at {rise * 1e6:.2f} us is not "
-                               f"{VALID_SPAN * 1e6:.2f} us")
-        results.append((span_mean(times, values, rise, fall), span_peak_to_peak(times, values, rise, fall)))
-    return results
-
-
-def pavg_figures(analog, held):
-    """pavg gain (%), offset (% FS), mode agreement (%) against the analog readings of the same holds."""
-    figures = chop_figures(held)
-    quadrants = [(1, 1), (1, -1), (-1, 1), (-1, -1)]
-    missing = [key for key in quadrants if key not in analog]
-    if missing:
-        raise MeasureError(f"missing analog readings {missing}")
-    agreement = max(abs(held[key] - analog[key]) / abs(analog[key]) for key in quadrants)
-    return {"pavg_gain_pct": figures["gain_untrimmed_pct"],
-            "pavg_offset_pct_fs": figures["offset_pct_fs"],
-            "pavg_mode_agree_pct": agreement * 100}
-
-
 # BILINEAR FIT
 
 def bilinear_residual(points):

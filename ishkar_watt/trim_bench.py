@@ -38,7 +38,7 @@ def stimulus(y_signs, codes):
     lines = [
         "vclk s_clk 0 pulse(0 {vdig} 1.25u 2n 2n 1.248u 2.5u)",
         "vrst s_rst_n 0 pwl(0 0 12u 0 12.01u {vdig})",
-        "ven s_chop_en 0 {vdig}", "vint s_int_en 0 0", "vs1 s_state1 0 0", "vs0 s_state0 0 0",
+        "ven s_chop_en 0 {vdig}", "vs1 s_state1 0 0", "vs0 s_state0 0 0",
         f"vxp xs_p 0 {pwl(x_points)}", f"vxn xs_n 0 {pwl([(t, 3.3 - v) for t, v in x_points])}",
         f"vyp ys_p 0 {pwl(ypos)}", f"vyn ys_n 0 {pwl(yneg)}",
     ]

@@ -1,22 +1,22 @@
 .include build/spice/chop_seq_logic.spice
 
 .subckt ishkar_watt vdd vss vdig vref xp xn yp yn outp outn clk rst_n chop_en chop_state1 chop_state0
-+ trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trim_load int_en pavg_p pavg_n pavg_valid
++ trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trim_load
 
 * SEQUENCER
 * The RTL runs as its Yosys gate netlist in XSPICE digital primitives. d_cosim cannot abandon a
 * timestep, and the analog solver rejects about a fifth of its steps here, which lost clock edges.
 * Its outputs leave through kit buffers on vdig, the drive that the synthesised block has.
-alogic_in [int_en trim_load trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 chop_state1 chop_state0 chop_en rst_n clk]
+* The integrator is not in the macro yet (see the README), so the sequencer's int_en is tied low and
+* its window outputs stay inside the logic.
+alogic_in [vss trim_load trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 chop_state1 chop_state0 chop_en rst_n clk]
 + [d_int_en d_trim_load d_trim_d4 d_trim_d3 d_trim_d2 d_trim_d1 d_trim_d0 d_chop_state1 d_chop_state0
 + d_chop_en d_rst_n d_clk] logic_in
 xlogic d_int_en d_trim_load d_trim_d4 d_trim_d3 d_trim_d2 d_trim_d1 d_trim_d0 d_chop_state1 d_chop_state0
 + d_chop_en d_rst_n d_clk d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_guard d_co d_cy d_cx
 + d_trk_a d_hld_a d_trk_b d_hld_b d_xsign d_ichop d_irst d_pavg_valid chop_seq_logic
-alogic_out [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_guard d_co d_cy d_cx
-+ d_trk_a d_hld_a d_trk_b d_hld_b d_xsign d_ichop d_irst d_pavg_valid]
-+ [l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_guard l_co l_cy l_cx
-+ l_trk_a l_hld_a l_trk_b l_hld_b l_xsign l_ichop l_irst l_pavg_valid] logic_out
+alogic_out [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_guard d_co d_cy d_cx]
++ [l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_guard l_co l_cy l_cx] logic_out
 .model logic_in adc_bridge(in_low=0.4 in_high=0.8)
 .model logic_out dac_bridge(out_low=0 out_high={vdig} t_rise=0.2n t_fall=0.2n)
 
@@ -29,14 +29,6 @@ xbuf_t1 trim1 l_trim1 vdig vss sg13g2_buf_1
 xbuf_t2 trim2 l_trim2 vdig vss sg13g2_buf_1
 xbuf_t3 trim3 l_trim3 vdig vss sg13g2_buf_1
 xbuf_t4 trim4 l_trim4 vdig vss sg13g2_buf_1
-xbuf_ta trk_a l_trk_a vdig vss sg13g2_buf_1
-xbuf_ha hld_a l_hld_a vdig vss sg13g2_buf_1
-xbuf_tb trk_b l_trk_b vdig vss sg13g2_buf_1
-xbuf_hb hld_b l_hld_b vdig vss sg13g2_buf_1
-xbuf_xs xsign l_xsign vdig vss sg13g2_buf_1
-xbuf_ic ichop l_ichop vdig vss sg13g2_buf_1
-xbuf_ir irst l_irst vdig vss sg13g2_buf_1
-xbuf_pv pavg_valid l_pavg_valid vdig vss sg13g2_buf_1
 
 xanalog vdd vss vdig vref xp xn yp yn outp outn cx cy co guard trim4 trim3 trim2 trim1 trim0 ishkar_watt_analog
 .ends ishkar_watt

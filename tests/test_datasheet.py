@@ -172,3 +172,20 @@ def test_garbled_spectrum_fails(tmp_path):
     path.write_text(path.read_text().replace("-62.1", "low"))
     with pytest.raises(datasheet.DatasheetError, match="spectrum.csv:5: unreadable"):
         build(run, tmp_path)
+
+
+def test_ripple_over_the_samples_beside_the_nominal_figure():
+    values = {("output_ripple", "tt"): [(1.5, "mV")],
+              ("output_ripple_mismatch", "tt sample 1"): [(219.0, "mV")],
+              ("output_ripple_mismatch", "tt sample 2"): [(69.0, "mV")]}
+    text = " ".join(datasheet.ripple_lines(values, ["tt"]))
+    assert "2 mismatch samples" in text and "69 to 219 mV" in text and "against 1.5 to 1.5 mV" in text
+    # half of 219 mV on a 1 V full scale
+    assert "11 % FS" in text
+    swapped = dict(reversed(list(values.items())))
+    assert " ".join(datasheet.ripple_lines(swapped, ["tt"])) == text
+
+
+def test_ripple_without_sample_figures_is_stated():
+    text = " ".join(datasheet.ripple_lines({("output_ripple", "tt"): [(1.5, "mV")]}, ["tt"]))
+    assert "has no ripple figures of the mismatch samples" in text

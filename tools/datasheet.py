@@ -666,6 +666,8 @@ def build(run, label, out_dir, config_path, pending_path, core_run=None):
         lines += [f"Values at {corners[0]} without mismatch:", "",
                   "| Quantity | Value | Unit | Netlist |", "|---|---|---|---|"] + typical + [""]
 
+    lines += ripple_lines(values, corners)
+
     # DC TRANSFER
     lines += ["### DC transfer", ""]
     source = bench_source(spec_dir, "dcgrid")
@@ -784,6 +786,29 @@ def build(run, label, out_dir, config_path, pending_path, core_run=None):
         lines += [f"- {row.about} ({row.name}): {row.note}" for row in notes] + [""]
     lines += core_section(core_run, label)
     (out_dir / "datasheet.md").write_text("\n".join(lines).rstrip() + "\n")
+
+
+def ripple_lines(values, corners):
+    """The analog output's ripple over the mismatch samples beside the nominal figure, with its reading rule."""
+    samples = [reading for (name, where), found in values.items() if name == "output_ripple_mismatch"
+               for reading, _ in found]
+    nominal = [value_at(values, "output_ripple", corner) for corner in corners]
+    nominal = [value for value in nominal if value is not None]
+    if not samples:
+        return ["### Analog output ripple", "",
+                "The run has no ripple figures of the mismatch samples (output_ripple_mismatch), so the "
+                "ripple over the samples is not given.", ""]
+    text = (f"The analog output is right as a mean over whole cx periods, not from moment to moment. In the "
+            f"run's {len(samples)} mismatch samples the chop bench read {min(samples):.3g} to {max(samples):.3g} mV "
+            f"peak to peak in its last full-scale window")
+    if nominal:
+        text += f", against {min(nominal):.3g} to {max(nominal):.3g} mV without mismatch"
+    text += (". Each transconductor path's offset times the other input is demodulated to a 100 kHz square "
+             "wave, and the 29.5 kHz filter passes about a third of it. A reading must therefore be the mean "
+             "of outp - outn over a whole number of cx periods (10 us), taken at least 43 us after an input or "
+             f"code change; a single sample of the output can be off by up to half the peak-to-peak, "
+             f"{max(samples) / 2 / 10:.2g} % FS in the worst sample.")
+    return ["### Analog output ripple", "", text, ""]
 
 
 def core_section(core_run, label):

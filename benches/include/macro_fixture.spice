@@ -17,8 +17,7 @@ ryp ys_p yp 1k
 ryn ys_n yn 1k
 
 * DIGITAL PINS
-* Each deck drives s_clk, s_rst_n, s_chop_en, s_int_en, s_state1, s_state0, s_trim4..0 and s_load at vdig
-* levels.
+* Each deck drives s_clk, s_rst_n, s_chop_en, s_state1, s_state0, s_trim4..0 and s_load at vdig levels.
 * Pins that move during a run go through kit buffers; chop_en and trim_d only change while nothing
 * samples them, so they are driven through plain series resistors to keep the runs short.
 xb_clk clk s_clk vdig 0 sg13g2_buf_1
@@ -27,7 +26,6 @@ xb_s1 chop_state1 s_state1 vdig 0 sg13g2_buf_1
 xb_s0 chop_state0 s_state0 vdig 0 sg13g2_buf_1
 xb_ld trim_load s_load vdig 0 sg13g2_buf_1
 r_en chop_en s_chop_en 1k
-r_int int_en s_int_en 1k
 r_t4 trim_d4 s_trim4 1k
 r_t3 trim_d3 s_trim3 1k
 r_t2 trim_d2 s_trim2 1k
@@ -35,10 +33,8 @@ r_t1 trim_d1 s_trim1 1k
 r_t0 trim_d0 s_trim0 1k
 
 xdut vdd 0 vdig vref xp xn yp yn outp outn clk rst_n chop_en chop_state1 chop_state0
-+ trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trim_load int_en pavg_p pavg_n pavg_valid ishkar_watt
++ trim_d4 trim_d3 trim_d2 trim_d1 trim_d0 trim_load ishkar_watt
 
 * OUTPUT LOADS
 cl_p outp 0 2p
 cl_n outn 0 2p
-cl_pavg_p pavg_p 0 2p
-cl_pavg_n pavg_n 0 2p

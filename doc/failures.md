@@ -87,3 +87,4 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Timestep too small at vref, 38 ns after a rising clk edge.** A 72 us integ_window deck at tt and reltol 1e-3 with ichop held stopped at 17.54 us, as a phase generator's delayed phase closed. The bench now puts breakpoints every 5 ns for 55 ns after each rising and falling clk edge, and the same deck ran to its end.
 - **Gain 0.4 % low at tt, not yet mended.** Each ichop toggle swaps the op-amp's core outputs, about 0.1 pF each with the triode CMFB gates, between pavg_p and pavg_n, and the summing nodes jump by 80 to 90 mV until the loop recovers. In the 72 us deck at tt the held +1 V window read 0.9960 V with the choppers toggling and 0.9983 V with ichop held, so the toggles cost about 0.23 % and the rest comes from elsewhere.
 - **Three of eight mismatch samples stopped at reltol 1e-3.** With the edge breakpoints, samples 1, 2 and 5 of integ_window at tt stopped with a timestep too small at vref, 0.6 or 40 ns after a rising edge (32.5, 55.04 and 37.5 us; signoff sim at commit f85b526). A plain resistor in place of the op-amp's vref rppd only moved the stop to tiap at 27.5 us, so the rppd is not the cause. Sample 1 ran past its stop to 40 us at reltol 1e-4, which the bench now uses.
+- **The whole macro with the integrator stopped in every run.** With integ wired into the macro and the chop bench reading both outputs over 60 us windows, the chop bench at tt stopped with a timestep too small in all ten runs of two variants (nominal and four samples each, xtrtol 7 and 15, gear at reltol 5e-3), each twice: most on the supply ramp at 2.7 to 4.6 us, the rest 30 to 40 ns after a clk edge. The third try, with breakpoints after every edge and through the ramp and abstol 1e-11, got past the ramp but stopped again at 81 to 127 us, and it advanced only about 13 us of simulated time a minute. A preloaded watch on the PSP eval showed the first iterates off the rails in the integrator's bank phase generators: the inner nodes of the three-high PMOS stacks (s1 at 17 to 25 V) on the ramp, then the sampler's switches, the op-amp and the existing output chopper's phase generator after the edges. Tried: 20 fF on the stack nodes (the ramp passed in a 20 us deck at xtrtol 15, but the full runs at xtrtol 30 stopped on the ramp again, and the phase_gen bench lost its operating point at tt); 50 fF on the slow delay inverters' outputs q1 and q2 with the delay resistors cut to 140 um a segment (every phase_gen row met, gap 39.2, 46.1 and 33.5 ns, but all five chop runs still stopped, on the ramp); breakpoints through the ramp on every run (the ramp passed in all five runs, and all five stopped 26 to 41 us after an edge). None of these changes is kept. The integrator is checked on its own bench, and the macro keeps the sequencer's int_en tied low until the phase generator is redesigned for the simulator (nine instances instead of three, so the edge stops grow with it) and a chopped run with the integrator fits the CI budget.
