@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, again for three
-more cases found by reading the plan and the specification, and a third time (the last nine rows)
-after the first whole macro ran at every corner. Each row below is a failing case that held for the
+more cases found by reading the plan and the specification, a third time (the nine rows before the
+last five) after the first whole macro ran at every corner, and a fourth time (the last five rows)
+for the integrating output and the drawn blocks. Each row below is a failing case that held for the
 plan, the fix now in the design, and the run or test that covers it. Figures name the run that made
 them. Unless named otherwise, a result is from the sign-off run of .ci/run on a clean clone of
 commit 073f0e8, with tl_core on its extraction and the other blocks on their schematics.
@@ -171,3 +172,44 @@ commit 073f0e8, with tl_core on its extraction and the other blocks on their sch
        compensation and class-AB pull-ups.
      - tia_loop, tia_step and the chain step at every corner (figures above); TIA supply 13.48 uA at
        tt.
+   * - The held pavg keeps the integrator op-amp's offset: the transferred offset alternates with
+       the op-amp's choppers and sums to zero, but the summing node still sits at the offset while
+       holding, about 0.48 % FS at 3 sigma of a 10 x 2 um PMOS pair.
+     - serious
+     - Offset-storing reset: during irst the op-amp runs in unity gain and Ca's output plates sit on
+       the integrator's own common-mode node; ichop toggles 20 times a window, so the hold has the
+       reset's chopper state.
+     - integ_window with zero input: 0.00001 to 0.00003 % FS at the three corners (pavg_offset_block
+       row at tt in CI); five of eight mismatch samples at tt 0.004 to 0.053 % FS, three stopped
+       (commit f85b526). pavg_offset_pct_fs of the chop bench is pending, because the integrator is
+       not yet in the macro.
+   * - A point sample keeps the whole settling residual: 1.65 % of a reversal left at the guard's end
+       at fast_hot on the extracted core would read 3.3 % FS low.
+     - serious
+     - The residual was read in chopping mode: 1.29, 0.99 and 1.79 % at tt, slow_cold and fast_hot
+       at 45 % duty, from the loops' common-gate bias nba and nbb, and not mended. Two Cs banks
+       alternate and sample just before the next rising edge, where the error is below 0.001 %.
+     - chop_settle bench at every corner (guard_settling_chopping row, pending); the sequencer's
+       window in the logic bench. pavg_mode_agree_pct of the chop bench is pending.
+   * - A mode comparison against an unsettled analog output: inputs changed during a hold leave
+       the analog output 2 to 8.5 % of the step short of its final value over the next window.
+     - serious
+     - The chop bench is to hold each state for one 60 us window with the inputs changed in its reset
+       period and read the analog output over the last 10 us.
+     - Not run: the integrator is not in the macro yet, so the chop bench still holds each state 54
+       us and reads the analog output alone; its pavg rows are pending.
+   * - CI time with a second set of whole-macro runs: 27 more runs of about 3 CPU-minutes.
+     - serious
+     - pavg is to be read by the chop bench's own runs; only integ_loop and integ_window are added.
+     - With the integrator in the macro a chop run advanced about 13 us of simulated time a minute
+       after its stops (doc/failures.md), far beyond the plan's 3 CPU-minutes, so it is not in CI.
+       The README's run-time table gives the CI sum with integ_loop, integ_window and chop_settle.
+   * - pavg_valid over a wrong window: a chop_en fall during a hold, a return in mid-window or a trim
+       load in the third period would flag a partial or mixed window as valid.
+     - serious
+     - A change of int_en or chop_en, a trim load and the release of rst_n restart the window and
+       drop pavg_valid on the same edge.
+     - logic bench: the cycle model and a window monitor (20 transfers, an even number of chopper
+       toggles in every valid window), with each event in mid-window and during a hold, and a reset
+       during a hold; 0 mismatches over 10,490 checks and 88 finished windows. Five slips of the
+       window logic, each applied to a copy and run once outside CI, gave 402 to 10,390 mismatches.

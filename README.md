@@ -69,11 +69,10 @@ The table is spec/table.md of the sign-off run in .ci/run on a clean clone of co
 
 On a machine with the tools below:
 
-    make all layout pex   # netlists, the sequencer's gates, the drawn core and its extraction
-    make typ              # the whole macro with 10 and 11 kHz tones: the 1 and 21 kHz product terms
-    make test             # the project's tests (what .ci/run calls before the sign-off)
+    make typ     # the whole macro with 10 and 11 kHz tones: the 1 and 21 kHz product terms
+    make test    # the project's tests (what .ci/run calls before the sign-off)
 
-The tone run behind `make typ` places timestep breakpoints after every clk edge, without which it stopped with a timestep too small (see Simulation). It is the longest single run (see Run times).
+Each target builds what it needs first: the netlists and the sequencer's gates, the drawn core and its extraction for `make typ`, and the Python packages of requirements.txt where one is missing. The tone run behind `make typ` places timestep breakpoints after every clk edge, without which it stopped with a timestep too small (see Simulation). It is the longest single run (see Run times).
 
 ## Make targets
 
@@ -107,9 +106,41 @@ ishkar_watt/model.py is the behavioural model of the macro. Its gain is K = 8 Rf
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3.11 with pytest, numpy, matplotlib and pillow (installed by .ci/run from requirements.txt), and Debian's libtcl8.6, libtk8.6 and libcairo2 for Magic and time for the flow (installed by .ci/run where missing).
 
+## Integrating average-power output
+
+The integrating output averages the demodulated product over a window of 20 clk periods and holds it for the chip's ADC, so that a reading taken at any moment of the hold is the mean over whole cx periods, where every chopping term sums to zero. It follows the switched-capacitor multiply-accumulate unit of "Low Power Mixed Analog-Digital Signal Processing" (sections 2 and 5), with the output chopper's sign as its polarity switch. Its cells are built and signed off at block level. It is not yet in the macro: with it there, every chop run stopped with a timestep too small and ran several times longer than the CI budget allows (see Simulation), so the macro ties the sequencer's int_en low and the pavg rows of signoff/ishkar_watt.toml stand in signoff/pending.
+
+| Cell | Contents |
+|---|---|
+| sampler (xschem) | one bank: Cs of one 0.1 pF cap_cmim unit a side, bottom-plate switches driven straight from the phase and top-plate gates 1 to 2 ns later, transfer switches to a shared bus |
+| integ_ota (xschem) | chopped folded-cascode op-amp, 2 uA tail, NMOS 10/1 um input pair, triode-source CMFB against a replica at the filtered vref, a 0.25 uA follower that makes the common-mode node vcm, input and output choppers inline |
+| integ (spice/integ.spice) | two sampler banks, a chopper driven by xsign between the bus and the summing nodes, integ_ota, Ca of 20 separate units a side, the offset-storing reset, six phase generators, its own bias from the filtered vref |
+
+The sampling instant follows the chain's settling. Read in chopping mode at the TIA outputs of the extracted core, the error at the guard's end is 1.29, 0.99 and 1.79 % of the reversal at tt, slow_cold and fast_hot with the clk at 45 % duty (chop_settle bench, commit 953c07e), against the 0.05 % that a sample there may keep, while by 2.3 us after the edge it is below 0.001 %. Two banks therefore alternate: each tracks the TIA outputs for a whole clk period and takes its sample as the next rising edge opens its track switch, bottom plate first, before the input choppers' new phases close 20 to 50 ns later.
+
+| Periods of the window | What happens |
+|---|---|
+| 0 | irst: the op-amp runs in unity gain and Ca's output plates sit on vcm, so Ca stores the op-amp's offset; bank A tracks |
+| 1 to 19 | the banks alternate tracking; the bank that tracked in the period before transfers in the clk's low half, with xsign, the co of its own period; ichop toggles on each rising edge |
+| 20 | the last transfer (bank B) |
+| 21 to 23 | hold, pavg_valid high; ichop is back in the reset's state after 20 toggles, so the stored offset cancels |
+
+A change of int_en or chop_en, a trim load and the release of rst_n restart the window from period 0 and drop pavg_valid on the same clk edge, and with int_en or chop_en low the integrator stays in reset with its op-amp off. The logic bench checks the window against its cycle model and counts 20 transfers and an even number of op-amp chopper toggles in every window that pavg_valid marks, with int_en, chop_en and trim_load changed in the middle of a window and during a hold, and a reset during a hold.
+
+| Figure, integrator alone (integ_loop, integ_window) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Differential loop phase margin, transfer / hold (deg) | 88.6 / 88.5 | 88.7 / 88.5 | 88.5 / 88.4 |
+| Common-mode loop phase margin, transfer / hold (deg) | 88.1 / 88.1 | 88.1 / 88.1 | 88.0 / 88.0 |
+| Held pavg of a +1 V demodulated window against 1 V (%) | -0.43 | -0.43 | -0.49 |
+| Offset with zero input (% FS) | 0.00003 | 0.00001 | 0.00002 |
+| Peak-to-peak while valid (mV) | 0.33 | 0.39 | 0.31 |
+| Supply with int_en high / low (uA) | 6.48 / 0.004 | 5.18 / 0.002 | 8.13 / 0.014 |
+
+These come from signoff sim on the tree of commit b53be76; CI runs integ_loop at the three corners and integ_window at tt. The gain is 0.43 to 0.49 % low, inside the 0.5 % row with little margin: each ichop toggle swaps the op-amp's core outputs and their 0.1 pF of CMFB gates, which costs about 0.23 %, and the rest is not yet found. The supply is over its 5.5 uA budget, most of it from the six phase generators switching. Over eight mismatch samples at tt (reltol 1e-3, commit f85b526), five gave offsets of 0.004 to 0.053 % FS and three stopped with a timestep too small, so the samples are not run in CI.
+
 ## Logic flow
 
-flow/run.sh takes chop_seq through the stock ORFS flow for ihp-sg13g2 (flow/config.mk, flow/constraint.sdc) with CORNERS = slow fast, all of its work under build/flow. The SDC gives the 400 kHz clock, a 5 % early and late derate, and output delays that leave the chain nearly all of the guard to settle; rst_n is asynchronous and bounded by a 1000 ns maximum delay. After routing, OpenROAD times the block at each corner on its own, with only that corner's Liberty loaded, and ishkar_watt/flow_report.py prints the worst setup and hold slack and the detailed-route violations (the flow bench, `make flow`). The routed block holds 62 cells, 12 of them flip-flops, on a 95 x 95 um die.
+flow/run.sh takes chop_seq through the stock ORFS flow for ihp-sg13g2 (flow/config.mk, flow/constraint.sdc) with CORNERS = slow fast, all of its work under build/flow. The SDC gives the 400 kHz clock, a 5 % early and late derate, and output delays that leave the chain nearly all of the guard to settle; rst_n is asynchronous and bounded by a 1000 ns maximum delay. After routing, OpenROAD times the block at each corner on its own, with only that corner's Liberty loaded, and ishkar_watt/flow_report.py prints the worst setup and hold slack and the detailed-route violations (the flow bench, `make flow`). The integrator window added the int_en input and eight outputs (trk_a, hld_a, trk_b, hld_b, xsign, ichop, irst, pavg_valid); the flow ran again at commit 9a106e5 with setup slack 99.265 ns, hold slack 0.110 ns and no route violations, and the CI run gives the figures in the table above.
 
 ## Planted faults
 
@@ -149,6 +180,14 @@ Every deck with the sequencer's gates sets xtrtol, because ngspice otherwise low
 | trim_d4 to trim_d0, trim_load | input | vdig | trim code, loaded on a clk edge where trim_load is high |
 
 Reset sets the trim code to 16. trim_load is ignored until the third rising clk edge after rst_n rises, because the reset is released through the two-stage synchroniser. A load on the first or second edge is lost, so the chip must hold trim_load over the third edge or later.
+
+The integrating output will add these pins. The sequencer already takes int_en and drives pavg_valid, and the integrator cell has pavg_p and pavg_n, but none of them is on the macro yet, and inside it int_en is tied low.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| int_en | input | vdig | 1 runs the integrating output; 0 holds it in reset with its op-amp off |
+| pavg_p, pavg_n | output | 1.2 V CM, +/-1 V differential at full scale | held average of the product over the last window, 2 pF per side |
+| pavg_valid | output | vdig | high for the three clk periods in which pavg holds a finished window |
 
 ## Readings and trim
 

@@ -6,7 +6,7 @@ Every locked row that these benches carry holds at every crossing: TIA different
 
 These project stretch rows miss at the crossings:
 
-- **Chain residual at the end of the guard.** 0.12 to 0.26 % at ss_passive_bcs, ss_hot and ff_cold_low, 0.86 % at ff_hot_low and 1.12 % at ff_passive_wcs, against 0.05 %. The three signed-off corners read 0.0032, 0.016 and 0.0001 %. The step bench holds the choppers static, so after its full-scale step the TIA also charges the output filter through the demodulator, which conducts all the time there. We expect that load current (2 V across 270 kOhm, 7.4 uA at first) to outrun the class-AB pull-up at the hot ff crossings, but no run has confirmed it. In chopping mode the guard keeps the demodulator open during the reversal, so the static bench may overstate the error there. The hot ff crossings are kept as listed misses.
+- **Chain residual at the end of the guard.** 0.12 to 0.26 % at ss_passive_bcs, ss_hot and ff_cold_low, 0.86 % at ff_hot_low and 1.12 % at ff_passive_wcs, against 0.05 %. The three signed-off corners read 0.26, 0.10 and 1.65 % on the extracted core (the CI run of commit 0dae39a). The step bench holds the choppers static, so after its full-scale step the TIA also charges the output filter through the demodulator, which conducts all the time there. We expect that load current (2 V across 270 kOhm, 7.4 uA at first) to outrun the class-AB pull-up at the hot ff crossings, but no run has confirmed it. In chopping mode the guard keeps the demodulator open during the reversal, so the static bench may overstate the error there. The hot ff crossings are kept as listed misses.
 - **Chain settling area b.** 267 to 444 ns against the 130 ns target, as at the signed-off corners (missed everywhere).
 - **TIA settling area alone.** 131 ns at ss_hot and 130 ns at ff_passive_wcs against 120 ns, where Rf is at wcs.
 - **Filter pole while chopping.** 23.9 to 36.4 kHz. The row is held at tt only, because the pole follows the rppd and cap_cmim corners by design and the gain is trimmed at each corner. The 21 kHz product term moves with it.
