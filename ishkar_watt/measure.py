@@ -30,10 +30,9 @@ def check_window(times, start, stop, what):
         raise MeasureError(f"{what} {start * 1e6:.2f} to {stop * 1e6:.2f} us lies outside the record")
 
 
-def span_mean(times, values, start, stop):
-    """Mean of a piecewise-linear record over [start, stop]."""
-    if stop <= start or len(times) < 2 or start < times[0] - 1e-12 or stop > times[-1] + 1e-12:
-        raise MeasureError(f"span {start * 1e6:.3f} to {stop * 1e6:.3f} us lies outside the record")
+def reading(times, values, start, stop):
+    """Mean of a piecewise-linear record over [start, stop], a whole number of cx periods."""
+    check_window(times, start, stop, "window")
     area = 0.0
     for index in range(1, len(times)):
         t0, t1 = times[index - 1], times[index]
@@ -46,10 +45,9 @@ def span_mean(times, values, start, stop):
     return area / (stop - start)
 
 
-def span_peak_to_peak(times, values, start, stop):
-    """Peak-to-peak of a piecewise-linear record over [start, stop]."""
-    if stop <= start or len(times) < 2 or start < times[0] - 1e-12 or stop > times[-1] + 1e-12:
-        raise MeasureError(f"span {start * 1e6:.3f} to {stop * 1e6:.3f} us lies outside the record")
+def ripple(times, values, start, stop):
+    """Peak-to-peak of a piecewise-linear record over [start, stop], a whole number of cx periods."""
+    check_window(times, start, stop, "ripple window")
     inside = [value for time, value in zip(times, values) if start <= time <= stop]
     for edge in (start, stop):
         index = next(i for i in range(1, len(times)) if times[i] >= edge)
@@ -57,18 +55,6 @@ def span_peak_to_peak(times, values, start, stop):
         weight = (edge - t0) / (t1 - t0) if t1 > t0 else 1.0
         inside.append(values[index - 1] + weight * (values[index] - values[index - 1]))
     return max(inside) - min(inside)
-
-
-def reading(times, values, start, stop):
-    """Mean of a piecewise-linear record over [start, stop], a whole number of cx periods."""
-    check_window(times, start, stop, "window")
-    return span_mean(times, values, start, stop)
-
-
-def ripple(times, values, start, stop):
-    """Peak-to-peak of a piecewise-linear record over [start, stop], a whole number of cx periods."""
-    check_window(times, start, stop, "ripple window")
-    return span_peak_to_peak(times, values, start, stop)
 
 
 def read_record(path):

@@ -80,13 +80,7 @@ def with_steps(deck_text, *includes):
     if lines.count(".control") != 1:
         raise SimulationError("a retried deck needs exactly one .control line")
     at = lines.index(".control")
-    present = set(lines)
-    added = []
-    for include in includes:
-        body = inline(include).splitlines()
-        # a deck that already holds these breakpoints keeps its own copy
-        if not any(line in present for line in body if line and not line.startswith("*")):
-            added += body
+    added = [line for include in includes for line in inline(include).splitlines()]
     return "\n".join(lines[:at] + added + lines[at:]) + "\n"
 
 

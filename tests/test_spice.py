@@ -22,13 +22,6 @@ def test_steps_go_ahead_of_the_control_block():
         spice.with_steps(DECK.replace(".control\n", ""), spice.EDGE_STEPS)
 
 
-def test_steps_already_in_the_deck_are_not_added_twice():
-    deck = "title\n.include benches/include/ramp_steps.spice\n.control\ntran 1n 1u\n.endc\n.end\n"
-    text = spice.with_steps(spice.inline(deck), spice.EDGE_STEPS, spice.RAMP_STEPS)
-    assert text.count("vramp ramp 0") == 1
-    assert text.count("vedge1 edge1 0") == 1
-
-
 def test_ladder_repeats_only_after_a_timestep_stop(tmp_path, monkeypatch):
     decks = []
 

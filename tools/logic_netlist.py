@@ -29,14 +29,13 @@ def main(source, target):
     bits = port_bits(module)
     names = {}
     aliases = []
-    for pin in INPUTS + OUTPUTS:
-        name = "d_" + pin.replace("[", "").replace("]", "")
+    ports = {pin: "d_" + pin.replace("[", "").replace("]", "") for pin in INPUTS + OUTPUTS}
+    for pin, name in ports.items():
         # Yosys merges equal registers, so two outputs can share one bit; the second gets a buffer
         if bits[pin] in names:
             aliases.append((names[bits[pin]], name))
         else:
             names[bits[pin]] = name
-    ports = {pin: "d_" + pin.replace("[", "").replace("]", "") for pin in INPUTS + OUTPUTS}
 
     def net(bit):
         if bit in ("0", "1"):
