@@ -182,9 +182,11 @@ layout/tl_core.tcl draws tl_core from the kit's devices in Magic: the four input
 
 ## Simulation
 
-Every deck with the sequencer's gates sets xtrtol, because ngspice otherwise lowers trtol to 1 for the whole circuit. On the chop bench at tt (commit 0958cdd, before the guard) xtrtol=7 moved the readings from 0.0145 to 0.0116 % FS of offset and from -0.808 to -0.844 % of gain, and the trim bench from 0.282 % (code 15) to 0.237 % (code 15). The guard and the drawn core then doubled the cost of a chopped run, so the sampled benches (chop and trim) run gear at reltol 5e-3 with xtrtol=30. On the chop deck at tt (the deck of commit 073f0e8, one ngspice run each) that took 98 s against 136 s at reltol 2e-3 with xtrtol=15, and moved the offset from 0.0119 to 0.0108 % FS, the untrimmed gain from +0.0003 to -0.058 % and the ripple from 1.0 to 1.5 mV. Whole-macro runs stop now and then with a timestep too small. The kit's PSP model has no Newton limiting, and a Newton step that overshoots far past the rails (in the phase generator's delay inverters, the TIA or the level shifters, mostly 20 to 40 ns after a clk edge, or during the supply ramp) can reach a bias where the model returns NaN, which every retry of that time point then starts from. benches/include/edge_steps.spice puts a breakpoint every 5 ns for 55 ns after each clk edge and through the first 12 us, which holds the step near 2 ns there and ran every stopped deck that was tried to its end, at 1.7 times the CPU time. The tone run always includes it, at reltol 2e-3. chop, trim and startup run without it first, because about half of their runs finish without a stop and a repeat costs less than the breakpoints on every run. A run that stops is repeated with the breakpoints, and then once more with abstol raised to 1e-11 as well, and the stopped run's log is kept beside the new one. doc/failures.md lists the runs behind this.
+Every deck with the sequencer's gates sets xtrtol, because ngspice otherwise lowers trtol to 1 for the whole circuit. On the chop bench at tt (commit 0958cdd, before the guard) xtrtol=7 moved the readings from 0.0145 to 0.0116 % FS of offset and from -0.808 to -0.844 % of gain, and the trim bench from 0.282 % (code 15) to 0.237 % (code 15). The guard and the drawn core then doubled the cost of a chopped run, so the sampled benches (chop and trim) run gear at reltol 5e-3 with xtrtol=30. On the chop deck at tt (the deck of commit 073f0e8, one ngspice run each) that took 98 s against 136 s at reltol 2e-3 with xtrtol=15, and moved the offset from 0.0119 to 0.0108 % FS, the untrimmed gain from +0.0003 to -0.058 % and the ripple from 1.0 to 1.5 mV. Whole-macro runs stop now and then with a timestep too small. The kit's PSP model has no Newton limiting, and a Newton step that overshoots far past the rails (in the phase generator's delay stages, the TIA or the level shifters, mostly 20 to 40 ns after a clk edge, or during the supply ramp) can reach a bias where the model returns NaN, which every retry of that time point then starts from. benches/include/edge_steps.spice puts a breakpoint every 5 ns for 55 ns after each clk edge and through the first 12 us, which holds the step near 2 ns there and ran every stopped deck that was tried to its end, at 1.7 times the CPU time. The tone run always includes it, at reltol 2e-3. chop, trim and startup run without it first, because about half of their runs finish without a stop and a repeat costs less than the breakpoints on every run. A run that stops is repeated with the breakpoints, and then once more with abstol raised to 1e-11 as well, and the stopped run's log is kept beside the new one. doc/failures.md lists the runs behind this.
 
 The circuit cure for these stops is not found yet. Before this delivery the chop bench at tt with eight samples stopped in 4 of its 9 runs (signoff sim at commit 5d9413a), and in the CI run of commit 0dae39a 38 of the 54 sampled runs stopped once. In the CI run of commit 4f0ce58, with the same analog circuit, 7 of the 27 chop runs and 25 of the 27 trim runs stopped at least once (1 and 5 of them twice), 1 of 3 startup runs and 1 of 3 model runs, and every one finished on a repeat. A preloaded watch on the PSP eval found the first iterates off the rails in the phase generators' slow delay inverters 30 to 40 ns after a clk edge, where a single step of 20 to 57 ns moved a node with 2 fF and almost no output conductance by tens of volts, and in the transconductors, TIA and level shifters on the supply ramp. A Schmitt-trigger delay stopped more often, and capacitors on the stack nodes or the delay inverters' outputs did not lower the count in the macro (doc/failures.md). The repeats stay while runs still stop.
+
+The phase generator has since been rebuilt so that each delay RC node drives its two-high phase gate directly, with no inverter between them, and hold gates the level-shifted input. Of the twenty stored decks that stopped after a clk edge in the CI run of commit 4f0ce58, run as stored with the new phase generator of commit 6014bcf, 17 ran to their end, two stopped on the supply ramp and one stopped 49 ns after a clk edge, and the chop deck at tt took 110 s of CPU against 128 s (Design failures, under Phase generator and filter). The sampled benches have not yet been rerun in full with it, so the repeats stay.
 
 
 ## Pins

@@ -48,6 +48,8 @@ Each entry is a failure met while building the macro, with its cause and the fix
 
 - **Non-overlap gap 49.6 ns at slow_cold, at the edge of the 20 to 50 ns window.** The delay resistors were shortened from 200 to 180 kOhm, which gives 32 to 44 ns over the corners.
 - **Filter pole at 30.0 kHz instead of 29.5 kHz.** The chopper's on-resistance is lower than the 5 kOhm allowed for, so each arm was lengthened to 67.5 kOhm (29.5 kHz at tt).
+- **The delay inverters and three-high phase gates were the edge stops' first nodes off the rails.** Each delay path ran its RC node into a long-L inverter with 2 fF on its output, then a second inverter, before the phase gate, so two stages with a slow input and almost no output conductance sat in series. Each phase gate also stacked three PMOS (hold, input, delay) with floating nodes between them. The phase generator is now rebuilt with fewer stages. Each RC node drives its phase gate directly, a two-high NOR whose PMOS on the RC node sits below a PMOS that is already on (so the stack node stays at vdd through the slow edge) and whose NMOS on the RC node is 0.3/4 um (so the slow edge draws little crowbar current). hold gates the level-shifted input through a NAND, and two inverters buffer each phase, so neither the chopper nor the delay resistor loads the NOR's output. The delay resistors are 2 x 320 um (333 kOhm) with the same 200 fF. The rows at tt, slow_cold and fast_hot are gap 34.3, 46.9 and 24.9 ns, skew 0.085, 0.17 and 0.075 ns, edges 0.55, 0.59 and 0.56 ns, hold_phase_v 0.025, 0.019 and 0.033 V, and 0.25, 0.22 and 0.28 uA (signoff sim phase_gen at commit 6014bcf). The gap now spreads more over the corners than before (32 to 45 ns), because the NOR switches near the PMOS threshold. At the five crossings every phase_gen row holds (gap 26.9 to 42.0 ns), but the supply reads 0.34 uA at ff_passive_wcs, over the 0.3 uA share; not yet mended.
+- **Stop counts before and after the rebuild.** Two fixed sets were run, one ngspice run per deck. The first has three phase generators with their chopper loads, chopped as in the macro for 276 us at the chop deck's settings (gear, reltol 5e-3, trtol 30) with the ramp breakpoints, in eight variants with the clk period lengthened by 1.7e-4 times 1 to 8. The old cell stopped in 4 of 8 (68.4, 88.4, 103.4 and 158.3 us) and the new one in none, at 41 to 62 s a run against 63 to 80 s. The second is the twenty stored whole-macro decks that stopped after a clk edge in the CI run of commit 4f0ce58, run as stored with only the phase generator replaced. With the new cell 17 ran to their end, two stopped on the supply ramp (trim fast_hot sample 3 room at 4.06 us, trim slow_cold sample 8 room at 7.83 us, at vref and in the bias block), and one stopped at 18.80 us, 49 ns after a clk edge, at vref (trim slow_cold corner); which node left the rails first there was not traced. With the ramp breakpoints added, both ramp stops ran to their end with no stop after an edge (146 s each). Runs to the end took 45 to 111 s, and the chop deck at tt that ran through before took 110 s against 128 s with the old cell.
 
 ## Benches and measurement
 
