@@ -1,4 +1,4 @@
-CELLS      := gm tl_core tia chopper phase_gen bias lpf sampler integ_ota
+CELLS      := gm tl_core tia chopper phase_gen bias lpf sampler integ_ota level_driver nonoverlap nonoverlap_hold
 CONFIG     := signoff/ishkar_watt.toml
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/spice/%.spice)

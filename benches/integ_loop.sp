@@ -1,8 +1,8 @@
 integrator op-amp loop gain during a transfer and while holding
-*@loop pm_xfer_deg xt dm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3,XMNDO1.1,XMNDO1.3,XMPDO1.1,XMPDO1.3,XMNDO5.1,XMNDO5.3,XMPDO5.1,XMPDO5.3,XMCPA.2,XMCNA.2 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3,XMNDO2.1,XMNDO2.3,XMPDO2.1,XMPDO2.3,XMNDO6.1,XMNDO6.3,XMPDO6.1,XMPDO6.3,XMCPB.2,XMCNB.2 ugb=ugb_xfer_mhz
-*@loop pm_cm_xfer_deg xt cm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3,XMNDO1.1,XMNDO1.3,XMPDO1.1,XMPDO1.3,XMNDO5.1,XMNDO5.3,XMPDO5.1,XMPDO5.3,XMCPA.2,XMCNA.2 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3,XMNDO2.1,XMNDO2.3,XMPDO2.1,XMPDO2.3,XMNDO6.1,XMNDO6.3,XMPDO6.1,XMPDO6.3,XMCPB.2,XMCNB.2
-*@loop pm_hold_deg xh dm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3,XMNDO1.1,XMNDO1.3,XMPDO1.1,XMPDO1.3,XMNDO5.1,XMNDO5.3,XMPDO5.1,XMPDO5.3,XMCPA.2,XMCNA.2 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3,XMNDO2.1,XMNDO2.3,XMPDO2.1,XMPDO2.3,XMNDO6.1,XMNDO6.3,XMPDO6.1,XMPDO6.3,XMCPB.2,XMCNB.2 ugb=ugb_hold_mhz dc=gain_hold_db
-*@loop pm_cm_hold_deg xh cm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3,XMNDO1.1,XMNDO1.3,XMPDO1.1,XMPDO1.3,XMNDO5.1,XMNDO5.3,XMPDO5.1,XMPDO5.3,XMCPA.2,XMCNA.2 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3,XMNDO2.1,XMNDO2.3,XMPDO2.1,XMPDO2.3,XMNDO6.1,XMNDO6.3,XMPDO6.1,XMPDO6.3,XMCPB.2,XMCNB.2
+*@loop pm_xfer_deg xt dm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3,XMCPA.2,XMCNA.2 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3,XMCPB.2,XMCNB.2 ugb=ugb_xfer_mhz
+*@loop pm_cm_xfer_deg xt cm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3,XMCPA.2,XMCNA.2 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3,XMCPB.2,XMCNB.2
+*@loop pm_hold_deg xh dm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3,XMCPA.2,XMCNA.2 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3,XMCPB.2,XMCNB.2 ugb=ugb_hold_mhz dc=gain_hold_db
+*@loop pm_cm_hold_deg xh cm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3,XMCPA.2,XMCNA.2 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3,XMCPB.2,XMCNB.2
 
 .option method=gear reltol=1e-4
 

@@ -4,7 +4,7 @@ integrator windows: held pavg against the demodulated TIA output, offset, ripple
 
 * SUPPLIES
 * The integrator has its own vdd source, so its current is read apart from the buffers'. Both
-* supplies ramp in 2 us and the run starts from zero (uic), as the phase generators' latches leave
+* supplies ramp in 2 us and the run starts from zero (uic), as the switch drivers' level-shifter latches leave
 * the operating point without a solution.
 vdd vdd 0 pwl(0 0 2u {vdd})
 vdig vdig 0 pwl(0 0 2u {vdig})
@@ -57,7 +57,8 @@ cl_n pavgn 0 2p
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(pavgp) v(pavgn) i(vdd) v(xdut.vcm)
+save v(pavgp) v(pavgn) i(vdd) v(xdut.vcm) v(vdd)
+save v(xdut.xa) v(xdut.xab) v(xdut.ta) v(xdut.tab) v(xdut.xb) v(xdut.xbb) v(xdut.tb) v(xdut.tbb) v(xdut.c1) v(xdut.c1b) v(xdut.c2) v(xdut.c2b) v(xdut.run) v(xdut.runb) v(xdut.rst) v(xdut.rstb) v(xdut.s1) v(xdut.s1b) v(xdut.s2) v(xdut.s2b)
 tran 5n 130u uic
 
 * HELD WINDOWS
@@ -85,5 +86,85 @@ meas tran running avg i(vdd) from=70u to=130u
 let supply_off_ua = -idle*1e6
 let supply_on_ua = -running*1e6
 print held_pos held_zero pavg_cm_v gain_pct gain_err_pct offset_pct_fs ripple_mv supply_off_ua supply_on_ua
+
+* BREAK BEFORE MAKE
+* At each edge the incoming phase must not start (NMOS gate above 10 % of vdd, PMOS gate below 90 %)
+* before the outgoing one has finished; a bank's transfer must stay off through the end of its track.
+let lo = 0.1*v(vdd)
+let hi = 0.9*v(vdd)
+let bank_a_on = v(xdut.xa) - lo
+let bank_a_op = v(xdut.xab) - hi
+let bank_a_in = v(xdut.ta) - lo
+let bank_a_ip = v(xdut.tab) - hi
+meas tran bank_a_t1 when bank_a_on=0 td=14.99u fall=1
+meas tran bank_a_t2 when bank_a_op=0 td=14.99u rise=1
+meas tran bank_a_t3 when bank_a_in=0 td=14.99u rise=1
+meas tran bank_a_t4 when bank_a_ip=0 td=14.99u fall=1
+let bank_a_ns = (bank_a_t3 + bank_a_t4 - abs(bank_a_t3 - bank_a_t4) - bank_a_t1 - bank_a_t2 - abs(bank_a_t1 - bank_a_t2))/2*1e9
+let bank_b_on = v(xdut.xb) - lo
+let bank_b_op = v(xdut.xbb) - hi
+let bank_b_in = v(xdut.tb) - lo
+let bank_b_ip = v(xdut.tbb) - hi
+meas tran bank_b_t1 when bank_b_on=0 td=17.49u fall=1
+meas tran bank_b_t2 when bank_b_op=0 td=17.49u rise=1
+meas tran bank_b_t3 when bank_b_in=0 td=17.49u rise=1
+meas tran bank_b_t4 when bank_b_ip=0 td=17.49u fall=1
+let bank_b_ns = (bank_b_t3 + bank_b_t4 - abs(bank_b_t3 - bank_b_t4) - bank_b_t1 - bank_b_t2 - abs(bank_b_t1 - bank_b_t2))/2*1e9
+let ichop_up_on = v(xdut.c1) - lo
+let ichop_up_op = v(xdut.c1b) - hi
+let ichop_up_in = v(xdut.c2) - lo
+let ichop_up_ip = v(xdut.c2b) - hi
+meas tran ichop_up_t1 when ichop_up_on=0 td=12.49u fall=1
+meas tran ichop_up_t2 when ichop_up_op=0 td=12.49u rise=1
+meas tran ichop_up_t3 when ichop_up_in=0 td=12.49u rise=1
+meas tran ichop_up_t4 when ichop_up_ip=0 td=12.49u fall=1
+let ichop_up_ns = (ichop_up_t3 + ichop_up_t4 - abs(ichop_up_t3 - ichop_up_t4) - ichop_up_t1 - ichop_up_t2 - abs(ichop_up_t1 - ichop_up_t2))/2*1e9
+let ichop_down_on = v(xdut.c2) - lo
+let ichop_down_op = v(xdut.c2b) - hi
+let ichop_down_in = v(xdut.c1) - lo
+let ichop_down_ip = v(xdut.c1b) - hi
+meas tran ichop_down_t1 when ichop_down_on=0 td=14.99u fall=1
+meas tran ichop_down_t2 when ichop_down_op=0 td=14.99u rise=1
+meas tran ichop_down_t3 when ichop_down_in=0 td=14.99u rise=1
+meas tran ichop_down_t4 when ichop_down_ip=0 td=14.99u fall=1
+let ichop_down_ns = (ichop_down_t3 + ichop_down_t4 - abs(ichop_down_t3 - ichop_down_t4) - ichop_down_t1 - ichop_down_t2 - abs(ichop_down_t1 - ichop_down_t2))/2*1e9
+let irst_end_on = v(xdut.rst) - lo
+let irst_end_op = v(xdut.rstb) - hi
+let irst_end_in = v(xdut.run) - lo
+let irst_end_ip = v(xdut.runb) - hi
+meas tran irst_end_t1 when irst_end_on=0 td=12.49u fall=1
+meas tran irst_end_t2 when irst_end_op=0 td=12.49u rise=1
+meas tran irst_end_t3 when irst_end_in=0 td=12.49u rise=1
+meas tran irst_end_t4 when irst_end_ip=0 td=12.49u fall=1
+let irst_end_ns = (irst_end_t3 + irst_end_t4 - abs(irst_end_t3 - irst_end_t4) - irst_end_t1 - irst_end_t2 - abs(irst_end_t1 - irst_end_t2))/2*1e9
+let xsign_down_on = v(xdut.s2) - lo
+let xsign_down_op = v(xdut.s2b) - hi
+let xsign_down_in = v(xdut.s1) - lo
+let xsign_down_ip = v(xdut.s1b) - hi
+meas tran xsign_down_t1 when xsign_down_on=0 td=12.49u fall=1
+meas tran xsign_down_t2 when xsign_down_op=0 td=12.49u rise=1
+meas tran xsign_down_t3 when xsign_down_in=0 td=12.49u rise=1
+meas tran xsign_down_t4 when xsign_down_ip=0 td=12.49u fall=1
+let xsign_down_ns = (xsign_down_t3 + xsign_down_t4 - abs(xsign_down_t3 - xsign_down_t4) - xsign_down_t1 - xsign_down_t2 - abs(xsign_down_t1 - xsign_down_t2))/2*1e9
+let xsign_up_on = v(xdut.s1) - lo
+let xsign_up_op = v(xdut.s1b) - hi
+let xsign_up_in = v(xdut.s2) - lo
+let xsign_up_ip = v(xdut.s2b) - hi
+meas tran xsign_up_t1 when xsign_up_on=0 td=14.99u fall=1
+meas tran xsign_up_t2 when xsign_up_op=0 td=14.99u rise=1
+meas tran xsign_up_t3 when xsign_up_in=0 td=14.99u rise=1
+meas tran xsign_up_t4 when xsign_up_ip=0 td=14.99u fall=1
+let xsign_up_ns = (xsign_up_t3 + xsign_up_t4 - abs(xsign_up_t3 - xsign_up_t4) - xsign_up_t1 - xsign_up_t2 - abs(xsign_up_t1 - xsign_up_t2))/2*1e9
+let gap_ns = bank_a_ns
+let gap_ns = (gap_ns + bank_b_ns - abs(gap_ns - bank_b_ns))/2
+let gap_ns = (gap_ns + ichop_up_ns - abs(gap_ns - ichop_up_ns))/2
+let gap_ns = (gap_ns + ichop_down_ns - abs(gap_ns - ichop_down_ns))/2
+let gap_ns = (gap_ns + irst_end_ns - abs(gap_ns - irst_end_ns))/2
+let gap_ns = (gap_ns + xsign_down_ns - abs(gap_ns - xsign_down_ns))/2
+let gap_ns = (gap_ns + xsign_up_ns - abs(gap_ns - xsign_up_ns))/2
+meas tran xfr_a_end_track max v(xdut.xa) from=12.49u to=12.7u
+meas tran xfr_b_end_track max v(xdut.xb) from=14.99u to=15.2u
+let xfr_glitch_v = (xfr_a_end_track + xfr_b_end_track + abs(xfr_a_end_track - xfr_b_end_track))/2
+print bank_a_ns bank_b_ns ichop_up_ns ichop_down_ns irst_end_ns xsign_down_ns xsign_up_ns gap_ns xfr_glitch_v
 .endc
 .end

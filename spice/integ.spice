@@ -6,14 +6,15 @@
 xmsrc ibias vrefq srs vss sg13_hv_nmos w=20u l=1u ng=1 m=1
 xrsrc srs vss vss rppd w=0.5e-6 l=2290e-6 m=1 b=0
 
-* PHASE GENERATORS
-* Each p1 conducts while its c is low and each p2 while c is high.
-xpg_en vdd vss vdig int_en vss off offb en enb phase_gen
-xpg_a vdd vss vdig trk_a hld_a xa xab ta tab phase_gen
-xpg_b vdd vss vdig trk_b hld_b xb xbb tb tbb phase_gen
-xpg_s vdd vss vdig xsign vss s1 s1b s2 s2b phase_gen
-xpg_c vdd vss vdig ichop vss c1 c1b c2 c2b phase_gen
-xpg_r vdd vss vdig irst vss run runb rst rstb phase_gen
+* SWITCH DRIVERS
+* Each p1 conducts while its c is low and each p2 while c is high, with a break of a few gate delays
+* between them. int_en only enables, so a plain level shifter and driver serves it.
+xdr_en vdd vss vdig int_en en enb level_driver
+xnl_a vdd vss vdig trk_a hld_a xa xab ta tab nonoverlap_hold
+xnl_b vdd vss vdig trk_b hld_b xb xbb tb tbb nonoverlap_hold
+xnl_c vdd vss vdig ichop c1 c1b c2 c2b nonoverlap
+xnl_r vdd vss vdig irst run runb rst rstb nonoverlap
+xnl_s vdd vss vdig xsign s1 s1b s2 s2b nonoverlap
 
 * SAMPLING BANKS AND POLARITY CHOPPER
 * A bank delivers minus Cs times its sample onto busp, so the straight path takes busp to the
@@ -84,8 +85,8 @@ xmup_n pavgn rstb sump vdd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 
 * IDLE
 * With int_en low the outputs rest on vcm, so a new window starts near the right common mode.
-xmid_p pavgp off vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-xmid_n pavgn off vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xmid_p pavgp enb vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xmid_n pavgn enb vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
 * COMMON-MODE NODE
 xcvcm1 vcm vss cap_cmim w=8.1e-6 l=8.1e-6 m=1

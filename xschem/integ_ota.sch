@@ -288,102 +288,6 @@ C {lab_pin.sym} 1580 1300 0 0 {name=l174 lab=c2b}
 C {lab_pin.sym} 1620 1330 0 0 {name=l175 lab=gp}
 C {lab_pin.sym} 1620 1300 0 0 {name=l176 lab=vdd}
 T {crossed} 1640 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1300 0 0 {name=MNDI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 1270 0 0 {name=l177 lab=inp}
-C {lab_pin.sym} 1900 1300 0 0 {name=l178 lab=c1b}
-C {lab_pin.sym} 1940 1330 0 0 {name=l179 lab=inp}
-C {lab_pin.sym} 1940 1300 0 0 {name=l180 lab=vss}
-T {half-size dummy, opposite phase} 1960 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1300 0 0 {name=MPDI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1270 0 0 {name=l181 lab=inp}
-C {lab_pin.sym} 2220 1300 0 0 {name=l182 lab=c1}
-C {lab_pin.sym} 2260 1330 0 0 {name=l183 lab=inp}
-C {lab_pin.sym} 2260 1300 0 0 {name=l184 lab=vdd}
-T {half-size dummy, opposite phase} 2280 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MNDI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 0 {name=l185 lab=inn}
-C {lab_pin.sym} -20 1560 0 0 {name=l186 lab=c1b}
-C {lab_pin.sym} 20 1590 0 0 {name=l187 lab=inn}
-C {lab_pin.sym} 20 1560 0 0 {name=l188 lab=vss}
-T {half-size dummy, opposite phase} 40 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1560 0 0 {name=MPDI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1530 0 0 {name=l189 lab=inn}
-C {lab_pin.sym} 300 1560 0 0 {name=l190 lab=c1}
-C {lab_pin.sym} 340 1590 0 0 {name=l191 lab=inn}
-C {lab_pin.sym} 340 1560 0 0 {name=l192 lab=vdd}
-T {half-size dummy, opposite phase} 360 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 1560 0 0 {name=MNDI3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1530 0 0 {name=l193 lab=gp}
-C {lab_pin.sym} 620 1560 0 0 {name=l194 lab=c1b}
-C {lab_pin.sym} 660 1590 0 0 {name=l195 lab=gp}
-C {lab_pin.sym} 660 1560 0 0 {name=l196 lab=vss}
-T {half-size dummy, opposite phase} 680 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1560 0 0 {name=MPDI3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1530 0 0 {name=l197 lab=gp}
-C {lab_pin.sym} 940 1560 0 0 {name=l198 lab=c1}
-C {lab_pin.sym} 980 1590 0 0 {name=l199 lab=gp}
-C {lab_pin.sym} 980 1560 0 0 {name=l200 lab=vdd}
-T {half-size dummy, opposite phase} 1000 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1560 0 0 {name=MNDI4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1530 0 0 {name=l201 lab=gn}
-C {lab_pin.sym} 1260 1560 0 0 {name=l202 lab=c1b}
-C {lab_pin.sym} 1300 1590 0 0 {name=l203 lab=gn}
-C {lab_pin.sym} 1300 1560 0 0 {name=l204 lab=vss}
-T {half-size dummy, opposite phase} 1320 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1560 0 0 {name=MPDI4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1530 0 0 {name=l205 lab=gn}
-C {lab_pin.sym} 1580 1560 0 0 {name=l206 lab=c1}
-C {lab_pin.sym} 1620 1590 0 0 {name=l207 lab=gn}
-C {lab_pin.sym} 1620 1560 0 0 {name=l208 lab=vdd}
-T {half-size dummy, opposite phase} 1640 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1560 0 0 {name=MNDI5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 1530 0 0 {name=l209 lab=inp}
-C {lab_pin.sym} 1900 1560 0 0 {name=l210 lab=c2b}
-C {lab_pin.sym} 1940 1590 0 0 {name=l211 lab=inp}
-C {lab_pin.sym} 1940 1560 0 0 {name=l212 lab=vss}
-T {half-size dummy, opposite phase} 1960 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 1560 0 0 {name=MPDI5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1530 0 0 {name=l213 lab=inp}
-C {lab_pin.sym} 2220 1560 0 0 {name=l214 lab=c2}
-C {lab_pin.sym} 2260 1590 0 0 {name=l215 lab=inp}
-C {lab_pin.sym} 2260 1560 0 0 {name=l216 lab=vdd}
-T {half-size dummy, opposite phase} 2280 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1820 0 0 {name=MNDI6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 0 {name=l217 lab=inn}
-C {lab_pin.sym} -20 1820 0 0 {name=l218 lab=c2b}
-C {lab_pin.sym} 20 1850 0 0 {name=l219 lab=inn}
-C {lab_pin.sym} 20 1820 0 0 {name=l220 lab=vss}
-T {half-size dummy, opposite phase} 40 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1820 0 0 {name=MPDI6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1790 0 0 {name=l221 lab=inn}
-C {lab_pin.sym} 300 1820 0 0 {name=l222 lab=c2}
-C {lab_pin.sym} 340 1850 0 0 {name=l223 lab=inn}
-C {lab_pin.sym} 340 1820 0 0 {name=l224 lab=vdd}
-T {half-size dummy, opposite phase} 360 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 1820 0 0 {name=MNDI7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1790 0 0 {name=l225 lab=gp}
-C {lab_pin.sym} 620 1820 0 0 {name=l226 lab=c2b}
-C {lab_pin.sym} 660 1850 0 0 {name=l227 lab=gp}
-C {lab_pin.sym} 660 1820 0 0 {name=l228 lab=vss}
-T {half-size dummy, opposite phase} 680 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1820 0 0 {name=MPDI7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1790 0 0 {name=l229 lab=gp}
-C {lab_pin.sym} 940 1820 0 0 {name=l230 lab=c2}
-C {lab_pin.sym} 980 1850 0 0 {name=l231 lab=gp}
-C {lab_pin.sym} 980 1820 0 0 {name=l232 lab=vdd}
-T {half-size dummy, opposite phase} 1000 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1820 0 0 {name=MNDI8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1790 0 0 {name=l233 lab=gn}
-C {lab_pin.sym} 1260 1820 0 0 {name=l234 lab=c2b}
-C {lab_pin.sym} 1300 1850 0 0 {name=l235 lab=gn}
-C {lab_pin.sym} 1300 1820 0 0 {name=l236 lab=vss}
-T {half-size dummy, opposite phase} 1320 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1820 0 0 {name=MPDI8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1790 0 0 {name=l237 lab=gn}
-C {lab_pin.sym} 1580 1820 0 0 {name=l238 lab=c2}
-C {lab_pin.sym} 1620 1850 0 0 {name=l239 lab=gn}
-C {lab_pin.sym} 1620 1820 0 0 {name=l240 lab=vdd}
-T {half-size dummy, opposite phase} 1640 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1820 0 0 {name=MNO1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1790 0 0 {name=l241 lab=outp}
 C {lab_pin.sym} 1900 1820 0 0 {name=l242 lab=c1}
@@ -432,102 +336,6 @@ C {lab_pin.sym} 1580 2080 0 0 {name=l270 lab=c2b}
 C {lab_pin.sym} 1620 2110 0 0 {name=l271 lab=outp}
 C {lab_pin.sym} 1620 2080 0 0 {name=l272 lab=vdd}
 T {crossed} 1640 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 2080 0 0 {name=MNDO1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 2050 0 0 {name=l273 lab=ocp}
-C {lab_pin.sym} 1900 2080 0 0 {name=l274 lab=c1b}
-C {lab_pin.sym} 1940 2110 0 0 {name=l275 lab=ocp}
-C {lab_pin.sym} 1940 2080 0 0 {name=l276 lab=vss}
-T {half-size dummy, opposite phase} 1960 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 2080 0 0 {name=MPDO1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 2050 0 0 {name=l277 lab=ocp}
-C {lab_pin.sym} 2220 2080 0 0 {name=l278 lab=c1}
-C {lab_pin.sym} 2260 2110 0 0 {name=l279 lab=ocp}
-C {lab_pin.sym} 2260 2080 0 0 {name=l280 lab=vdd}
-T {half-size dummy, opposite phase} 2280 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2340 0 0 {name=MNDO2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2310 0 0 {name=l281 lab=ocn}
-C {lab_pin.sym} -20 2340 0 0 {name=l282 lab=c1b}
-C {lab_pin.sym} 20 2370 0 0 {name=l283 lab=ocn}
-C {lab_pin.sym} 20 2340 0 0 {name=l284 lab=vss}
-T {half-size dummy, opposite phase} 40 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 2340 0 0 {name=MPDO2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 2310 0 0 {name=l285 lab=ocn}
-C {lab_pin.sym} 300 2340 0 0 {name=l286 lab=c1}
-C {lab_pin.sym} 340 2370 0 0 {name=l287 lab=ocn}
-C {lab_pin.sym} 340 2340 0 0 {name=l288 lab=vdd}
-T {half-size dummy, opposite phase} 360 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 2340 0 0 {name=MNDO3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 2310 0 0 {name=l289 lab=outp}
-C {lab_pin.sym} 620 2340 0 0 {name=l290 lab=c1b}
-C {lab_pin.sym} 660 2370 0 0 {name=l291 lab=outp}
-C {lab_pin.sym} 660 2340 0 0 {name=l292 lab=vss}
-T {half-size dummy, opposite phase} 680 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 2340 0 0 {name=MPDO3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 2310 0 0 {name=l293 lab=outp}
-C {lab_pin.sym} 940 2340 0 0 {name=l294 lab=c1}
-C {lab_pin.sym} 980 2370 0 0 {name=l295 lab=outp}
-C {lab_pin.sym} 980 2340 0 0 {name=l296 lab=vdd}
-T {half-size dummy, opposite phase} 1000 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 2340 0 0 {name=MNDO4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 2310 0 0 {name=l297 lab=outn}
-C {lab_pin.sym} 1260 2340 0 0 {name=l298 lab=c1b}
-C {lab_pin.sym} 1300 2370 0 0 {name=l299 lab=outn}
-C {lab_pin.sym} 1300 2340 0 0 {name=l300 lab=vss}
-T {half-size dummy, opposite phase} 1320 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2340 0 0 {name=MPDO4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2310 0 0 {name=l301 lab=outn}
-C {lab_pin.sym} 1580 2340 0 0 {name=l302 lab=c1}
-C {lab_pin.sym} 1620 2370 0 0 {name=l303 lab=outn}
-C {lab_pin.sym} 1620 2340 0 0 {name=l304 lab=vdd}
-T {half-size dummy, opposite phase} 1640 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 2340 0 0 {name=MNDO5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 2310 0 0 {name=l305 lab=ocp}
-C {lab_pin.sym} 1900 2340 0 0 {name=l306 lab=c2b}
-C {lab_pin.sym} 1940 2370 0 0 {name=l307 lab=ocp}
-C {lab_pin.sym} 1940 2340 0 0 {name=l308 lab=vss}
-T {half-size dummy, opposite phase} 1960 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 2340 0 0 {name=MPDO5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 2310 0 0 {name=l309 lab=ocp}
-C {lab_pin.sym} 2220 2340 0 0 {name=l310 lab=c2}
-C {lab_pin.sym} 2260 2370 0 0 {name=l311 lab=ocp}
-C {lab_pin.sym} 2260 2340 0 0 {name=l312 lab=vdd}
-T {half-size dummy, opposite phase} 2280 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2600 0 0 {name=MNDO6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 0 {name=l313 lab=ocn}
-C {lab_pin.sym} -20 2600 0 0 {name=l314 lab=c2b}
-C {lab_pin.sym} 20 2630 0 0 {name=l315 lab=ocn}
-C {lab_pin.sym} 20 2600 0 0 {name=l316 lab=vss}
-T {half-size dummy, opposite phase} 40 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 2600 0 0 {name=MPDO6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 2570 0 0 {name=l317 lab=ocn}
-C {lab_pin.sym} 300 2600 0 0 {name=l318 lab=c2}
-C {lab_pin.sym} 340 2630 0 0 {name=l319 lab=ocn}
-C {lab_pin.sym} 340 2600 0 0 {name=l320 lab=vdd}
-T {half-size dummy, opposite phase} 360 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 2600 0 0 {name=MNDO7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 2570 0 0 {name=l321 lab=outp}
-C {lab_pin.sym} 620 2600 0 0 {name=l322 lab=c2b}
-C {lab_pin.sym} 660 2630 0 0 {name=l323 lab=outp}
-C {lab_pin.sym} 660 2600 0 0 {name=l324 lab=vss}
-T {half-size dummy, opposite phase} 680 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 2600 0 0 {name=MPDO7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 2570 0 0 {name=l325 lab=outp}
-C {lab_pin.sym} 940 2600 0 0 {name=l326 lab=c2}
-C {lab_pin.sym} 980 2630 0 0 {name=l327 lab=outp}
-C {lab_pin.sym} 980 2600 0 0 {name=l328 lab=vdd}
-T {half-size dummy, opposite phase} 1000 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 2600 0 0 {name=MNDO8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 2570 0 0 {name=l329 lab=outn}
-C {lab_pin.sym} 1260 2600 0 0 {name=l330 lab=c2b}
-C {lab_pin.sym} 1300 2630 0 0 {name=l331 lab=outn}
-C {lab_pin.sym} 1300 2600 0 0 {name=l332 lab=vss}
-T {half-size dummy, opposite phase} 1320 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2600 0 0 {name=MPDO8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2570 0 0 {name=l333 lab=outn}
-C {lab_pin.sym} 1580 2600 0 0 {name=l334 lab=c2}
-C {lab_pin.sym} 1620 2630 0 0 {name=l335 lab=outn}
-C {lab_pin.sym} 1620 2600 0 0 {name=l336 lab=vdd}
-T {half-size dummy, opposite phase} 1640 2640 0 0 0.2 0.2 {}
 C {capa.sym} 1920 2600 0 0 {name=CW1 value=3f m=1 footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1920 2570 0 0 {name=l337 lab=fp}
 C {lab_pin.sym} 1920 2630 0 0 {name=l338 lab=vss}
