@@ -134,8 +134,10 @@ The integrating output averages the demodulated product over a window of 20 clk 
 | Cell | Contents |
 |---|---|
 | sampler (xschem) | one bank: Cs of one 0.1 pF cap_cmim unit a side, bottom-plate switches driven straight from the phase and top-plate gates 1 to 2 ns later, transfer switches to a shared bus |
-| integ_ota (xschem) | chopped folded-cascode op-amp, 2 uA tail, NMOS 10/1 um input pair, triode-source CMFB against a replica at the filtered vref, a 0.25 uA follower that makes the common-mode node vcm, input and output choppers inline |
-| integ (spice/integ.spice) | two sampler banks, a chopper driven by xsign between the bus and the summing nodes, integ_ota, Ca of 20 separate units a side, the offset-storing reset, six phase generators, its own bias from the filtered vref |
+| integ_ota (xschem) | chopped folded-cascode op-amp, 2 uA tail, NMOS 10/1 um input pair, triode-source CMFB against a replica at the filtered vref, a 0.25 uA follower that makes the common-mode node vcm, input and output choppers inline without dummies |
+| level_driver (xschem) | level shifter and two inverters, for int_en, which only enables |
+| nonoverlap, nonoverlap_hold (xschem) | level shifter and two cross-coupled NOR gates whose feedback passes through the other phase's PMOS gate driver and a long-L inverter, so each phase starts about 1 ns after the other has finished; the hold version (the banks) adds a hold input that turns both phases off within a gate delay |
+| integ (spice/integ.spice) | two sampler banks, a chopper driven by xsign between the bus and the summing nodes, integ_ota, Ca of 20 separate units a side, the offset-storing reset, one level driver and five non-overlap generators, its own bias from the filtered vref |
 
 The sampling instant follows the chain's settling. Read in chopping mode at the TIA outputs of the extracted core, the error at the guard's end is 1.29, 0.99 and 1.79 % of the reversal at tt, slow_cold and fast_hot with the clk at 45 % duty (chop_settle bench, commit 953c07e), against the 0.05 % that a sample there may keep, while by 2.3 us after the edge it is below 0.001 %. Two banks therefore alternate: each tracks the TIA outputs for a whole clk period and takes its sample as the next rising edge opens its track switch, bottom plate first, before the input choppers' new phases close 20 to 50 ns later.
 
@@ -148,16 +150,22 @@ The sampling instant follows the chain's settling. Read in chopping mode at the 
 
 A change of int_en or chop_en, a trim load and the release of rst_n restart the window from period 0 and drop pavg_valid on the same clk edge, and with int_en or chop_en low the integrator stays in reset with its op-amp off. The logic bench checks the window against its cycle model and counts 20 transfers and an even number of op-amp chopper toggles in every window that pavg_valid marks, with int_en, chop_en and trim_load changed in the middle of a window and during a hold, and a reset during a hold.
 
+Every two-phase switch set of the integrator keeps a break before make. The sequencer separates a bank's track from its transfer by half a clk period, but a bank that transfers in the low half tracks again from the next rising edge, and the end of irst falls on the same edge as the first ichop toggle, so those breaks must be made locally. The generators make them from gate delays alone (about 1 ns, no RC node), which is all the integrator's switches need, since none of them faces the input choppers' 20 to 50 ns window. xsign moves only while neither bank transfers, but with a plain driver the polarity chopper's crossing moved the held output by up to 1.9 mV (see "Design failures", Integrating output), so it has a generator too. integ_window prints each break, read from the outgoing phase's NMOS gate under 10 % of vdd and its PMOS gate over 90 % to the incoming phase's first crossing of either, and the highest transfer gate voltage at the end of a track, where the hold and the track's end arrive together.
+
 | Figure, integrator alone (integ_loop, integ_window) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Differential loop phase margin, transfer / hold (deg) | 88.6 / 88.5 | 88.7 / 88.5 | 88.5 / 88.4 |
-| Common-mode loop phase margin, transfer / hold (deg) | 88.1 / 88.1 | 88.1 / 88.1 | 88.0 / 88.0 |
-| Held pavg of a +1 V demodulated window against 1 V (%) | -0.43 | -0.43 | -0.49 |
-| Offset with zero input (% FS) | 0.00003 | 0.00001 | 0.00002 |
-| Peak-to-peak while valid (mV) | 0.33 | 0.39 | 0.31 |
-| Supply with int_en high / low (uA) | 6.48 / 0.004 | 5.18 / 0.002 | 8.13 / 0.014 |
+| Common-mode loop phase margin, transfer / hold (deg) | 88.0 / 88.0 | 88.1 / 88.1 | 88.0 / 88.0 |
+| Held pavg of a +1 V demodulated window against 1 V (%) | -0.25 | -0.27 | -0.28 |
+| Offset with zero input (% FS) | 0.00002 | 0.00001 | 0.00002 |
+| Peak-to-peak while valid (mV) | 0.22 | 0.28 | 0.21 |
+| Supply with int_en high / low (uA) | 4.70 / 0.004 | 3.62 / 0.002 | 6.13 / 0.010 |
+| Shortest break before make over the bank, ichop, irst and xsign edges (ns) | 0.91 | 0.80 | 0.95 |
+| Highest transfer gate at the end of a track (V) | 0.056 | 0.022 | 0.078 |
 
-These come from signoff sim on the tree of commit b53be76; CI runs integ_loop at the three corners and integ_window at tt. The gain is 0.43 to 0.49 % low, inside the 0.5 % row with little margin: each ichop toggle swaps the op-amp's core outputs and their 0.1 pF of CMFB gates, which costs about 0.23 %, and the rest is not yet found. The supply is over its 5.5 uA budget, most of it from the six phase generators switching. Over eight mismatch samples at tt (reltol 1e-3, commit f85b526), five gave offsets of 0.004 to 0.053 % FS and three stopped with a timestep too small, so the samples are not run in CI.
+These come from signoff sim on the tree of commit 1f39649, without mismatch samples; CI runs integ_loop at the three corners and integ_window at tt. The supply met its 5.5 uA budget at tt once the six RC phase generators, whose slow delay inverters drew crowbar current on every edge, were replaced. The gain is 0.25 to 0.28 % low: each ichop toggle swaps the op-amp's core outputs and their 0.1 pF of CMFB gates, which costs about 0.23 %. Over eight mismatch samples at tt (reltol 1e-3, commit f85b526, before the new drivers), five gave offsets of 0.004 to 0.053 % FS and three stopped with a timestep too small, so the samples are not run in CI.
+
+In the whole-macro chop deck at tt, over the first 40 us with breakpoints after every edge and through the supply ramp, the integrator added 143.5 CPU-seconds before the change (246.7 s against 103.2 s for the deck without it, run side by side) and 67.8 s after it (165.5 s against 97.7 s, side by side), at the same 12,500 timepoints and 29,400 to 29,900 Newton iterations. That is 11.5 and 5.4 ms a timepoint, against about 8 ms for the rest of the macro. The cost follows the transistor count, because every PSP instance is evaluated at every iteration and brings about seven equations: the integrator went from 383 transistors and 3,200 added equations to 251 and 2,070. At that rate a 320 us chop run with both outputs and the breakpoints still takes about 20 CPU-minutes, so the integrator is not yet in the macro.
 
 ## Logic flow
 

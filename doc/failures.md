@@ -88,3 +88,7 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Gain 0.4 % low at tt, not yet mended.** Each ichop toggle swaps the op-amp's core outputs, about 0.1 pF each with the triode CMFB gates, between pavg_p and pavg_n, and the summing nodes jump by 80 to 90 mV until the loop recovers. In the 72 us deck at tt the held +1 V window read 0.9960 V with the choppers toggling and 0.9983 V with ichop held, so the toggles cost about 0.23 % and the rest comes from elsewhere.
 - **Three of eight mismatch samples stopped at reltol 1e-3.** With the edge breakpoints, samples 1, 2 and 5 of integ_window at tt stopped with a timestep too small at vref, 0.6 or 40 ns after a rising edge (32.5, 55.04 and 37.5 us; signoff sim at commit f85b526). A plain resistor in place of the op-amp's vref rppd only moved the stop to tiap at 27.5 us, so the rppd is not the cause. Sample 1 ran past its stop to 40 us at reltol 1e-4, which the bench now uses.
 - **The whole macro with the integrator stopped in every run.** With integ wired into the macro and the chop bench reading both outputs over 60 us windows, the chop bench at tt stopped with a timestep too small in all ten runs of two variants (nominal and four samples each, xtrtol 7 and 15, gear at reltol 5e-3), each twice: most on the supply ramp at 2.7 to 4.6 us, the rest 30 to 40 ns after a clk edge. The third try, with breakpoints after every edge and through the ramp and abstol 1e-11, got past the ramp but stopped again at 81 to 127 us, and it advanced only about 13 us of simulated time a minute. A preloaded watch on the PSP eval showed the first iterates off the rails in the integrator's bank phase generators: the inner nodes of the three-high PMOS stacks (s1 at 17 to 25 V) on the ramp, then the sampler's switches, the op-amp and the existing output chopper's phase generator after the edges. Tried: 20 fF on the stack nodes (the ramp passed in a 20 us deck at xtrtol 15, but the full runs at xtrtol 30 stopped on the ramp again, and the phase_gen bench lost its operating point at tt); 50 fF on the slow delay inverters' outputs q1 and q2 with the delay resistors cut to 140 um a segment (every phase_gen row met, gap 39.2, 46.1 and 33.5 ns, but all five chop runs still stopped, on the ramp); breakpoints through the ramp on every run (the ramp passed in all five runs, and all five stopped 26 to 41 us after an edge). None of these changes is kept. The integrator is checked on its own bench, and the macro keeps the sequencer's int_en tied low until the phase generator is redesigned for the simulator (nine instances instead of three, so the edge stops grow with it) and a chopped run with the integrator fits the CI budget.
+- **The integrator cost more per timepoint than the rest of the macro.** In the chop deck at tt over the first 40 us with breakpoints after every edge and through the ramp, the integrator added 143.5 CPU-seconds to 103.2 s (run side by side) at nearly the same timepoints (12,466 against 12,454) and Newton iterations (29,410 against 28,575). Its own dynamics set no steps, so the cost was per iteration: ngspice evaluates every PSP instance at every iteration (about 5 us each, measured on a deck of 200 hv transistors), and each brings about seven equations (3,413 without the integrator, 6,613 with it). 228 of its 383 transistors sat in six RC phase generators, and 32 more were the op-amp choppers' half-size dummies. int_en now has a level shifter and driver, the other five switch sets have gate-delay non-overlap generators (20 transistors, 30 with the banks' hold), and the dummies are gone, which changed the held gain by under 0.01 % and the offset by under 0.00001 % FS at tt (signoff sim integ_window). The integrator is now 251 transistors and adds 67.8 s to the same deck (165.5 s against 97.7 s side by side, commit 1f39649), 5.4 against 11.5 ms a timepoint, and its supply dropped from 6.48 to 4.70 uA at tt.
+- **A plain driver on xsign moved the held output.** xsign changes only while neither bank transfers, so its chopper was first driven from a level shifter and two inverters. integ_window at tt then read 1.89 mV peak to peak while valid (the stimulus toggles xsign through the hold), against 0.28 mV with a non-overlap generator (signoff sim on commit 7c99e1b with the change). The crossing of the polarity chopper's phases disturbs the summing nodes, so xsign keeps a generator.
+- **A break of one gate delay was too short, and one corner stopped.** With minimum inverters in the generators' feedback, the break read 0.05 to 0.12 ns at tt (outgoing NMOS gate under 10 % of vdd and PMOS gate over 90 %, to the incoming phase's first crossing), and integ_window at fast_hot stopped with a timestep too small at 105.001 us, 1 ns after a clk edge. The feedback inverters are now 0.3/4 and 0.6/4 um, which gives 0.80 to 0.95 ns over the corners, and fast_hot ran to its end.
+- **Capacitors on the NOR stack nodes closed the incoming phase early.** 20 fF cap_cmim on each PMOS stack node also ran fast_hot to its end, but their charge lifted the incoming phase before the outgoing one had finished (break -2.75 ns) and the bank's transfer gate to 0.40 V at the end of a track. They were not kept.
