@@ -5,9 +5,20 @@ rref vref_s vref 1k
 cref vref 0 1p
 
 * SUPPLIES
-* Both supplies ramp in 10 us and every run starts from zero (uic), so no operating point is needed.
+* Every run starts from zero (uic), so no operating point is needed. vdig is up in 2 us, so the
+* sequencer, its buffers and the level shifters' inputs hold defined levels while vdd ramps in 10 us.
+* With both supplies on one ramp the level-shifter latches resolved late, near vdd = 1.5 V, and runs
+* stopped there with a timestep too small even at 25 ns steps.
 vdd vdd 0 pwl(0 0 10u {vdd})
-vdig vdig 0 pwl(0 0 10u {vdig})
+vdig vdig 0 pwl(0 0 2u {vdig})
+
+* BREAKPOINTS THROUGH THE RAMP
+* The kit's MOS model has no Newton limiting. Once the step had grown to the 200 ns output step, the
+* blocks coming alive on the ramp sent Newton iterates far past the rails, to a NaN that every retry
+* of the time point kept. This unconnected source puts a breakpoint every 200 ns from 2 to 12 us, which
+* holds the step under about 80 ns there.
+vramp_grid ramp_grid 0 pulse(0 1 2u 200n 200n 200n 800n 12)
+rramp_grid ramp_grid 0 1meg
 
 * ANALOG INPUTS
 * Each deck drives xs_p, xs_n, ys_p, ys_n; the 1 kOhm source resistance is here.

@@ -186,6 +186,8 @@ Every deck with the sequencer's gates sets xtrtol, because ngspice otherwise low
 
 The circuit cure for these stops is not found yet. Before this delivery the chop bench at tt with eight samples stopped in 4 of its 9 runs (signoff sim at commit 5d9413a), and in the CI run of commit 0dae39a 38 of the 54 sampled runs stopped once. In the CI run of commit 4f0ce58, with the same analog circuit, 7 of the 27 chop runs and 25 of the 27 trim runs stopped at least once (1 and 5 of them twice), 1 of 3 startup runs and 1 of 3 model runs, and every one finished on a repeat. A preloaded watch on the PSP eval found the first iterates off the rails in the phase generators' slow delay inverters 30 to 40 ns after a clk edge, where a single step of 20 to 57 ns moved a node with 2 fF and almost no output conductance by tens of volts, and in the transconductors, TIA and level shifters on the supply ramp. A Schmitt-trigger delay stopped more often, and capacitors on the stack nodes or the delay inverters' outputs did not lower the count in the macro (doc/failures.md). The repeats stay while runs still stop.
 
+The stops on the supply ramp are cured in the bench fixture. vdig rises in 2 us ahead of the 10 us vdd ramp, so the logic and the level shifters' inputs are defined while the analog blocks come alive, and a breakpoint every 200 ns from 2 to 12 us keeps the step under about 80 ns there. All 34 stored decks of the CI run of commit 4f0ce58 then passed the ramp at three stop times, with about a quarter fewer Newton iterations on the ramp. With the change, chop and trim at tt with eight samples stopped in 2 and 4 of their 9 runs, all after a clk edge, against 4 and 4 in that CI run, 2 and 2 of them on the ramp (Design failures, "Timestep stops on the supply ramp").
+
 
 ## Pins
 

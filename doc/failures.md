@@ -63,6 +63,14 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **dcgrid readings still moving inside their window.** The bench read the demodulator node, which with the choppers static also carries the output filter's charging current through the demodulator's on-resistance, decaying with the closed filter's 2.7 us. Inside the 10 us window the readings moved by up to 1.4 mV at tt (x = -25, y = -50 mV, state 0: +0.49837 V over the window, +0.49956 V over its last 2.5 us), while the TIA outputs of the same run moved by at most 0.14 mV and their last two 2.5 us slices agreed within 0.01 mV. The chain had settled and the filter had not. The grid is now read at the TIA outputs with the demodulator's static sign (co high crosses it), and the demodulator node checks that sign at every point. nonlin_pct_fs went from 0.115, 0.177 and 0.077 % FS to 0.033, 0.045 and 0.015 % FS at tt, slow_cold and fast_hot (signoff sim at commit 5d9413a with the change, both readings from the same runs).
 - **Counting the stops, and where the iterates leave the rails.** The chop bench at tt with eight mismatch samples (signoff sim at commit 5d9413a) stopped in 4 of its 9 runs: samples 1 and 5 on the supply ramp (4.38 and 4.45 us, sample 1 again at 4.10 us with the edge breakpoints), samples 4 and 6 at 128.789 and 206.287 us, 39 and 37 ns after a clk edge. The startup bench at tt, slow_cold and fast_hot stopped once, at slow_cold at 93.78 us (32 ns after a clk edge), and its repeat ran. The logs name only vref, xp or yp, because every node is NaN by then. A preloaded library that wraps the PSP model's eval and prints each instance whose terminal voltages pass a set limit named the nodes. On a deck of the three phase generators with their chopper loads and 276 us of chopping edges, run at the chop deck's settings (gear, reltol 5e-3, xtrtol=30), the first iterates off the rails were the nodes inside the three-high PMOS stacks of the phase gates (t1, s1, t2, s2 at 50 to 90 V, then ih at -3.9 kV, then NaN), at a guard edge and at clk edges, and the phase node p1 at -17 to -24 V on a 20 ns step taken from an edge's breakpoint. That deck stopped in 5 of 10 seeds at tt, 2 of 5 stopped seeds still stopped with the edge and ramp breakpoints, and a 20 fF cap_cmim on each stack node ran all 5 stopped seeds to their end. In the macro the capacitors did not help: the chop bench at tt, eight samples, on commit 5d9413a with the capacitors added, stopped in 3 of 9 runs (sample 3 at 4.47 us on the ramp, sample 4 at 261.287 us, 37 ns after a clk edge, and sample 5 at 7.18 us on the ramp), so they were not kept. In the macro's stop of sample 4 the first iterates off the rails were the slow delay inverters' outputs (q1 of the y phase generator and q2 of the output one, at 27 V) on a 57 ns step from 5 ns after the clk edge, with their RC node at 0.75 V, as in the stop traced before. On the ramp (the nominal stop of the Schmitt delay below, 4.28 us) the step had grown to 200 ns (the tran step) while the transconductors and the TIA came alive near vdd = 1.4 V, with the gm outputs moving 0.8 V in one step. The stops are not the phase generator's alone, and the repeats stay.
 - **A Schmitt delay stopped more often.** The long-L delay inverters were replaced by six-transistor Schmitt inverters with the delay resistors shortened to 144 kOhm, which met every phase_gen row (gap 34.5, 41.1 and 29.2 ns at tt, slow_cold and fast_hot, skew under 0.14 ns, edges under 0.66 ns, hold_phase_v under 0.031 V, 0.21 to 0.27 uA). It stopped in all 4 seeds of the phase-generator deck, and on commit 5d9413a with the Schmitt inverters the nominal chop run at tt stopped on the supply ramp (4.28 us), which it had not done before. The Schmitt's internal PMOS node follows the slow RC node until it trips, and the step had grown to 9.5 ns there, so a hysteresis input only moves the class-A ramp inside the gate. The delay is unchanged.
+- **Timestep stops on the supply ramp.** Twelve runs of the CI run of commit 4f0ce58 stopped on the ramp (4.28 to 8.23 us), and so did the chop deck with the integrator wired in (4.47 us). Each was repeated from its stored deck cut to 20 us and then run with the preloaded watch on the PSP eval. In every one the failing step was 175 to 200 ns long, the tran step, and the first iterates off the rails were in no single block: the core and then the TIA (tt samples 1 and 5 of trim and chop), the transconductors' folding node fp at 33 to 57 V or -11 V (slow_cold sample 3, fast_hot samples 6 and 7), the x and y phase generators' level shifters with the chopper gates they drive (tt sample 5, slow_cold sample 4), the output phase generator and chopper (slow_cold sample 6) and the integrator's phase generators. With both supplies on one ramp, the level-shifter latches also resolved late, near vdd = 1.5 V. No circuit change was tried, because no one block was behind the stops. The bench-side changes below were each run on the 13 decks at 20 us:
+  - vdig up in 2 us ahead of the 10 us vdd ramp: 9 of 13 passed, with 25 % fewer Newton iterations. The fast_hot samples 6 and 7 still stopped at 6.78 us, in the TIA and core on a 175 ns step.
+  - Both supplies in 2 us: 11 of 13 passed. In 1 us: 3 of 13 passed, and most stopped at 0.28 us.
+  - Breakpoints every 200 ns from 2 to 12 us: 12 of 13 passed, and the integrator deck stopped at 4.48 us.
+  - Breakpoints every 100 ns from 3 to 10 us: 13 of 13 passed, but over all 34 stored decks at 20 us chop tt sample 6 stopped at 4.57 us on a 25 ns step, with the y level shifter's node at 9.6 V.
+  - Breakpoints every 50 ns from 1 to 12 us: 13 of 13 passed, at 1.35 times the iterations of the 100 ns grid over the first 20 us.
+
+  The fixture now brings vdig up in 2 us and puts a breakpoint every 200 ns from 2 to 12 us. Over the 34 stored decks cut at 14, 17 and 20 us, all 102 runs passed the ramp, against 6, 5 and 14 stops without the change, and they took 24 to 32 % fewer Newton iterations over those first microseconds. The breakpoints add 140 to 170 timepoints to a run, but the large steps they replace had taken about 7 iterations a point. The whole chop deck at tt took 42,905 iterations against 42,695, and 108.7 against 130.7 CPU seconds, the two decks run side by side. Its offset moved from 0.0108 to 0.0118 % FS, the untrimmed gain from -0.0576 to -0.0595 %, the supply from 76.51 to 76.64 uA, and the ripple stayed at 1.52 mV. The signoff sim run of chop at tt with eight samples (commit 7c99e1b with the change) stopped in 2 of its 9 runs, none of them on the ramp, against 4 of 9 in the CI run of commit 4f0ce58. Sample 4 stopped at 98.79 us and sample 5 at 273.80 us. The repeat of sample 5 with the edge breakpoints then stopped on the ramp at 7.28 us, because those breakpoints also fall on the ramp, and the third run finished. The trim bench at tt with eight samples (signoff sim, same change) stopped in 4 of its 9 runs, in 6 of its 18 decks, none on the ramp (28.79 to 171.29 us), and sample 8's room deck needed the third run. In the CI run of commit 4f0ce58 the same 9 runs also stopped in 4, in 7 decks, 4 of them on the ramp. Its nine runs took 34.6 CPU-minutes of ngspice, 2.3 to 2.9 minutes a run without a stop and up to 7.7 with three repeats. The ramp stops are gone from both benches, but the stops after a clk edge remain and so do the repeats. The startup bench takes the same sequence, so vdd still ramps from zero in 10 us with vdig ahead of it. It has not been rerun with the change, nor have dcgrid, tones, step, chop_settle and model.
 - **Two signoff sim runs of one bench collided.** They share the default output folder. Each parallel run gets its own --out folder.
 - **Noise operating point fails with the class-AB TIA.** The .noise run of the static chain no longer finds its operating point at tt (gmin and source stepping fail, the transient fallback too). It gave 241 nV/rtHz before the TIA change. Not fixed.
 - **Operating point failed in mismatch samples.** The transient operating point stopped with a timestep too small in most samples. Every whole-macro bench now ramps both supplies in 10 us from zero (uic), which needs no operating point and also exercises start-up.
