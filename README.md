@@ -196,6 +196,8 @@ The circuit cure for these stops is not found yet. Before this delivery the chop
 
 The phase generator has since been rebuilt so that each delay RC node drives its two-high phase gate directly, with no inverter between them, and hold gates the level-shifted input. Of the twenty stored decks that stopped after a clk edge in the CI run of commit 4f0ce58, run as stored with the new phase generator of commit 6014bcf, 17 ran to their end, two stopped on the supply ramp and one stopped 49 ns after a clk edge, and the chop deck at tt took 110 s of CPU against 128 s (Design failures, under Phase generator and filter). The sampled benches have not yet been rerun in full with it, so the repeats stay.
 
+The stops on the supply ramp are cured in the bench fixture. vdig rises in 2 us ahead of the 10 us vdd ramp, so the logic and the level shifters' inputs are defined while the analog blocks come alive, and a breakpoint every 200 ns from 2 to 12 us keeps the step under about 80 ns there. All 34 stored decks of the CI run of commit 4f0ce58 then passed the ramp at three stop times, with about a quarter fewer Newton iterations on the ramp. With the change, chop and trim at tt with eight samples stopped in 2 and 4 of their 9 runs, all after a clk edge, against 4 and 4 in that CI run, 2 and 2 of them on the ramp (Design failures, "Timestep stops on the supply ramp").
+
 
 ## Pins
 
