@@ -1,8 +1,8 @@
 integrator op-amp loop gain during a transfer and while holding
-*@loop pm_xfer_deg xt dm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3,XMCPA.2,XMCNA.2 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3,XMCPB.2,XMCNB.2 ugb=ugb_xfer_mhz
-*@loop pm_cm_xfer_deg xt cm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3,XMCPA.2,XMCNA.2 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3,XMCPB.2,XMCNB.2
-*@loop pm_hold_deg xh dm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3,XMCPA.2,XMCNA.2 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3,XMCPB.2,XMCNB.2 ugb=ugb_hold_mhz dc=gain_hold_db
-*@loop pm_cm_hold_deg xh cm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3,XMCPA.2,XMCNA.2 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3,XMCPB.2,XMCNB.2
+*@loop pm_xfer_deg xt dm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3 ugb=ugb_xfer_mhz
+*@loop pm_cm_xfer_deg xt cm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3
+*@loop pm_hold_deg xh dm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3 ugb=ugb_hold_mhz dc=gain_hold_db
+*@loop pm_cm_hold_deg xh cm ocp:XMNO1.3,XMPO1.3,XMNO3.3,XMPO3.3 ocn:XMNO2.3,XMPO2.3,XMNO4.3,XMPO4.3
 
 .option method=gear reltol=1e-4
 

@@ -86,12 +86,12 @@ C {sg13g2_pr/cap_cmim.sym} 960 260 0 0 {name=CV model=cap_cmim w=26e-6 l=26e-6 m
 C {lab_pin.sym} 960 230 0 0 {name=l41 lab=vrefq}
 C {lab_pin.sym} 960 290 0 0 {name=l42 lab=vss}
 T {1 pF} 1000 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 260 0 0 {name=MT l=4u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 260 0 0 {name=MT l=4u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l43 lab=tail}
 C {lab_pin.sym} 1260 260 0 0 {name=l44 lab=vbn}
 C {lab_pin.sym} 1300 290 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 1300 260 0 0 {name=l46 lab=vss}
-T {tail 2 uA, four units} 1320 300 0 0 0.2 0.2 {}
+T {tail 1.5 uA, three units, under the 1.75 uA of each top source, so a full input step never leaves a fold node without current through its cascode} 1320 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 260 0 0 {name=M1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 0 {name=l47 lab=fn}
 C {lab_pin.sym} 1580 260 0 0 {name=l48 lab=gp}
@@ -104,37 +104,37 @@ C {lab_pin.sym} 1900 260 0 0 {name=l52 lab=gn}
 C {lab_pin.sym} 1940 290 0 0 {name=l53 lab=tail}
 C {lab_pin.sym} 1940 260 0 0 {name=l54 lab=vss}
 T {input pair, as M1} 1960 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 260 0 0 {name=MCPA l=16u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 260 0 0 {name=MCPA l=13.7u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 230 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 2220 260 0 0 {name=l56 lab=ocp}
+C {lab_pin.sym} 2220 260 0 0 {name=l56 lab=outp}
 C {lab_pin.sym} 2260 290 0 0 {name=l57 lab=tp}
 C {lab_pin.sym} 2260 260 0 0 {name=l58 lab=vdd}
-T {CMFB triode source, gate on one output, 3 times the replica} 2280 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MCPB l=16u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {CMFB triode source, gate on one output after the chopper, 3.5 times the replica} 2280 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MCPB l=13.7u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} -20 520 0 0 {name=l60 lab=ocn}
+C {lab_pin.sym} -20 520 0 0 {name=l60 lab=outn}
 C {lab_pin.sym} 20 550 0 0 {name=l61 lab=tp}
 C {lab_pin.sym} 20 520 0 0 {name=l62 lab=vdd}
-T {CMFB triode source, gate on the other output; the pair's current follows the output common mode only} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 520 0 0 {name=MCNA l=16u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {CMFB triode source, gate on the other output; the pair's current follows the output common mode only. The gates sit after the output chopper, so an ichop toggle swaps only the core's small output nodes and not their 0.24 pF} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 520 0 0 {name=MCNA l=13.7u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 490 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 300 520 0 0 {name=l64 lab=ocp}
+C {lab_pin.sym} 300 520 0 0 {name=l64 lab=outp}
 C {lab_pin.sym} 340 550 0 0 {name=l65 lab=tn}
 C {lab_pin.sym} 340 520 0 0 {name=l66 lab=vdd}
 T {CMFB triode source} 360 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 520 0 0 {name=MCNB l=16u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 520 0 0 {name=MCNB l=13.7u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 490 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 620 520 0 0 {name=l68 lab=ocn}
+C {lab_pin.sym} 620 520 0 0 {name=l68 lab=outn}
 C {lab_pin.sym} 660 550 0 0 {name=l69 lab=tn}
 C {lab_pin.sym} 660 520 0 0 {name=l70 lab=vdd}
 T {CMFB triode source} 680 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 520 0 0 {name=MAP l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 520 0 0 {name=MAP l=1u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 0 {name=l71 lab=tp}
 C {lab_pin.sym} 940 520 0 0 {name=l72 lab=vba}
 C {lab_pin.sym} 980 550 0 0 {name=l73 lab=fp}
 C {lab_pin.sym} 980 520 0 0 {name=l74 lab=vdd}
-T {cascode on the triode sources, 1.5 uA; keeps the fold node at high impedance} 1000 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 520 0 0 {name=MAN l=1u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode on the triode sources, 1.75 uA; keeps the fold node at high impedance} 1000 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 520 0 0 {name=MAN l=1u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l75 lab=tn}
 C {lab_pin.sym} 1260 520 0 0 {name=l76 lab=vba}
 C {lab_pin.sym} 1300 550 0 0 {name=l77 lab=fn}
@@ -145,32 +145,32 @@ C {lab_pin.sym} 1620 490 0 0 {name=l79 lab=fp}
 C {lab_pin.sym} 1580 520 0 0 {name=l80 lab=vbpc}
 C {lab_pin.sym} 1620 550 0 0 {name=l81 lab=ocp}
 C {lab_pin.sym} 1620 520 0 0 {name=l82 lab=vdd}
-T {output cascode, 0.5 uA} 1640 560 0 0 0.2 0.2 {}
+T {output cascode, 1 uA} 1640 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1920 520 0 0 {name=MBN l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 490 0 0 {name=l83 lab=fn}
 C {lab_pin.sym} 1900 520 0 0 {name=l84 lab=vbpc}
 C {lab_pin.sym} 1940 550 0 0 {name=l85 lab=ocn}
 C {lab_pin.sym} 1940 520 0 0 {name=l86 lab=vdd}
 T {output cascode} 1960 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 520 0 0 {name=MSCP l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 520 0 0 {name=MSCP l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 490 0 0 {name=l87 lab=ocp}
 C {lab_pin.sym} 2220 520 0 0 {name=l88 lab=vbnc}
 C {lab_pin.sym} 2260 550 0 0 {name=l89 lab=sp}
 C {lab_pin.sym} 2260 520 0 0 {name=l90 lab=vss}
 T {output sink cascode} 2280 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MSCN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MSCN l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l91 lab=ocn}
 C {lab_pin.sym} -20 780 0 0 {name=l92 lab=vbnc}
 C {lab_pin.sym} 20 810 0 0 {name=l93 lab=sn}
 C {lab_pin.sym} 20 780 0 0 {name=l94 lab=vss}
 T {output sink cascode} 40 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 780 0 0 {name=MSP l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 780 0 0 {name=MSP l=4u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 750 0 0 {name=l95 lab=sp}
 C {lab_pin.sym} 300 780 0 0 {name=l96 lab=vbn}
 C {lab_pin.sym} 340 810 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 340 780 0 0 {name=l98 lab=vss}
-T {output sink 0.5 uA, one unit} 360 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 780 0 0 {name=MSN l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output sink 1 uA, two units} 360 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 780 0 0 {name=MSN l=4u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 750 0 0 {name=l99 lab=sn}
 C {lab_pin.sym} 620 780 0 0 {name=l100 lab=vbn}
 C {lab_pin.sym} 660 810 0 0 {name=l101 lab=vss}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 980 750 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 940 780 0 0 {name=l104 lab=vrefq}
 C {lab_pin.sym} 980 810 0 0 {name=l105 lab=tr}
 C {lab_pin.sym} 980 780 0 0 {name=l106 lab=vdd}
-T {replica triode source at the reference common mode, a third of MCPA by length} 1000 820 0 0 0.2 0.2 {}
+T {replica triode source at the reference common mode, 3.5 times MCPA by length} 1000 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 780 0 0 {name=MRB l=48u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1260 780 0 0 {name=l108 lab=vrefq}

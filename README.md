@@ -134,7 +134,7 @@ The integrating output averages the demodulated product over a window of 20 clk 
 | Cell | Contents |
 |---|---|
 | sampler (xschem) | one bank: Cs of one 0.1 pF cap_cmim unit a side, bottom-plate switches driven straight from the phase and top-plate gates 1 to 2 ns later, transfer switches to a shared bus |
-| integ_ota (xschem) | chopped folded-cascode op-amp, 2 uA tail, NMOS 10/1 um input pair, triode-source CMFB against a replica at the filtered vref, a 0.25 uA follower that makes the common-mode node vcm, input and output choppers inline without dummies |
+| integ_ota (xschem) | chopped folded-cascode op-amp, 1.5 uA tail under 1.75 uA top sources, NMOS 10/1 um input pair, triode-source CMFB that senses the outputs after the output chopper, against a replica at the filtered vref, a 0.25 uA follower that makes the common-mode node vcm, input and output choppers inline without dummies |
 | level_driver (xschem) | level shifter and two inverters, for int_en, which only enables |
 | nonoverlap, nonoverlap_hold (xschem) | level shifter and two cross-coupled NOR gates whose feedback passes through the other phase's PMOS gate driver and a long-L inverter, so each phase starts about 1 ns after the other has finished; the hold version (the banks) adds a hold input that turns both phases off within a gate delay |
 | integ (spice/integ.spice) | two sampler banks, a chopper driven by xsign between the bus and the summing nodes, integ_ota, Ca of 20 separate units a side, the offset-storing reset, one level driver and five non-overlap generators, its own bias from the filtered vref |
@@ -154,16 +154,16 @@ Every two-phase switch set of the integrator keeps a break before make. The sequ
 
 | Figure, integrator alone (integ_loop, integ_window) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Differential loop phase margin, transfer / hold (deg) | 88.6 / 88.5 | 88.7 / 88.5 | 88.5 / 88.4 |
-| Common-mode loop phase margin, transfer / hold (deg) | 88.0 / 88.0 | 88.1 / 88.1 | 88.0 / 88.0 |
-| Held pavg of a +1 V demodulated window against 1 V (%) | -0.25 | -0.27 | -0.28 |
-| Offset with zero input (% FS) | 0.00002 | 0.00001 | 0.00002 |
-| Peak-to-peak while valid (mV) | 0.22 | 0.28 | 0.21 |
-| Supply with int_en high / low (uA) | 4.70 / 0.004 | 3.62 / 0.002 | 6.13 / 0.010 |
+| Differential loop phase margin, transfer / hold (deg) | 89.2 / 89.2 | 89.2 / 89.2 | 89.2 / 89.1 |
+| Common-mode loop phase margin, transfer / hold (deg) | 88.2 / 88.2 | 88.2 / 88.2 | 88.2 / 88.2 |
+| Held pavg of a +1 V demodulated window against 1 V (%) | -0.29 | -0.31 | -0.30 |
+| Offset with zero input (% FS) | 0.0003 | 0.00004 | 0.0002 |
+| Peak-to-peak while valid (mV) | 0.21 | 0.27 | 0.21 |
+| Supply with int_en high / low (uA) | 5.13 / 0.004 | 3.95 / 0.002 | 6.69 / 0.010 |
 | Shortest break before make over the bank, ichop, irst and xsign edges (ns) | 0.91 | 0.80 | 0.95 |
 | Highest transfer gate at the end of a track (V) | 0.056 | 0.022 | 0.078 |
 
-These come from signoff sim on the tree of commit 1f39649, without mismatch samples; CI runs integ_loop at the three corners and integ_window at tt. The supply met its 5.5 uA budget at tt once the six RC phase generators, whose slow delay inverters drew crowbar current on every edge, were replaced. The gain is 0.25 to 0.28 % low: each ichop toggle swaps the op-amp's core outputs and their 0.1 pF of CMFB gates, which costs about 0.23 %. Over eight mismatch samples at tt (reltol 1e-3, commit f85b526, before the new drivers), five gave offsets of 0.004 to 0.053 % FS and three stopped with a timestep too small, so the samples are not run in CI.
+These come from signoff sim on commit 3cb92fd with the op-amp's CMFB gates moved after its output chopper and its tail cut under its top sources, without mismatch samples; CI runs integ_loop at the three corners and integ_window at tt. The supply met its 5.5 uA budget at tt once the six RC phase generators, whose slow delay inverters drew crowbar current on every edge, were replaced, and the op-amp change added 0.43 uA. The tail sits under the top sources so that the step of a transfer or an ichop toggle at the summing nodes cannot leave a fold node without current through its cascode, which stopped every whole-macro chop run (see "Design failures", Integrating output). The gain is 0.29 to 0.31 % low, against 0.25 to 0.28 % before the change (commit 1f39649); the added 0.04 % has not been traced. Over eight mismatch samples at tt (reltol 1e-3, commit f85b526, before the new drivers), five gave offsets of 0.004 to 0.053 % FS and three stopped with a timestep too small, so the samples are not run in CI.
 
 In the whole-macro chop deck at tt, over the first 40 us with breakpoints after every edge and through the supply ramp, the integrator added 143.5 CPU-seconds before the change (246.7 s against 103.2 s for the deck without it, run side by side) and 67.8 s after it (165.5 s against 97.7 s, side by side), at the same 12,500 timepoints and 29,400 to 29,900 Newton iterations. That is 11.5 and 5.4 ms a timepoint, against about 8 ms for the rest of the macro. The cost follows the transistor count, because every PSP instance is evaluated at every iteration and brings about seven equations: the integrator went from 383 transistors and 3,200 added equations to 251 and 2,070. At that rate a 320 us chop run with both outputs and the breakpoints still takes about 20 CPU-minutes, so the integrator is not yet in the macro.
 

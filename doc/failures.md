@@ -102,3 +102,5 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **A plain driver on xsign moved the held output.** xsign changes only while neither bank transfers, so its chopper was first driven from a level shifter and two inverters. integ_window at tt then read 1.89 mV peak to peak while valid (the stimulus toggles xsign through the hold), against 0.28 mV with a non-overlap generator (signoff sim on commit 7c99e1b with the change). The crossing of the polarity chopper's phases disturbs the summing nodes, so xsign keeps a generator.
 - **A break of one gate delay was too short, and one corner stopped.** With minimum inverters in the generators' feedback, the break read 0.05 to 0.12 ns at tt (outgoing NMOS gate under 10 % of vdd and PMOS gate over 90 %, to the incoming phase's first crossing), and integ_window at fast_hot stopped with a timestep too small at 105.001 us, 1 ns after a clk edge. The feedback inverters are now 0.3/4 and 0.6/4 um, which gives 0.80 to 0.95 ns over the corners, and fast_hot ran to its end.
 - **Capacitors on the NOR stack nodes closed the incoming phase early.** 20 fF cap_cmim on each PMOS stack node also ran fast_hot to its end, but their charge lifted the incoming phase before the outgoing one had finished (break -2.75 ns) and the bank's transfer gate to 0.40 V at the end of a track. They were not kept.
+- **Every chop run with the integrator stopped in the first window with a signal.** With edge and ramp breakpoints and abstol 1e-11, the chop bench at tt and its eight samples (signoff sim at commit 3cb92fd) all stopped with a timestep too small at 85.2 to 119.0 us, in the window at x = y = +50 mV. Seven stops came 157 to 235 ns after a falling clk edge, as a bank transfers, and two came 164 and 278 ns after a rising edge, as ichop toggles. The nominal run, rerun with every node saved, shows the op-amp's fold node losing its cascode. Each transfer stepped the summing nodes by 104 mV differential, and each toggle by 9 to 95 mV, growing with pavg, because the toggle swapped the core outputs together with the CMFB triode gates on them. The input pair then drew more than the 1.35 uA of a top source into one side, so the fold node fp fell from 2.87 V to 2.1 V after each transfer and to 1.86 V after the toggle at 106.25 us, held by nothing but saturated devices. The step that failed was 110 ns long, from 164 ns after that edge, as fp came back. A preloaded watch on the PSP eval showed the top source node tp at 27 V on an early iterate, then the summing, bus and output nodes at -6 V, then NaN. Two changes in integ_ota remove the cause. The CMFB gates now sense the outputs after the output chopper, so a toggle swaps only the core's small output nodes. The tail is 1.5 uA (three units) under 1.75 uA top sources with 1 uA sinks, so a full input step still leaves 0.25 uA in each cascode. The nominal chop run at tt then ran to its end on its third try (signoff sim on commit 3cb92fd with the change, 543 CPU-seconds for the whole ladder): pavg_gain_pct -0.341, pavg_mode_agree_pct 0.330, pavg_offset_pct_fs 0.0344, pavg_ripple_mv 0.450, with the analog offset 0.0076 % FS, gain -0.045 %, ripple 1.13 mV and 81.75 uA. With the CMFB change alone it also ran to its end (464 CPU-seconds; pavg gain -0.354 %, agreement 0.342 %, offset 0.0349 % FS, ripple 0.264 mV), but its stop had been a toggle. The eight samples, whose stops were mostly transfers, have not been rerun. The integrator's supply rose from 4.70 to 5.13 uA at tt.
+- **The integrator's cells are the first nodes off the rails on the supply ramp.** Every chop run at tt still stops on the ramp as written (2.83 to 3.01 us) and with edge breakpoints (1.95 to 3.01 us), before and after the op-amp change, and only the third try with ramp breakpoints gets past it. In the run as written at commit 3cb92fd (stop at 3.019 us) the first iterate past -1 V was the reset generator's rst phase at -1.4 V (1.98 us, vdd near 0.65 V), then the samplers' track delay inverters reached 12 to 40 V from 2.18 us. On the failing 200 ns step from 3.019 us the polarity and op-amp chopper generators, the op-amp's nodes (up to kV) and the x and y phase generators (-13 to +31 V) all left the rails, and the first NaN came in a CMFB device. Near vdd = 1 V every gate in these cells sits in weak inversion with a few fF on its output, so its nodes have almost no conductance. Not mended.
