@@ -40,8 +40,8 @@ set floorplan {
               {MN6c 4 1} {MN7c 4 1}}}
     {row   p {{MK3 1 4} {MP1c 8 1} {MP2c 8 1} {MP3c 8 1} {MP4c 8 1}}}
     {array reference_p p 4   4  {MRxp MP1 MRyp MP2 MP3 MRyn MP4}}
-    {array loop_a      p 3   16 {M3a M4a M1a M2a MCa MKa}}
-    {array loop_b      p 3   16 {M3b M4b M1b M2b MCb MKb}}
+    {array loop_a      p 1.5 8  {M3a M4a M1a M2a MCa MKa}}
+    {array loop_b      p 1.5 8  {M3b M4b M1b M2b MCb MKb}}
     {array loop_bias   n 1   4  {MDa MSa MDb MSb}}
     {array output_n    n 2   4  {MOa MOa1 MOa2 MOb MOb1 MOb2}}
     {row   n {{MOac 4 1} {MOa1c 4 1} {MOa2c 4 1} {MObc 4 1} {MOb1c 4 1} {MOb2c 4 1}}}

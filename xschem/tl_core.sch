@@ -345,72 +345,72 @@ C {lab_pin.sym} 4220 -210 0 0 {name=l135u lab=vss}
 C {lab_pin.sym} 4220 -240 0 0 {name=l136u lab=vss}
 T {Ibias into the stack, Vdsat 0.2 V at trim top
 two equal units for common centroid} 4250 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -80 0 0 {name=M3a_1 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 -80 0 0 {name=M3a_1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -110 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 3980 -80 0 0 {name=l138 lab=na1}
 C {lab_pin.sym} 4020 -50 0 0 {name=l139 lab=na1}
 C {lab_pin.sym} 4020 -80 0 0 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -80 0 0 {name=M3a_2 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -80 0 0 {name=M3a_2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 -110 0 0 {name=l137u lab=vdd}
 C {lab_pin.sym} 4180 -80 0 0 {name=l138u lab=na1}
 C {lab_pin.sym} 4220 -50 0 0 {name=l139u lab=na1}
 C {lab_pin.sym} 4220 -80 0 0 {name=l140u lab=vdd}
-T {stack, L=16u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
+T {stack, L=8u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
 two equal units for common centroid} 4250 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 80 0 0 {name=M4a_1 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 80 0 0 {name=M4a_1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 50 0 0 {name=l141 lab=na1}
 C {lab_pin.sym} 3980 80 0 0 {name=l142 lab=nba}
 C {lab_pin.sym} 4020 110 0 0 {name=l143 lab=nba}
 C {lab_pin.sym} 4020 80 0 0 {name=l144 lab=na1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 80 0 0 {name=M4a_2 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 80 0 0 {name=M4a_2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 50 0 0 {name=l141u lab=na1}
 C {lab_pin.sym} 4180 80 0 0 {name=l142u lab=nba}
 C {lab_pin.sym} 4220 110 0 0 {name=l143u lab=nba}
 C {lab_pin.sym} 4220 80 0 0 {name=l144u lab=na1}
-T {stack, bulk at source, L=16u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
+T {stack, bulk at source, L=8u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
 two equal units for common centroid} 4250 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 240 0 0 {name=M1a_1 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 240 0 0 {name=M1a_1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 210 0 0 {name=l145 lab=xa}
 C {lab_pin.sym} 3980 240 0 0 {name=l146 lab=nba}
 C {lab_pin.sym} 4020 270 0 0 {name=l147 lab=oa}
 C {lab_pin.sym} 4020 240 0 0 {name=l148 lab=xa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 240 0 0 {name=M1a_2 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 240 0 0 {name=M1a_2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 210 0 0 {name=l145u lab=xa}
 C {lab_pin.sym} 4180 240 0 0 {name=l146u lab=nba}
 C {lab_pin.sym} 4220 270 0 0 {name=l147u lab=oa}
 C {lab_pin.sym} 4220 240 0 0 {name=l148u lab=xa}
-T {loop, bulk at source, L=16u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
+T {loop, bulk at source, L=8u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
 two equal units for common centroid} 4250 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 400 0 0 {name=M2a_1 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 400 0 0 {name=M2a_1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 370 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 3980 400 0 0 {name=l150 lab=xa}
 C {lab_pin.sym} 4020 430 0 0 {name=l151 lab=xa}
 C {lab_pin.sym} 4020 400 0 0 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 400 0 0 {name=M2a_2 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 400 0 0 {name=M2a_2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 370 0 0 {name=l149u lab=vdd}
 C {lab_pin.sym} 4180 400 0 0 {name=l150u lab=xa}
 C {lab_pin.sym} 4220 430 0 0 {name=l151u lab=xa}
 C {lab_pin.sym} 4220 400 0 0 {name=l152u lab=vdd}
-T {loop diode, L=16u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
+T {loop diode, L=8u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
 two equal units for common centroid} 4250 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 560 0 0 {name=MCa_1 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 560 0 0 {name=MCa_1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 530 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 3980 560 0 0 {name=l154 lab=xa}
 C {lab_pin.sym} 4020 590 0 0 {name=l155 lab=ca}
 C {lab_pin.sym} 4020 560 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 560 0 0 {name=MCa_2 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 560 0 0 {name=MCa_2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 530 0 0 {name=l153u lab=vdd}
 C {lab_pin.sym} 4180 560 0 0 {name=l154u lab=xa}
 C {lab_pin.sym} 4220 590 0 0 {name=l155u lab=ca}
 C {lab_pin.sym} 4220 560 0 0 {name=l156u lab=vdd}
 T {copy of M2a into the sum
 two equal units for common centroid} 4250 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4000 720 0 0 {name=MKa_1 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4000 720 0 0 {name=MKa_1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 690 0 0 {name=l157 lab=ca}
 C {lab_pin.sym} 3980 720 0 0 {name=l158 lab=nba}
 C {lab_pin.sym} 4020 750 0 0 {name=l159 lab=oa}
 C {lab_pin.sym} 4020 720 0 0 {name=l160 lab=ca}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 720 0 0 {name=MKa_2 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 720 0 0 {name=MKa_2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 690 0 0 {name=l157u lab=ca}
 C {lab_pin.sym} 4180 720 0 0 {name=l158u lab=nba}
 C {lab_pin.sym} 4220 750 0 0 {name=l159u lab=oa}
@@ -442,72 +442,72 @@ C {lab_pin.sym} 5820 -210 0 0 {name=l167u lab=vss}
 C {lab_pin.sym} 5820 -240 0 0 {name=l168u lab=vss}
 T {Ibias into the stack, Vdsat 0.2 V at trim top
 two equal units for common centroid} 5850 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -80 0 0 {name=M3b_1 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -80 0 0 {name=M3b_1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 -110 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 5580 -80 0 0 {name=l170 lab=nb1}
 C {lab_pin.sym} 5620 -50 0 0 {name=l171 lab=nb1}
 C {lab_pin.sym} 5620 -80 0 0 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5800 -80 0 0 {name=M3b_2 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 -80 0 0 {name=M3b_2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5820 -110 0 0 {name=l169u lab=vdd}
 C {lab_pin.sym} 5780 -80 0 0 {name=l170u lab=nb1}
 C {lab_pin.sym} 5820 -50 0 0 {name=l171u lab=nb1}
 C {lab_pin.sym} 5820 -80 0 0 {name=l172u lab=vdd}
-T {stack, L=16u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
+T {stack, L=8u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
 two equal units for common centroid} 5850 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 80 0 0 {name=M4b_1 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 80 0 0 {name=M4b_1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 50 0 0 {name=l173 lab=nb1}
 C {lab_pin.sym} 5580 80 0 0 {name=l174 lab=nbb}
 C {lab_pin.sym} 5620 110 0 0 {name=l175 lab=nbb}
 C {lab_pin.sym} 5620 80 0 0 {name=l176 lab=nb1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5800 80 0 0 {name=M4b_2 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 80 0 0 {name=M4b_2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5820 50 0 0 {name=l173u lab=nb1}
 C {lab_pin.sym} 5780 80 0 0 {name=l174u lab=nbb}
 C {lab_pin.sym} 5820 110 0 0 {name=l175u lab=nbb}
 C {lab_pin.sym} 5820 80 0 0 {name=l176u lab=nb1}
-T {stack, bulk at source, L=16u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
+T {stack, bulk at source, L=8u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
 two equal units for common centroid} 5850 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 240 0 0 {name=M1b_1 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 240 0 0 {name=M1b_1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 210 0 0 {name=l177 lab=xb}
 C {lab_pin.sym} 5580 240 0 0 {name=l178 lab=nbb}
 C {lab_pin.sym} 5620 270 0 0 {name=l179 lab=ob}
 C {lab_pin.sym} 5620 240 0 0 {name=l180 lab=xb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5800 240 0 0 {name=M1b_2 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 240 0 0 {name=M1b_2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5820 210 0 0 {name=l177u lab=xb}
 C {lab_pin.sym} 5780 240 0 0 {name=l178u lab=nbb}
 C {lab_pin.sym} 5820 270 0 0 {name=l179u lab=ob}
 C {lab_pin.sym} 5820 240 0 0 {name=l180u lab=xb}
-T {loop, bulk at source, L=16u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
+T {loop, bulk at source, L=8u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
 two equal units for common centroid} 5850 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 400 0 0 {name=M2b_1 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 400 0 0 {name=M2b_1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 370 0 0 {name=l181 lab=vdd}
 C {lab_pin.sym} 5580 400 0 0 {name=l182 lab=xb}
 C {lab_pin.sym} 5620 430 0 0 {name=l183 lab=xb}
 C {lab_pin.sym} 5620 400 0 0 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5800 400 0 0 {name=M2b_2 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 400 0 0 {name=M2b_2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5820 370 0 0 {name=l181u lab=vdd}
 C {lab_pin.sym} 5780 400 0 0 {name=l182u lab=xb}
 C {lab_pin.sym} 5820 430 0 0 {name=l183u lab=xb}
 C {lab_pin.sym} 5820 400 0 0 {name=l184u lab=vdd}
-T {loop diode, L=16u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
+T {loop diode, L=8u for square law, W/L 0.375 keeps 0.4 uA in strong inversion
 two equal units for common centroid} 5850 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 560 0 0 {name=MCb_1 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 560 0 0 {name=MCb_1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 530 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 5580 560 0 0 {name=l186 lab=xb}
 C {lab_pin.sym} 5620 590 0 0 {name=l187 lab=cb}
 C {lab_pin.sym} 5620 560 0 0 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5800 560 0 0 {name=MCb_2 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 560 0 0 {name=MCb_2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5820 530 0 0 {name=l185u lab=vdd}
 C {lab_pin.sym} 5780 560 0 0 {name=l186u lab=xb}
 C {lab_pin.sym} 5820 590 0 0 {name=l187u lab=cb}
 C {lab_pin.sym} 5820 560 0 0 {name=l188u lab=vdd}
 T {copy of M2b into the sum
 two equal units for common centroid} 5850 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 720 0 0 {name=MKb_1 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 720 0 0 {name=MKb_1 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 690 0 0 {name=l189 lab=cb}
 C {lab_pin.sym} 5580 720 0 0 {name=l190 lab=nbb}
 C {lab_pin.sym} 5620 750 0 0 {name=l191 lab=ob}
 C {lab_pin.sym} 5620 720 0 0 {name=l192 lab=cb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5800 720 0 0 {name=MKb_2 l=16u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5800 720 0 0 {name=MKb_2 l=8u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5820 690 0 0 {name=l189u lab=cb}
 C {lab_pin.sym} 5780 720 0 0 {name=l190u lab=nbb}
 C {lab_pin.sym} 5820 750 0 0 {name=l191u lab=ob}
@@ -685,4 +685,6 @@ C {lab_pin.sym} 6420 910 0 0 {name=l263 lab=ion}
 C {lab_pin.sym} 6420 880 0 0 {name=l264 lab=qb}
 T {output cascode} 6500 820 0 0 0.2 0.2 {}
 T {Loop W/L 0.375 balances moderate inversion at 0.4 uA against mobility reduction at 3.6 uA.
-W/L 0.25 or 1 gives two to three times the core nonlinearity.} 3920 -620 0 0 0.25 0.25 {}
+W/L 0.25 or 1 gives two to three times the core nonlinearity.
+L is 8u rather than 16u because M1 and MK trade about 90 fC of gate charge with nba at each
+chopping edge, and the stack diodes, near 0.8 V of overdrive, took 220 ns to recover it.} 3920 -620 0 0 0.25 0.25 {}
