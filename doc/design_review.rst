@@ -187,10 +187,13 @@ commit 073f0e8, with tl_core on its extraction and the other blocks on their sch
        at fast_hot on the extracted core would read 3.3 % FS low.
      - serious
      - The residual was read in chopping mode: 1.29, 0.99 and 1.79 % at tt, slow_cold and fast_hot
-       at 45 % duty, from the loops' common-gate bias nba and nbb, and not mended. Two Cs banks
-       alternate and sample just before the next rising edge, where the error is below 0.001 %.
-     - chop_settle bench at every corner (guard_settling_chopping row, pending); the sequencer's
-       window in the logic bench. pavg_mode_agree_pct of the chop bench is pending.
+       at 45 % duty, from the loops' common-gate bias nba and nbb. The loop devices are now 1.5/8 um
+       at the same W/L, so the gate charge that each edge moves onto nba and nbb, and their
+       capacitance, fall by four. Two Cs banks alternate and sample just before the next rising
+       edge, where the error is below 0.001 %.
+     - chop_settle bench at every corner (guard_settling_chopping row): 0.0029, 0.0025 and
+       0.0039 % (signoff sim at commit e96056d); the sequencer's window in the logic bench.
+       pavg_mode_agree_pct of the chop bench is pending.
    * - A mode comparison against an unsettled analog output: inputs changed during a hold leave
        the analog output 2 to 8.5 % of the step short of its final value over the next window.
      - serious
