@@ -42,7 +42,7 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **A clock-gated guard would glitch.** An AND of clk with the chopping enable glitches for one clk-to-q delay when chopping stops. guard is the exclusive-or of a rising-edge register and a falling-edge register that copies it, so each guard edge comes from one register.
 - **Residual at the end of the guard on the drawn core.** The chain step reads 0.26, 0.10 and 1.65 % of the reversal 1.125 us after the step at tt, slow_cold and fast_hot, against 0.0032, 0.016 and 0.0001 % on the schematic core with Rf at 0.63 MOhm. The static step bench also charges the output filter through the demodulator, which conducts all the time there, so it may overstate the chopped case. The trim rows hold at every corner and sample (-0.86 to +1.16 %). Not fixed; the guard_settling stretch row stays missed.
 - **Residual at the end of the guard while chopping.** The chop_settle bench reads the TIA outputs at each guard end with the clk at 45 % duty and x = y = +50 mV. On the extracted core it reads 1.29, 0.99 and 1.79 % of the reversal at tt, slow_cold and fast_hot, and 0.78 % at tt on the schematic core (signoff sim at commit 5d9413a with the bench added), so most of the error is the circuit's own. Each y-chopper edge overshoots by 20 to 45 % of the reversal about 0.4 us after the edge, and the error then decays with a time constant of about 170 ns (150 ns on the schematic). The x edges are clean. By 2.3 us after the edge the error is below 0.001 %. The node that the extraction slows is the loops' common-gate bias, nba and nbb. With only their extracted capacitors added to the schematic core the bench read 1.10 % at tt, with only xa and xb 0.76 %, and with only oa and ob 0.82 %. Most of their added load is coupling to na1, xa and ca (20, 18 and 18 fF), the sources and wells of M4a, M1a and MKa, which Magic extracts as the 3/16 um gates over their own wells. The floorplan cannot remove that. Moving loop_bias between the loop arrays and the PMOS references below the cascode rows shortened the trunks but cut nba only from 102 to 97 fF and xa from 114 to 109 fF, so the layout was kept. An ideal 3 pF from nba and nbb to vdd brought the bench to 0.41 % at tt (1 pF changed nothing), which is a schematic change. The cause and the fix are in the next entry.
-- **Gate charge of the loop devices kicked nba and nbb.** With zero-volt sources in series with the gates of loop A (schematic core, chop_settle deck at tt, commit be5bdfd), each y edge moved 90 fC through the gates of M1a and 88 fC the other way through those of MKa, as xa and ca (their sources) swapped by 277 mV. The two charges cancel once the loop has settled, but ca follows xa about 100 ns late, so the difference reached nba: 23 fC 0.2 us after the clk edge and 11 fC at 0.4 us. nba moved by 30 mV (43 mV on the extracted core) and relaxed with about 220 ns (250 ns extracted) through the stack diodes M4a and M3a, which carry only Ibias at 1.22 V of Vsg each. M4a's own gate took under 10 fC, and MSa's drain only its DC current. The 3/16 um units that set both the charge and the node's capacitance were sized for the square law, not for speed. Every loop device (M1 to M4, MC and MK of both loops) is now 1.5/8 um, the same W/L, so the gate charge and the capacitance fall by four at the same overdrive and current. 0.4 us after a y edge nba is now 0.3 mV from its final value (1.1 mV on the extracted core), against 19 mV before, and it relaxes with about 60 ns (95 ns extracted). chop_settle went from 1.26, 1.01 and 1.75 % at tt, slow_cold and fast_hot (signoff sim at commit be5bdfd) to 0.0029, 0.0025 and 0.0039 % (signoff sim at commit e96056d), and on the schematic core at tt (signoff sim --schematic) from 0.76 to 0.0029 %. core_nonlinearity rose from 0.056, 0.080 and 0.090 % FS to 0.062, 0.085 and 0.141 % FS, and the core's own gain error at tt moved from -5.00 to -4.90 %. The drawn core shrank from 90,926 to 63,220 um2 and passes DRC, LVS and its planted fault (signoff run signoff/tl_core.toml at commit e96056d). The chop bench at tt read 76.45 uA, 0.0126 % FS of offset, -0.051 % of untrimmed gain and 1.67 mV of ripple, against 76.39 uA, 0.0147 % FS, -0.060 % and 1.03 mV before (signoff sim, no mismatch samples, same two commits), and dcgrid read 0.026 against 0.033 % FS. The loop devices' mismatch sigma doubles. With eight mismatch samples at tt the chop bench read 0.010 to 0.029 % FS of offset, -7.5 to +3.0 % of untrimmed gain (sigma 3.2 %) and 61 to 155 mV of ripple, against 0.011 to 0.043 % FS, -4.3 to +5.0 % (sigma 3.6 %) and 22 to 286 mV before (signoff sim --samples 8, same two commits), so eight samples show no cost. The static step bench, which also charges the filter through the demodulator, gave a mixed result: b fell from 332, 332 and 369 ns to 272, 278 and 302 ns at tt, slow_cold and fast_hot, but its residual at the guard's end rose from 0.26, 0.10 and 1.65 % to 0.41, 0.24 and 1.79 % (signoff sim step, same two commits), which suggests that the loops' overshoot had partly cancelled the filter's droop there. Units of 0.75/4 um also read 0.0029 % on the schematic core and 0.069 % FS of core nonlinearity at tt (the same deck with the sizes edited), but they would quarter the gate area again for no gain in settling, so they were not taken.
+- **Gate charge of the loop devices kicked nba and nbb.** With zero-volt sources in series with the gates of loop A (schematic core, chop_settle deck at tt, commit be5bdfd), each y edge moved 90 fC through the gates of M1a and 88 fC the other way through those of MKa, as xa and ca (their sources) swapped by 277 mV. The two charges cancel once the loop has settled, but ca follows xa about 100 ns late, so the difference reached nba: 23 fC 0.2 us after the clk edge and 11 fC at 0.4 us. nba moved by 30 mV (43 mV on the extracted core) and relaxed with about 220 ns (250 ns extracted) through the stack diodes M4a and M3a, which carry only Ibias at 1.22 V of Vsg each. M4a's own gate took under 10 fC, and MSa's drain only its DC current. The 3/16 um units that set both the charge and the node's capacitance were sized for the square law, not for speed. Every loop device (M1 to M4, MC and MK of both loops) is now 1.5/8 um, the same W/L, so the gate charge and the capacitance fall by four at the same overdrive and current. 0.4 us after a y edge nba is now 0.3 mV from its final value (1.1 mV on the extracted core), against 19 mV before, and it relaxes with about 60 ns (95 ns extracted). chop_settle went from 1.26, 1.01 and 1.75 % at tt, slow_cold and fast_hot (signoff sim at commit be5bdfd) to 0.0029, 0.0025 and 0.0039 % (signoff sim at commit e96056d), and on the schematic core at tt (signoff sim --schematic) from 0.76 to 0.0029 %. core_nonlinearity rose from 0.056, 0.080 and 0.090 % FS to 0.062, 0.085 and 0.141 % FS, and the core's own gain error at tt moved from -5.00 to -4.90 %. The drawn core shrank from 90,926 to 63,220 um2 and passes DRC, LVS and its planted fault (signoff run signoff/tl_core.toml at commit e96056d). The chop bench at tt read 76.45 uA, 0.0126 % FS of offset, -0.051 % of untrimmed gain and 1.67 mV of ripple, against 76.39 uA, 0.0147 % FS, -0.060 % and 1.03 mV before (signoff sim, no mismatch samples, same two commits), and dcgrid read 0.026 against 0.033 % FS. The loop devices' mismatch sigma doubles. With eight mismatch samples at tt the chop bench read 0.010 to 0.029 % FS of offset, -7.5 to +3.0 % of untrimmed gain (sigma 3.2 %) and 61 to 155 mV of ripple, against 0.011 to 0.043 % FS, -4.3 to +5.0 % (sigma 3.6 %) and 22 to 286 mV before (signoff sim --samples 8, same two commits). The trim bench at fast_hot with eight samples did show a cost: the gain error after trim spread to -0.33 to +1.87 % (sigma 0.71 %) from -0.68 to +0.93 % (sigma 0.52 %), with 0.83 against 0.92 % at the nominal run (same two commits). The samples now span 2.2 % instead of 1.6 %, well inside the 5 % row. The static step bench, which also charges the filter through the demodulator, gave a mixed result: b fell from 332, 332 and 369 ns to 272, 278 and 302 ns at tt, slow_cold and fast_hot, but its residual at the guard's end rose from 0.26, 0.10 and 1.65 % to 0.41, 0.24 and 1.79 % (signoff sim step, same two commits), which suggests that the loops' overshoot had partly cancelled the filter's droop there. Units of 0.75/4 um also read 0.0029 % on the schematic core and 0.069 % FS of core nonlinearity at tt (the same deck with the sizes edited), but they would quarter the gate area again for no gain in settling, so they were not taken.
 - **Ripple of 0.2 V in the mismatch samples.** The guarded demodulator leaves 1 to 6 mV of ripple at the three corners, but in the 24 mismatch samples the chop bench read 47 to 233 mV peak to peak in its last full-scale window. The likely source is the core's offset, which reverses with co and reaches the filter as a 200 kHz term; no run has confirmed it. Not fixed; the output_ripple stretch row is held at the nominal runs only.
 
 ## Phase generator and filter
