@@ -117,17 +117,17 @@ C {lab_pin.sym} 1320 430 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1320 400 0 0 {name=l72 lab=vss}
 T {weak, so the slow r2 edge draws little crowbar current} 1340 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPP1u w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 20 570 0 0 {name=l73 lab=s1}
 C {lab_pin.sym} -20 600 0 0 {name=l74 lab=u1}
-C {lab_pin.sym} 20 630 0 0 {name=l75 lab=s1}
+C {lab_pin.sym} 20 630 0 0 {name=l75 lab=n1}
 C {lab_pin.sym} 20 600 0 0 {name=l76 lab=vdd}
-T {on before r2 falls, so s1 sits at vdd through the slow edge} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 600 0 0 {name=MPP1r w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 570 0 0 {name=l77 lab=s1}
+T {below the RC-gated PMOS, so a hold edge never leaves s1 to discharge into n1} 40 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 600 0 0 {name=MPP1r w=0.5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 570 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 240 600 0 0 {name=l78 lab=r2}
-C {lab_pin.sym} 280 630 0 0 {name=l79 lab=n1}
+C {lab_pin.sym} 280 630 0 0 {name=l79 lab=s1}
 C {lab_pin.sym} 280 600 0 0 {name=l80 lab=vdd}
-T {r2 turns n1 on directly, no inverters on the slow node} 300 550 0 0 0.2 0.2 {}
+T {as weak as MNP1r, so neither pull can move n1 far in one Newton step while r2 is mid-rail} 300 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MNP2u w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 570 0 0 {name=l81 lab=n2}
 C {lab_pin.sym} 500 600 0 0 {name=l82 lab=u2}
@@ -140,17 +140,17 @@ C {lab_pin.sym} 800 630 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 800 600 0 0 {name=l88 lab=vss}
 T {weak, so the slow r1 edge draws little crowbar current} 820 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MPP2u w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 1060 570 0 0 {name=l89 lab=s2}
 C {lab_pin.sym} 1020 600 0 0 {name=l90 lab=u2}
-C {lab_pin.sym} 1060 630 0 0 {name=l91 lab=s2}
+C {lab_pin.sym} 1060 630 0 0 {name=l91 lab=n2}
 C {lab_pin.sym} 1060 600 0 0 {name=l92 lab=vdd}
-T {on before r1 falls, so s2 sits at vdd through the slow edge} 1080 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 600 0 0 {name=MPP2r w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 0 {name=l93 lab=s2}
+T {below the RC-gated PMOS, so a hold edge never leaves s2 to discharge into n2} 1080 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 600 0 0 {name=MPP2r w=0.5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 570 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 1280 600 0 0 {name=l94 lab=r1}
-C {lab_pin.sym} 1320 630 0 0 {name=l95 lab=n2}
+C {lab_pin.sym} 1320 630 0 0 {name=l95 lab=s2}
 C {lab_pin.sym} 1320 600 0 0 {name=l96 lab=vdd}
-T {r1 turns n2 on directly, no inverters on the slow node} 1340 550 0 0 0.2 0.2 {}
+T {as weak as MNP2r, so neither pull can move n2 far in one Newton step while r1 is mid-rail} 1340 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNB1 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l97 lab=p1b}
 C {lab_pin.sym} -20 800 0 0 {name=l98 lab=n1}
@@ -193,18 +193,18 @@ C {lab_pin.sym} 280 970 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 240 1000 0 0 {name=l126 lab=p2b}
 C {lab_pin.sym} 280 1030 0 0 {name=l127 lab=p2}
 C {lab_pin.sym} 280 1000 0 0 {name=l128 lab=vdd}
-C {sg13g2_pr/rppd.sym} 520 1000 0 0 {name=R1a w=0.5e-6 l=320e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1000 0 0 {name=R1a w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 970 0 0 {name=l129 lab=p1}
 C {lab_pin.sym} 520 1030 0 0 {name=l130 lab=r1m}
-T {333k and 200 fF set the 25 to 47 ns gap, read at the threshold of the r-gated PMOS} 560 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 1000 0 0 {name=R1b w=0.5e-6 l=320e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {104k and 200 fF set the 29 to 38 ns gap, read near mid-rail where the balanced NOR switches} 560 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 1000 0 0 {name=R1b w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 970 0 0 {name=l131 lab=r1m}
 C {lab_pin.sym} 780 1030 0 0 {name=l132 lab=r1}
-C {sg13g2_pr/rppd.sym} 1040 1000 0 0 {name=R2a w=0.5e-6 l=320e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 1000 0 0 {name=R2a w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 970 0 0 {name=l133 lab=p2}
 C {lab_pin.sym} 1040 1030 0 0 {name=l134 lab=r2m}
-T {333k and 200 fF set the 25 to 47 ns gap, read at the threshold of the r-gated PMOS} 1080 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 1000 0 0 {name=R2b w=0.5e-6 l=320e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {104k and 200 fF set the 29 to 38 ns gap, read near mid-rail where the balanced NOR switches} 1080 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 1000 0 0 {name=R2b w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 970 0 0 {name=l135 lab=r2m}
 C {lab_pin.sym} 1300 1030 0 0 {name=l136 lab=r2}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C1 w=11.55e-6 l=11.55e-6 model=cap_cmim m=1 spiceprefix=X}
@@ -279,3 +279,11 @@ C {capa.sym} 1300 1600 0 0 {name=Cwp2b value=2f m=1 footprint=1206 device="ceram
 C {lab_pin.sym} 1300 1570 0 0 {name=l171 lab=p2b}
 C {lab_pin.sym} 1300 1630 0 0 {name=l172 lab=vss}
 T {wire load estimate} 1340 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1800 0 0 {name=C3 w=3.65e-6 l=3.65e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1770 0 0 {name=l173 lab=n1}
+C {lab_pin.sym} 520 1830 0 0 {name=l174 lab=vss}
+T {20 fF, so a Newton step from the old iterate moves n1 by about a volt at a 25 ns step} 560 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1800 0 0 {name=C4 w=3.65e-6 l=3.65e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 780 1770 0 0 {name=l175 lab=n2}
+C {lab_pin.sym} 780 1830 0 0 {name=l176 lab=vss}
+T {20 fF, as C3} 820 1750 0 0 0.2 0.2 {}

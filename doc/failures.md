@@ -50,6 +50,7 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Filter pole at 30.0 kHz instead of 29.5 kHz.** The chopper's on-resistance is lower than the 5 kOhm allowed for, so each arm was lengthened to 67.5 kOhm (29.5 kHz at tt).
 - **The delay inverters and three-high phase gates were the edge stops' first nodes off the rails.** Each delay path ran its RC node into a long-L inverter with 2 fF on its output, then a second inverter, before the phase gate, so two stages with a slow input and almost no output conductance sat in series. Each phase gate also stacked three PMOS (hold, input, delay) with floating nodes between them. The phase generator is now rebuilt with fewer stages. Each RC node drives its phase gate directly, a two-high NOR whose PMOS on the RC node sits below a PMOS that is already on (so the stack node stays at vdd through the slow edge) and whose NMOS on the RC node is 0.3/4 um (so the slow edge draws little crowbar current). hold gates the level-shifted input through a NAND, and two inverters buffer each phase, so neither the chopper nor the delay resistor loads the NOR's output. The delay resistors are 2 x 320 um (333 kOhm) with the same 200 fF. The rows at tt, slow_cold and fast_hot are gap 34.3, 46.9 and 24.9 ns, skew 0.085, 0.17 and 0.075 ns, edges 0.55, 0.59 and 0.56 ns, hold_phase_v 0.025, 0.019 and 0.033 V, and 0.25, 0.22 and 0.28 uA (signoff sim phase_gen at commit 6014bcf). The gap now spreads more over the corners than before (32 to 45 ns), because the NOR switches near the PMOS threshold. At the five crossings every phase_gen row holds (gap 26.9 to 42.0 ns), but the supply reads 0.34 uA at ff_passive_wcs, over the 0.3 uA share; not yet mended.
 - **Stop counts before and after the rebuild.** Two fixed sets were run, one ngspice run per deck. The first has three phase generators with their chopper loads, chopped as in the macro for 276 us at the chop deck's settings (gear, reltol 5e-3, trtol 30) with the ramp breakpoints, in eight variants with the clk period lengthened by 1.7e-4 times 1 to 8. The old cell stopped in 4 of 8 (68.4, 88.4, 103.4 and 158.3 us) and the new one in none, at 41 to 62 s a run against 63 to 80 s. The second is the twenty stored whole-macro decks that stopped after a clk edge in the CI run of commit 4f0ce58, run as stored with only the phase generator replaced. With the new cell 17 ran to their end, two stopped on the supply ramp (trim fast_hot sample 3 room at 4.06 us, trim slow_cold sample 8 room at 7.83 us, at vref and in the bias block), and one stopped at 18.80 us, 49 ns after a clk edge, at vref (trim slow_cold corner); which node left the rails first there was not traced. With the ramp breakpoints added, both ramp stops ran to their end with no stop after an edge (146 s each). Runs to the end took 45 to 111 s, and the chop deck at tt that ran through before took 110 s against 128 s with the old cell.
+- **The phase gate's output still left the rails as its RC node crossed mid-rail.** After the rebuild, chop at tt with eight samples stopped in 2 of 9 runs (samples 4 and 5, at 161.283 and 38.7868 us, 33 to 37 ns after a rising clk edge; signoff sim at commit 8ec8760). The preloaded watch on sample 5 put n2 of the x phase generator at 39 V with r1 at 1.65 V, after a 25 ns step. The 2/0.45 um PMOS on r1 delivers 84 uA at mid-rail, against about 1 uA from the 0.3/4 um NMOS in triode, and n2 had 2 fF, so one linearized step moved n2 by tens of volts. The PMOS on each RC node is now 0.5/4 um, as weak as the NMOS, so the NOR switches near mid-rail, and n1 and n2 each carry 20 fF of cap_cmim. With the weak PMOS below the u-gated one, the stack node had to discharge into n2 through it at each hold edge, and the watch showed it at 16 to 20 V there, so the two PMOS swap places: the RC-gated PMOS now sits at vdd. The later switching point lengthened the gap, and the delay resistors are now 2 x 100 um (104 kOhm). The phase_gen rows at tt, slow_cold and fast_hot read gap 33.1, 38.0 and 29.2 ns, skew 0.08, 0.17 and 0.065 ns, edges 0.66, 0.62 and 0.77 ns, hold_phase_v 0.045, 0.037 and 0.052 V, and 0.22, 0.19 and 0.25 uA (signoff sim phase_gen with the change on commit 8ec8760). The gap spreads less over the corners than before (29 to 38 ns against 25 to 47 ns). Chop at tt with eight samples then ran all 9 runs to their end with no repeat, in 91 to 120 s of wall time each at two runs in parallel (folder times). The unchanged cell's runs of the same set took 98 s with nothing beside them and 174 to 344 s with other simulations beside them, including the repeats of samples 4 and 5, so the two sets of times are not a clean comparison. The nominal run read 0.0120 % FS of offset, -0.067 % of untrimmed gain, 1.76 mV of ripple and 76.46 uA, against 0.0147 % FS, -0.060 %, 1.03 mV and 76.39 uA with the unchanged cell. The watch on the stored sample 5 deck cut at 39 us still shows iterates 3 to 17 V past a rail, now in the inverters after n1 and n2 (p1b, p2b) and on the stack nodes, but the deck runs to its end, and the stored sample 4 deck with the new cell also ran to its end (276 us). Long-L inverters after n1 and n2 (1.5 um) made the excursions larger on the sample 5 deck and were not kept. The trim bench has not yet been rerun with the change.
 
 ## Benches and measurement
 
