@@ -13,16 +13,16 @@ These project stretch rows miss at the crossings:
 
 ## Gain error after trim
 
-The trim bench was run once at each crossing, without mismatch samples (`signoff sim signoff/crossings.toml trim --samples 0` at commit 953c07e, the extracted core of that commit). It trims at 27 C and 3.3 V on the crossing's process and passives, then reads the gain at the crossing with the code held. Every crossing holds the +/-5 % limit, but the hot crossings take most of the margin.
+The trim bench was run once at each crossing, without mismatch samples (`signoff sim signoff/crossings.toml trim --samples 0` at commit 5cd5aa4, with the loop devices at 1.5/8 um and the phase generator of commit 6014bcf, before the phase gate of commit 9d22bd5). It trims at 27 C and 3.3 V on the crossing's process and passives, then reads the gain at the crossing with the code held. Every crossing holds the +/-5 % limit, but the hot crossings take most of the margin. The figures of commit 953c07e (3/16 um loop devices) are given beside them.
 
-| Crossing | Code | Predicted residual (%) | Gain error after trim (%) |
-|---|---|---|---|
-| ss_hot | 16 | 0.580 | 3.623 |
-| ff_cold_low | 15 | 0.391 | 0.461 |
-| ff_hot_low | 15 | 0.391 | 3.107 |
-| ss_passive_bcs | 16 | 0.359 | 1.332 |
-| ff_passive_wcs | 16 | -0.491 | 0.304 |
+| Crossing | Code | Predicted residual (%) | Gain error after trim (%) | At commit 953c07e (%) |
+|---|---|---|---|---|
+| ss_hot | 16 | 0.450 | 3.261 | 3.623 |
+| ff_cold_low | 15 | 0.444 | 0.514 | 0.461 |
+| ff_hot_low | 15 | 0.444 | 3.037 | 3.107 |
+| ss_passive_bcs | 16 | 0.350 | 1.226 | 1.332 |
+| ff_passive_wcs | 16 | -0.542 | 0.012 | 0.304 |
 
-Five of the ten ngspice runs stopped with a timestep too small and were repeated with the edge breakpoints (the room-temperature reading at ff_cold_low, ff_hot_low and ff_passive_wcs, the corner reading at ff_cold_low and ss_passive_bcs).
+The command also ran tt, slow_cold and fast_hot. Its sixteen decks took four repeats after a timestep stop: one at ss_hot, one at ff_passive_wcs and two at slow_cold.
 
 The other whole-macro benches (chop, tones, dcgrid, startup) were not run at the crossings.
