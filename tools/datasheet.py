@@ -673,7 +673,7 @@ def build(run, label, out_dir, config_path, pending_path, core_run=None):
     source = bench_source(spec_dir, "dcgrid")
     worst = plot_dc_transfer(spec_dir, corners, figures_dir / "dc_transfer.png", label, source)
     if worst:
-        lines += [f"The dcgrid bench reads the demodulator node on a 5 x 5 grid of x and y over +/-50 mV with "
+        lines += [f"The dcgrid bench reads the TIA outputs, with the demodulator's sign, on a 5 x 5 grid of x and y over +/-50 mV with "
                   f"the choppers static, in each of the four chopper states, and the four readings are "
                   f"averaged. The lower plot is the residual against a bilinear fit, whose largest value is "
                   f"the DC nonlinearity ({', '.join(f'{c}: {v:.3f} % FS' for c, v in worst.items())}). "

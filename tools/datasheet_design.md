@@ -42,4 +42,4 @@ All analog devices are sg13_hv MOS.
 
 Every logic input except rst_n is synchronous to clk. A trim load is taken only from the third rising clk edge after rst_n rises, so the chip must hold trim_load over that edge or a later one. The output is read as the mean of outp - outn over whole 10 us periods of the x chopper, at least 43 us after the last change of input or code.
 
-An integrating average-power output is in development. It holds the product averaged over 20 clk periods (five cx periods) on pavg_p and pavg_n, flagged by pavg_valid and enabled by int_en, and removes the moment-to-moment ripple that mismatch leaves on outp and outn. Its cells meet their block rows on the integrator alone, but it is not yet in the macro, so these pins are not yet available and the chop bench's pavg rows stand as not measured in the tables below.
+An integrating average-power output is in development. It holds the product averaged over 20 clk periods (five cx periods) on pavg_p and pavg_n, flagged by pavg_valid and enabled by int_en, and removes the moment-to-moment ripple that mismatch leaves on outp and outn. Its cells meet their block rows on the integrator alone. In a development build of the macro with the integrator wired in, the chop bench at tt read pavg within 0.305 % of the analog output of the same window, 0.037 % FS of offset and 0.46 mV of ripple while pavg_valid was high (signoff sim at commit 1088742), and 0.19 to 0.53 % of agreement over six mismatch samples, one of them over the 0.5 % limit. That build doubles the cost of every whole-macro simulation, so the released macro does not yet carry the integrator, these pins are not yet available, and the chop bench's pavg rows stand as not measured in the tables below.
