@@ -107,7 +107,7 @@ flow:
 # The drawn core: Magic draws it, signoff extracts and matches it, and the core's benches rerun on it.
 layout: build/layout/tl_core.gds
 
-build/layout/tl_core.gds: layout/tl_core.tcl
+build/layout/tl_core.gds: layout/tl_core.tcl layout/block.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 

@@ -1,0 +1,433 @@
+# SPACINGS (um)
+set gap_n_x 1.2        ;# NMOS diffusion to diffusion across columns
+set gap_n_rows 1.0     ;# NMOS rows whose gate contacts face away
+set gap_n_dummy 1.4    ;# NMOS row to dummy row, gate contact between
+set ring_margin_x 0.6  ;# NMOS diffusion to substrate ring
+set ring_margin_y 0.9
+set well_gap 2.0       ;# NW.b1 asks 1.8 between wells of different nets
+set ring 0.36          ;# tap rings, so that their ThickGateOx is 0.86 wide (TGO.f)
+set tap_margin_x 0.3   ;# PMOS diffusion to its own n-tap ring
+set tap_margin_y 0.8
+set track_pitch 2.0
+set channel_margin 1.0
+set array_gap 1.5
+set trunk_pitch 2.5
+
+# DRAWING
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$layer eq "via1"} {
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    }
+}
+
+# Tap ring around an inner box, contacts kept clear of the corners
+proc tap_ring {diff cont x1 y1 x2 y2} {
+    global ring
+    set X1 [expr {$x1 - $ring}]; set Y1 [expr {$y1 - $ring}]
+    set X2 [expr {$x2 + $ring}]; set Y2 [expr {$y2 + $ring}]
+    set inset [expr {($ring - 0.16) / 2}]
+    foreach layer [list $diff metal1] {
+        rect $layer $X1 $Y1 $X2 $y1
+        rect $layer $X1 $y2 $X2 $Y2
+        rect $layer $X1 $Y1 $x1 $Y2
+        rect $layer $x2 $Y1 $X2 $Y2
+    }
+    rect $cont [expr {$x1 + $ring}] [expr {$Y1 + $inset}] [expr {$x2 - $ring}] [expr {$y1 - $inset}]
+    rect $cont [expr {$x1 + $ring}] [expr {$y2 + $inset}] [expr {$x2 - $ring}] [expr {$Y2 - $inset}]
+    rect $cont [expr {$X1 + $inset}] [expr {$y1 + $ring}] [expr {$x1 - $inset}] [expr {$y2 - $ring}]
+    rect $cont [expr {$x2 + $inset}] [expr {$y1 + $ring}] [expr {$X2 - $inset}] [expr {$y2 - $ring}]
+}
+
+# One transistor, gate centred on cx, diffusion from yb to yb + w, gate contact on side top or
+# bottom. Returns the x of source, gate and drain and the y where their stubs start.
+proc mos {type cx yb w l side with_vias} {
+    set xl [expr {$cx - $l / 2.0}]
+    set xr [expr {$cx + $l / 2.0}]
+    set yt [expr {$yb + $w}]
+    rect hv${type}diff [expr {$xl - 0.34}] $yb [expr {$xr + 0.34}] $yt
+    rect hv${type}fet $xl $yb $xr $yt
+
+    # source and drain
+    set sx [expr {$xl - 0.19}]
+    set dx [expr {$xr + 0.19}]
+    foreach x [list $sx $dx] {
+        rect hv${type}dc [expr {$x - 0.08}] [expr {$yb + 0.07}] [expr {$x + 0.08}] [expr {$yt - 0.07}]
+        rect metal1 [expr {$x - 0.15}] [expr {$yb + 0.07}] [expr {$x + 0.15}] [expr {$yt - 0.07}]
+        if {$with_vias} {
+            rect via1 [expr {$x - 0.1}] [expr {$yb + 0.075}] [expr {$x + 0.1}] [expr {$yt - 0.075}]
+            rect metal2 [expr {$x - 0.1}] [expr {$yb + 0.025}] [expr {$x + 0.1}] [expr {$yt - 0.025}]
+        }
+    }
+
+    # gate
+    if {$side eq "top"} {
+        rect poly $xl [expr {$yb - 0.18}] $xr [expr {$yt + 0.37}]
+        set gy [expr {$yt + 0.22}]
+        set sdy [expr {$yt - 0.175}]
+    } else {
+        rect poly $xl [expr {$yb - 0.37}] $xr [expr {$yt + 0.18}]
+        set gy [expr {$yb - 0.22}]
+        set sdy [expr {$yb + 0.175}]
+    }
+    rect pc [expr {$xl + 0.11}] [expr {$gy - 0.08}] [expr {$xr - 0.11}] [expr {$gy + 0.08}]
+    rect metal1 [expr {$xl + 0.06}] [expr {$gy - 0.105}] [expr {$xr - 0.06}] [expr {$gy + 0.105}]
+    if {$with_vias} {
+        via via1 $cx $gy
+    }
+    return [list $sx $cx $dx $sdy $gy]
+}
+
+# PMOS unit in its own well, n-tap ring tied to the source
+proc pmos_unit {cx yb w l side with_vias} {
+    global tap_margin_x tap_margin_y ring
+    set terminals [mos p $cx $yb $w $l $side $with_vias]
+    set x1 [expr {$cx - $l / 2.0 - 0.34 - $tap_margin_x}]
+    set x2 [expr {$cx + $l / 2.0 + 0.34 + $tap_margin_x}]
+    set y1 [expr {$yb - $tap_margin_y}]
+    set y2 [expr {$yb + $w + $tap_margin_y}]
+    tap_ring hvnsd hvnsc $x1 $y1 $x2 $y2
+    set over [expr {$ring + 0.62}]
+    rect nwell [expr {$x1 - $over}] [expr {$y1 - $over}] [expr {$x2 + $over}] [expr {$y2 + $over}]
+    rect metal1 [expr {$x1 - $ring}] [expr {$yb + 0.07}] [expr {[lindex $terminals 0] + 0.15}] [expr {$yb + $w - 0.07}]
+    return $terminals
+}
+
+# Outline of a PMOS unit: its n-well and 0.3 um to spare
+proc pmos_outline {l w} {
+    global tap_margin_x tap_margin_y ring
+    set edge [expr {$ring + 0.92}]
+    return [list [expr {$l + 0.68 + 2 * ($tap_margin_x + $edge)}] [expr {$w + 2 * ($tap_margin_y + $edge)}]]
+}
+
+# ROUTING
+# A stub is a vertical Metal2 from a terminal to its net's Metal3 track in the channel below
+# (row 0) or above (row 1) its array. Tracks reach Metal4 trunks to the right of the arrays.
+set stubs_down {}
+set stubs_up {}
+set tracks {}
+
+proc terminal {direction net x y} {
+    global stubs_down stubs_up
+    if {$direction eq "down"} {
+        lappend stubs_down [list $net $x $y]
+    } else {
+        lappend stubs_up [list $net $x $y]
+    }
+}
+
+proc channel_nets {stubs} {
+    set nets {}
+    foreach stub $stubs { lappend nets [lindex $stub 0] }
+    return [lsort -unique $nets]
+}
+
+proc channel_height {stubs} {
+    global track_pitch channel_margin
+    return [expr {2 * $channel_margin + ([llength [channel_nets $stubs]] - 1) * $track_pitch}]
+}
+
+# Draws the channel whose lowest track is at y0
+proc draw_channel {stubs y0} {
+    global track_pitch tracks
+    set index 0
+    foreach net [channel_nets $stubs] {
+        set y [expr {$y0 + $index * $track_pitch}]
+        set xmin 1e9
+        set xmax -1e9
+        set xs {}
+        foreach stub $stubs {
+            lassign $stub stub_net x ys
+            if {$stub_net ne $net} continue
+            if {$ys > $y} {
+                rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $ys
+            } else {
+                rect metal2 [expr {$x - 0.1}] $ys [expr {$x + 0.1}] [expr {$y + 0.15}]
+            }
+            via via2 $x $y
+            lappend xs $x
+            set xmin [expr {min($xmin, $x)}]
+            set xmax [expr {max($xmax, $x)}]
+        }
+        lappend tracks [list $net $y $xmin $xmax $xs]
+        incr index
+    }
+}
+
+# CENTROIDS
+proc report_centroids {name units} {
+    set xs {}; set ys {}
+    foreach unit $units { lappend xs [lindex $unit 1]; lappend ys [lindex $unit 2] }
+    set xc [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set yc [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    foreach device [lsort -unique [lmap unit $units {lindex $unit 0}]] {
+        set sx 0; set sy 0; set n 0
+        foreach unit $units {
+            if {[lindex $unit 0] ne $device} continue
+            set sx [expr {$sx + [lindex $unit 1]}]
+            set sy [expr {$sy + [lindex $unit 2]}]
+            incr n
+        }
+        puts [format "centroid %-12s %-6s dx = %.3f um  dy = %.3f um" $name $device \
+            [expr {$sx / $n - $xc}] [expr {$sy / $n - $yc}]]
+    }
+}
+
+# ARRAY DRAWING
+# Draws a matched array with its dummy ring from the bottom edge y0. Returns the top edge.
+proc draw_array {name type w l row0 y0} {
+    global pins gap_n_x gap_n_rows gap_n_dummy ring_margin_x ring_margin_y well_gap ring
+    global stubs_down stubs_up
+    set stubs_down {}
+    set stubs_up {}
+    set columns [expr {[llength $row0] + 2}]
+    set row1 [lreverse $row0]
+
+    if {$type eq "n"} {
+        set pitch_x [expr {$l + 0.68 + $gap_n_x}]
+        set x0 [expr {$ring_margin_x + $ring + 0.34 + $l / 2.0}]
+        set row_y [list 0 [expr {$w + $gap_n_dummy}] \
+            [expr {2 * $w + $gap_n_dummy + $gap_n_rows}] \
+            [expr {3 * $w + 2 * $gap_n_dummy + $gap_n_rows}]]
+        set body_bottom [expr {$ring + $ring_margin_y}]
+        set body_height [expr {4 * $w + 2 * $gap_n_dummy + $gap_n_rows + 2 * ($ring_margin_y + $ring)}]
+    } else {
+        lassign [pmos_outline $l $w] unit_width unit_height
+        set pitch_x [expr {$unit_width + $well_gap}]
+        set x0 [expr {$unit_width / 2.0}]
+        set pitch_y [expr {$unit_height + $well_gap}]
+        set offset [expr {$unit_height / 2.0 - $w / 2.0}]
+        set row_y [list 0 $pitch_y [expr {2 * $pitch_y}] [expr {3 * $pitch_y}]]
+        set body_bottom $offset
+        set body_height [expr {3 * $pitch_y + $unit_height}]
+    }
+    set width [expr {($columns - 1) * $pitch_x + 2 * $x0}]
+
+    set layout {}
+    for {set row 0} {$row < 4} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set cx [expr {$x0 + $column * $pitch_x}]
+            set dummy [expr {$row == 0 || $row == 3 || $column == 0 || $column == $columns - 1}]
+            set side [expr {$row < 2 ? "bottom" : "top"}]
+            set device ""
+            if {!$dummy} {
+                set device [lindex [expr {$row == 1 ? $row0 : $row1}] [expr {$column - 1}]]
+            }
+            lappend layout [list $row $column $cx $dummy $side $device]
+        }
+    }
+
+    # the channel below takes the lower active row's nets
+    set below {}
+    foreach device $row0 {
+        foreach net [lrange $pins($device) 0 2] { lappend below [list $net 0 0] }
+    }
+    set base [expr {$y0 + [channel_height $below] + 1.0}]
+
+    set units {}
+    foreach cell $layout {
+        lassign $cell row column cx dummy side device
+        set yb [expr {$base + $body_bottom + [lindex $row_y $row]}]
+        if {$type eq "n"} {
+            set terminals [mos n $cx $yb $w $l $side [expr {!$dummy}]]
+        } else {
+            set terminals [pmos_unit $cx $yb $w $l $side [expr {!$dummy}]]
+        }
+        if {$dummy} continue
+            lappend units [list $device $cx [expr {$yb + $w / 2.0}]]
+        lassign $terminals sx gx dx sdy gy
+        lassign $pins($device) drain gate source bulk
+        set direction [expr {$row == 1 ? "down" : "up"}]
+        terminal $direction $source $sx $sdy
+        terminal $direction $gate $gx $gy
+        terminal $direction $drain $dx $sdy
+    }
+
+    # dummy ring, tied by Metal1 plates
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+    set left [expr {$x0 - $l / 2.0 - 0.34}]
+    set right [expr {$x0 + ($columns - 1) * $pitch_x + $l / 2.0 + 0.34}]
+    set last [expr {$x0 + ($columns - 1) * $pitch_x}]
+    if {$type eq "n"} {
+        set y1 [expr {$base + $body_bottom - $ring_margin_y}]
+        set y2 [expr {$base + $body_bottom + [lindex $row_y 3] + $w + $ring_margin_y}]
+        set x1 [expr {$left - $ring_margin_x}]
+        set x2 [expr {$right + $ring_margin_x}]
+        tap_ring hvpsd hvpsc $x1 $y1 $x2 $y2
+        set low [expr {$base + $body_bottom + $w}]
+        set high [expr {$base + $body_bottom + [lindex $row_y 3]}]
+        rect metal1 $x1 $y1 $x2 $low
+        rect metal1 $x1 $high $x2 $y2
+        rect metal1 $x1 $y1 [expr {$left + $l + 0.68}] $y2
+        rect metal1 [expr {$right - $l - 0.68}] $y1 $x2 $y2
+        set tie_y [expr {$y2 + $ring / 2}]
+    } else {
+        set half_w [expr {$unit_width / 2.0 - 0.92}]
+        set bottom [expr {$base + $body_bottom - $offset + 0.92}]
+        set top [expr {$base + $body_bottom + [lindex $row_y 3] + $unit_height - $offset - 0.92}]
+        set low [expr {$bottom + $unit_height - 1.84}]
+        set high [expr {$top - $unit_height + 1.84}]
+        set x1 [expr {$x0 - $half_w}]
+        set x2 [expr {$last + $half_w}]
+        rect metal1 $x1 $bottom $x2 $low
+        rect metal1 $x1 $high $x2 $top
+        rect metal1 $x1 $bottom [expr {$x0 + $half_w}] $top
+        rect metal1 [expr {$last - $half_w}] $bottom $x2 $top
+        set tie_y [expr {$top - 0.15}]
+    }
+    via via1 $x0 $tie_y
+    terminal up $rail $x0 $tie_y
+
+    # channels
+    draw_channel $stubs_down [expr {$y0 + 1.0}]
+    set body_top [expr {$base + $body_height}]
+    draw_channel $stubs_up [expr {$body_top + 1.0}]
+    report_centroids $name $units
+    return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
+}
+
+# Single row of unmatched devices, stubs up. Returns the top edge and the width.
+proc draw_row {type devices y0} {
+    global pins gap_n_x ring_margin_x ring_margin_y well_gap ring
+    global stubs_down stubs_up
+    set stubs_up {}
+    set wmax 0
+    foreach device $devices { set wmax [expr {max($wmax, [lindex $device 1])}] }
+    if {$type eq "n"} {
+        set yb [expr {$y0 + $ring + $ring_margin_y}]
+        set x [expr {$ring + $ring_margin_x}]
+        set body_top [expr {$yb + $wmax + $ring_margin_y + $ring}]
+    } else {
+        lassign [pmos_outline 1 $wmax] unused unit_height
+        set yb [expr {$y0 + $unit_height / 2.0 - $wmax / 2.0}]
+        set x 0
+        set body_top [expr {$y0 + $unit_height}]
+    }
+    foreach device $devices {
+        lassign $device name w l
+        if {$type eq "n"} {
+            set cx [expr {$x + 0.34 + $l / 2.0}]
+            set terminals [mos n $cx $yb $w $l top 1]
+            set x [expr {$cx + $l / 2.0 + 0.34 + $gap_n_x}]
+        } else {
+            lassign [pmos_outline $l $w] unit_width unused
+            set cx [expr {$x + $unit_width / 2.0}]
+            set terminals [pmos_unit $cx $yb $w $l top 1]
+            set x [expr {$x + $unit_width + $well_gap}]
+        }
+        lassign $terminals sx gx dx sdy gy
+        lassign $pins($name) drain gate source bulk
+        terminal up $source $sx $sdy
+        terminal up $gate $gx $gy
+        terminal up $drain $dx $sdy
+    }
+    if {$type eq "n"} {
+        set right [expr {$x - $gap_n_x + $ring_margin_x}]
+        tap_ring hvpsd hvpsc $ring [expr {$y0 + $ring}] $right [expr {$body_top - $ring}]
+        set tie [expr {$ring / 2}]
+        via via1 $tie [expr {$body_top - $tie}]
+        terminal up vss $tie [expr {$body_top - $tie}]
+        set width [expr {$right + $ring}]
+    } else {
+        set width [expr {$x - $well_gap}]
+    }
+    draw_channel $stubs_up [expr {$body_top + 1.0}]
+    return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
+}
+
+# TOP CELL
+cellname rename (UNNAMED) $cell
+load $cell
+box values 0 0 0 0
+
+set y [expr {-$array_gap}]
+set width 0
+foreach block $floorplan {
+    if {[lindex $block 0] eq "array"} {
+        lassign $block kind name type w l row0
+        lassign [draw_array $name $type $w $l $row0 [expr {$y + $array_gap}]] y block_width
+    } else {
+        lassign $block kind type devices
+        lassign [draw_row $type $devices [expr {$y + $array_gap}]] y block_width
+    }
+    set width [expr {max($width, $block_width)}]
+}
+
+# TRUNKS
+# One Metal4 trunk a net, for nets in more than one channel and for every port. Each trunk runs
+# over the arrays near the median of its net's stubs, which keeps the Metal3 tracks short.
+set trunks {}
+foreach net [lsort -unique [lmap track $tracks {lindex $track 0}]] {
+    set xs {}
+    set ys {}
+    foreach track $tracks {
+        if {[lindex $track 0] ne $net} continue
+        lappend ys [lindex $track 1]
+        lappend xs {*}[lindex $track 4]
+    }
+    if {[llength $ys] < 2 && !($net in $ports)} {
+        lappend trunks [list $net "" $ys]
+        continue
+    }
+    set xs [lsort -real $xs]
+    lappend trunks [list $net [lindex $xs [expr {[llength $xs] / 2}]] $ys]
+}
+
+# spread the trunks to their pitch, in the order of their wished positions
+set placed {}
+set previous -1e9
+foreach trunk [lsort -real -index 1 [lmap trunk $trunks {expr {[lindex $trunk 1] eq "" ? [continue] : $trunk}}]] {
+    lassign $trunk net x ys
+    set x [expr {max($x, $previous + $trunk_pitch)}]
+    set x [expr {round($x * 100) / 100.0}]
+    lappend placed [list $net $x $ys]
+    set previous $x
+}
+
+foreach trunk $trunks {
+    lassign $trunk net x ys
+    if {$x ne ""} continue
+    foreach track $tracks {
+        lassign $track track_net ty xmin xmax
+        if {$track_net eq $net} {
+            rect metal3 [expr {$xmin - 0.15}] [expr {$ty - 0.15}] [expr {$xmax + 0.15}] [expr {$ty + 0.15}]
+        }
+    }
+}
+foreach trunk $placed {
+    lassign $trunk net trunk_x ys
+    foreach track $tracks {
+        lassign $track track_net ty xmin xmax
+        if {$track_net ne $net} continue
+        set x1 [expr {min($xmin, $trunk_x) - 0.15}]
+        set x2 [expr {max($xmax, $trunk_x, $x1 + 0.5) + 0.15}]
+        rect metal3 $x1 [expr {$ty - 0.15}] $x2 [expr {$ty + 0.15}]
+        via via3 $trunk_x $ty
+    }
+    set is_port [expr {$net in $ports}]
+    set ytop [expr {[tcl::mathfunc::max {*}$ys] + ($is_port ? 1.5 : 0.15)}]
+    rect metal4 [expr {$trunk_x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$trunk_x + 0.15}] $ytop
+    if {$is_port} {
+        box values [expr {$trunk_x - 0.15}] [expr {$ytop - 1.0}] [expr {$trunk_x + 0.15}] $ytop
+        label $net c metal4
+        port make [expr {[lsearch $ports $net] + 1}]
+    }
+}
+
+# OUTPUT
+select top cell
+puts "$cell: [box values] um"
+file mkdir build/layout
+gds write build/layout/$cell.gds
+if {[info exists env(LAYOUT_DRC)]} {
+    drc check
+    drc catchup
+    puts "magic drc: [drc list count total] errors"
+    foreach {rule places} [drc listall why] { puts "  [llength $places] $rule [lrange $places 0 1]" }
+}
+quit -noprompt
