@@ -1,6 +1,6 @@
 tia loop gain with the core, chopper and filter loads
-*@loop pm_diff_deg xdut dm outp:XRF1.1,XCF1.2,XRS1.1,XCS1.1 outn:XRF2.1,XCF2.2,XRS2.1,XCS2.1 ugb=ugb_mhz
-*@loop pm_cm_deg xdut cm outp:XRF1.1,XCF1.2,XRS1.1,XCS1.1 outn:XRF2.1,XCF2.2,XRS2.1,XCS2.1 dc=cm_gain_db
+*@loop pm_diff_deg xdut dm outp:rppd~*,cap_cmim~inn,cap_cmim~cm outn:rppd~*,cap_cmim~inp,cap_cmim~cm ugb=ugb_mhz
+*@loop pm_cm_deg xdut cm outp:rppd~*,cap_cmim~inn,cap_cmim~cm outn:rppd~*,cap_cmim~inp,cap_cmim~cm dc=cm_gain_db
 
 .option method=gear reltol=1e-4
 

@@ -4,6 +4,9 @@ A fixture deck instantiates the cells with their real loads and names each loop 
     *@loop FIGURE INSTANCE MODE NET:DEV.POS[,DEV.POS...] [NET:DEV.POS...] [ugb=FIGURE] [dc=FIGURE]
 MODE is single (one net), dm or cm (a net pair, positive side first). The listed device
 terminals are the loop's input side; they move to a new net, the rest of NET drives it.
+A term MODEL~OTHER instead of DEV.POS takes every subcircuit device of that model with a terminal
+on NET and another on OTHER (* for any net), so that an extracted cell, whose devices have lost
+their schematic names, breaks at the same place.
 ugb prints the highest unity crossing in MHz, dc the loop gain at the lowest swept frequency in dB.
 """
 
@@ -74,6 +77,27 @@ def node_count(tokens):
     return {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "m": 4, "q": 3, "g": 4, "e": 4}.get(kind, 2)
 
 
+def matching_devices(lines, selector, net):
+    """(index, tokens) of the subcircuit devices that a MODEL~OTHER term selects on net."""
+    model, _, other = selector.partition("~")
+    found = []
+    for index, line in enumerate(lines[1:-1], start=1):
+        tokens = line.split()
+        if not tokens or tokens[0][0].lower() != "x":
+            continue
+        nodes = tokens[1:node_count(tokens) + 1]
+        name = [t for t in tokens if "=" not in t][-1]
+        if name.lower() != model.lower() or net not in nodes:
+            continue
+        rest = list(nodes)
+        rest.remove(net)
+        if other == "*" or other in rest:
+            found.append((index, tokens))
+    if not found:
+        raise ValueError(f"no {model} device between {net} and {other}")
+    return found
+
+
 def broken_copy(body, cell, splits):
     """splits: list of (net, [(device, position)]) -> text of CELL_lg with two ports per split."""
     header = body[0].split()
@@ -89,6 +113,11 @@ def broken_copy(body, cell, splits):
     for number, (net, terminals) in enumerate(splits, start=1):
         load = f"lg_load{number}"
         for device, position in terminals:
+            if position is None:
+                for index, tokens in matching_devices(new_lines, device, net):
+                    tokens[tokens.index(net, 1)] = load
+                    new_lines[index] = " ".join(tokens)
+                continue
             index = devices.get(device.lower())
             if index is None:
                 raise ValueError(f"{cell} has no device {device}")
@@ -124,6 +153,9 @@ def parse_directive(text):
         net, _, terms = field.partition(":")
         terminals = []
         for term in terms.split(","):
+            if "~" in term:
+                terminals.append((term, None))
+                continue
             device, _, position = term.rpartition(".")
             terminals.append((device, int(position)))
         splits.append((net, terminals))

@@ -64,3 +64,24 @@ def test_break_on_a_missing_device_fails(tmp_path):
     header.write_text("* no models\n")
     with pytest.raises(ValueError):
         loopgain.measure(fixture, header, f"{CASES}/loop_cell.spice", tmp_path)
+
+
+def test_break_by_model_and_far_net():
+    body = [".subckt amp out in vss",
+            "x1 out a vss rppd w=0.5e-6 l=24.34e-6",
+            "x2 in out cap_cmim w=8.9e-6 l=8.9e-6",
+            "x3 miller out cap_cmim w=11.5e-6 l=11.5e-6",
+            "x4 out in vss vss sg13_hv_nmos w=1u l=2u",
+            ".ends"]
+    splits = [("out", [("rppd~*", None), ("cap_cmim~in", None)])]
+    copy = loopgain.broken_copy(body, "amp", splits).splitlines()
+    assert copy[1].split()[1] == "lg_load1"
+    assert copy[2].split()[2] == "lg_load1"
+    assert copy[3].split()[2] == "out"
+    assert copy[4].split()[1] == "out"
+
+
+def test_break_by_model_with_no_match_fails():
+    body = [".subckt amp out in vss", "x1 out in vss vss sg13_hv_nmos w=1u l=2u", ".ends"]
+    with pytest.raises(ValueError):
+        loopgain.broken_copy(body, "amp", [("out", [("rppd~*", None)])])

@@ -48,54 +48,6 @@ C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=cmtail}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vdd}
 T {CMFB tail 1 uA, half of it into the diodes when balanced} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l25 lab=tail}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=inn}
-C {lab_pin.sym} 20 290 0 1 {name=l27 lab=dp}
-C {lab_pin.sym} 20 260 0 1 {name=l28 lab=tail}
-T {input pair, W/L=1 holds it in moderate inversion (gm/Id near 8 /V), which raises the slew for a given UGB over a wide pair} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 260 0 0 {name=M2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 230 0 1 {name=l29 lab=tail}
-C {lab_pin.sym} 300 260 0 0 {name=l30 lab=inp}
-C {lab_pin.sym} 340 290 0 1 {name=l31 lab=dn}
-C {lab_pin.sym} 340 260 0 1 {name=l32 lab=tail}
-T {input pair, as M1} 360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 260 0 0 {name=MD1 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 230 0 1 {name=l33 lab=dp}
-C {lab_pin.sym} 620 260 0 0 {name=l34 lab=dp}
-C {lab_pin.sym} 660 290 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 660 260 0 1 {name=l36 lab=vss}
-T {diode load, 0.75 uA of pair plus 0.25 uA of CMFB} 680 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 260 0 0 {name=MD2 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 230 0 1 {name=l37 lab=dn}
-C {lab_pin.sym} 940 260 0 0 {name=l38 lab=dn}
-C {lab_pin.sym} 980 290 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 980 260 0 1 {name=l40 lab=vss}
-T {diode load, as MD1} 1000 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 260 0 0 {name=MN1A l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 230 0 1 {name=l41 lab=firstp}
-C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=dp}
-C {lab_pin.sym} 1300 290 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1300 260 0 1 {name=l44 lab=vss}
-T {mirror unit 1 of B = 2, drain at one Vgs of M5 as the diode is} 1320 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 260 0 0 {name=MN1B l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 230 0 1 {name=l45 lab=firstp}
-C {lab_pin.sym} 1580 260 0 0 {name=l46 lab=dp}
-C {lab_pin.sym} 1620 290 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1620 260 0 1 {name=l48 lab=vss}
-T {mirror unit 2 of 2. B = 2 doubles the pair's gm into firstp for 1 uA, so Cc stays well above the node's own capacitance. B = 3 would pass the 14 uA budget} 1640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 260 0 0 {name=MN2A l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 230 0 1 {name=l49 lab=firstn}
-C {lab_pin.sym} 1900 260 0 0 {name=l50 lab=dn}
-C {lab_pin.sym} 1940 290 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1940 260 0 1 {name=l52 lab=vss}
-T {mirror unit 1 of 2} 1960 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 260 0 0 {name=MN2B l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 230 0 1 {name=l53 lab=firstn}
-C {lab_pin.sym} 2220 260 0 0 {name=l54 lab=dn}
-C {lab_pin.sym} 2260 290 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 2260 260 0 1 {name=l56 lab=vss}
-T {mirror unit 2 of 2} 2280 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2560 260 0 0 {name=MP1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 230 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2540 260 0 0 {name=l58 lab=pbias}
@@ -152,14 +104,14 @@ C {lab_pin.sym} 2220 520 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 2260 550 0 1 {name=l91 lab=pushn}
 C {lab_pin.sym} 2260 520 0 1 {name=l92 lab=vdd}
 T {triode, as MAB1} 2280 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2560 520 0 0 {name=RZ1 w=0.5e-6 l=330e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 520 0 0 {name=RZ1 w=0.5e-6 l=340.76e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2560 490 0 1 {name=l93 lab=millerp}
 C {lab_pin.sym} 2560 550 0 1 {name=l94 lab=firstp}
-T {168 kOhm nulling, about five times 1/gm of M5, puts the zero near 6 MHz in the left half plane} 2600 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2880 520 0 0 {name=RZ2 w=0.5e-6 l=330e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {175 kOhm nulling, 14 Rf units drawn in series, about five times 1/gm of M5, puts the zero near 6 MHz in the left half plane} 2600 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2880 520 0 0 {name=RZ2 w=0.5e-6 l=340.76e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2880 490 0 1 {name=l95 lab=millern}
 C {lab_pin.sym} 2880 550 0 1 {name=l96 lab=firstn}
-T {168 kOhm nulling, as RZ1} 2920 560 0 0 0.2 0.2 {}
+T {175 kOhm nulling, as RZ1} 2920 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 520 0 0 {name=CC1 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 490 0 1 {name=l97 lab=millerp}
 C {lab_pin.sym} 3200 550 0 1 {name=l98 lab=outp}
@@ -168,14 +120,6 @@ C {sg13g2_pr/cap_cmim.sym} 3520 520 0 0 {name=CC2 model=cap_cmim w=11.5e-6 l=11.
 C {lab_pin.sym} 3520 490 0 1 {name=l99 lab=millern}
 C {lab_pin.sym} 3520 550 0 1 {name=l100 lab=outn}
 T {Miller 0.20 pF} 3560 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RF1 w=0.5e-6 l=1304e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 750 0 1 {name=l101 lab=outp}
-C {lab_pin.sym} 0 810 0 1 {name=l102 lab=inn}
-T {Rf 0.66 MOhm centres code 16 on 400 /V at tt with the drawn core, 0.5 um wide for about 60 fF an end} 40 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 780 0 0 {name=RF2 w=0.5e-6 l=1304e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 750 0 1 {name=l103 lab=outn}
-C {lab_pin.sym} 320 810 0 1 {name=l104 lab=inp}
-T {Rf 0.66 MOhm} 360 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 780 0 0 {name=CF1 model=cap_cmim w=8.9e-6 l=8.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 750 0 1 {name=l105 lab=inn}
 C {lab_pin.sym} 640 810 0 1 {name=l106 lab=outp}
@@ -187,7 +131,7 @@ T {Cf 0.12 pF} 1000 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RS1 w=0.5e-6 l=3937e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1010 0 1 {name=l109 lab=outp}
 C {lab_pin.sym} 0 1070 0 1 {name=l110 lab=cm}
-T {2 MOhm CM sense, linear at any swing and 0.55 uA of load at 1.1 V} 40 1080 0 0 0.2 0.2 {}
+T {2 MOhm CM sense, linear at any swing and 0.55 uA of load at 1.1 V, drawn as 40 segments of 98.43 um} 40 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 1040 0 0 {name=RS2 w=0.5e-6 l=3937e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 1010 0 1 {name=l111 lab=outn}
 C {lab_pin.sym} 320 1070 0 1 {name=l112 lab=cm}
@@ -233,7 +177,7 @@ T {dummy diode holds the reference drains at the MD1 level} 2600 1080 0 0 0.2 0.
 C {sg13g2_pr/rppd.sym} 2880 1040 0 0 {name=RV w=0.5e-6 l=1969e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2880 1010 0 1 {name=l137 lab=vref}
 C {lab_pin.sym} 2880 1070 0 1 {name=l138 lab=vrefq}
-T {1 MOhm and CV, 160 kHz low-pass, so the sense pair's common source does not kick the vref pin at each chopping edge} 2920 1080 0 0 0.2 0.2 {}
+T {1 MOhm and CV, 160 kHz low-pass, so the sense pair's common source does not kick the vref pin at each chopping edge, drawn as 20 segments of 98.43 um} 2920 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 1040 0 0 {name=CV model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 1010 0 1 {name=l139 lab=vrefq}
 C {lab_pin.sym} 3200 1070 0 1 {name=l140 lab=vss}
@@ -310,3 +254,419 @@ C {capa.sym} 5440 1300 0 0 {name=CW18 m=1 value=3f footprint=1206 device="cerami
 C {lab_pin.sym} 5440 1270 0 1 {name=l175 lab=vrefq}
 C {lab_pin.sym} 5440 1330 0 1 {name=l176 lab=vss}
 T {wire load estimate} 5480 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=M1_1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l_M1_1_d lab=tail}
+C {lab_pin.sym} -20 1600 0 0 {name=l_M1_1_g lab=inn}
+C {lab_pin.sym} 20 1630 0 1 {name=l_M1_1_s lab=dp}
+C {lab_pin.sym} 20 1600 0 1 {name=l_M1_1_b lab=tail}
+T {input pair, two 1/2 units a side in common centroid with M2; W/L=1 holds the pair in moderate inversion (gm/Id near 8 /V), which raises the slew for a given UGB over a wide pair} 40 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 1600 0 0 {name=M1_2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1570 0 1 {name=l_M1_2_d lab=tail}
+C {lab_pin.sym} 300 1600 0 0 {name=l_M1_2_g lab=inn}
+C {lab_pin.sym} 340 1630 0 1 {name=l_M1_2_s lab=dp}
+C {lab_pin.sym} 340 1600 0 1 {name=l_M1_2_b lab=tail}
+T {unit 2 of 2} 360 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 1600 0 0 {name=M2_1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1570 0 1 {name=l_M2_1_d lab=tail}
+C {lab_pin.sym} 620 1600 0 0 {name=l_M2_1_g lab=inp}
+C {lab_pin.sym} 660 1630 0 1 {name=l_M2_1_s lab=dn}
+C {lab_pin.sym} 660 1600 0 1 {name=l_M2_1_b lab=tail}
+T {input pair, as M1} 680 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1600 0 0 {name=M2_2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1570 0 1 {name=l_M2_2_d lab=tail}
+C {lab_pin.sym} 940 1600 0 0 {name=l_M2_2_g lab=inp}
+C {lab_pin.sym} 980 1630 0 1 {name=l_M2_2_s lab=dn}
+C {lab_pin.sym} 980 1600 0 1 {name=l_M2_2_b lab=tail}
+T {unit 2 of 2} 1000 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1600 0 0 {name=MD1_1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1570 0 1 {name=l_MD1_1_d lab=dp}
+C {lab_pin.sym} 1260 1600 0 0 {name=l_MD1_1_g lab=dp}
+C {lab_pin.sym} 1300 1630 0 1 {name=l_MD1_1_s lab=vss}
+C {lab_pin.sym} 1300 1600 0 1 {name=l_MD1_1_b lab=vss}
+T {diode load, two 0.5/2 units in common centroid with MD2, 0.75 uA of pair plus 0.25 uA of CMFB} 1320 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1600 0 0 {name=MD1_2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1570 0 1 {name=l_MD1_2_d lab=dp}
+C {lab_pin.sym} 1580 1600 0 0 {name=l_MD1_2_g lab=dp}
+C {lab_pin.sym} 1620 1630 0 1 {name=l_MD1_2_s lab=vss}
+C {lab_pin.sym} 1620 1600 0 1 {name=l_MD1_2_b lab=vss}
+T {unit 2 of 2} 1640 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1600 0 0 {name=MD2_1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1570 0 1 {name=l_MD2_1_d lab=dn}
+C {lab_pin.sym} 1900 1600 0 0 {name=l_MD2_1_g lab=dn}
+C {lab_pin.sym} 1940 1630 0 1 {name=l_MD2_1_s lab=vss}
+C {lab_pin.sym} 1940 1600 0 1 {name=l_MD2_1_b lab=vss}
+T {diode load, as MD1} 1960 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1600 0 0 {name=MD2_2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 1570 0 1 {name=l_MD2_2_d lab=dn}
+C {lab_pin.sym} 2220 1600 0 0 {name=l_MD2_2_g lab=dn}
+C {lab_pin.sym} 2260 1630 0 1 {name=l_MD2_2_s lab=vss}
+C {lab_pin.sym} 2260 1600 0 1 {name=l_MD2_2_b lab=vss}
+T {unit 2 of 2} 2280 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 1600 0 0 {name=MN1A_1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 1570 0 1 {name=l_MN1A_1_d lab=firstp}
+C {lab_pin.sym} 2540 1600 0 0 {name=l_MN1A_1_g lab=dp}
+C {lab_pin.sym} 2580 1630 0 1 {name=l_MN1A_1_s lab=vss}
+C {lab_pin.sym} 2580 1600 0 1 {name=l_MN1A_1_b lab=vss}
+T {mirror, four diode units for B = 2, drain at one Vgs of M5 as the diode is; B = 2 doubles the pair's gm into the first-stage node for 1 uA, so Cc stays well above the node's own capacitance, and B = 3 would pass the 14 uA budget} 2600 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 1600 0 0 {name=MN1A_2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 1570 0 1 {name=l_MN1A_2_d lab=firstp}
+C {lab_pin.sym} 2860 1600 0 0 {name=l_MN1A_2_g lab=dp}
+C {lab_pin.sym} 2900 1630 0 1 {name=l_MN1A_2_s lab=vss}
+C {lab_pin.sym} 2900 1600 0 1 {name=l_MN1A_2_b lab=vss}
+T {unit 2 of 2} 2920 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1600 0 0 {name=MN1B_1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1570 0 1 {name=l_MN1B_1_d lab=firstp}
+C {lab_pin.sym} 3180 1600 0 0 {name=l_MN1B_1_g lab=dp}
+C {lab_pin.sym} 3220 1630 0 1 {name=l_MN1B_1_s lab=vss}
+C {lab_pin.sym} 3220 1600 0 1 {name=l_MN1B_1_b lab=vss}
+T {mirror unit} 3240 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3520 1600 0 0 {name=MN1B_2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3540 1570 0 1 {name=l_MN1B_2_d lab=firstp}
+C {lab_pin.sym} 3500 1600 0 0 {name=l_MN1B_2_g lab=dp}
+C {lab_pin.sym} 3540 1630 0 1 {name=l_MN1B_2_s lab=vss}
+C {lab_pin.sym} 3540 1600 0 1 {name=l_MN1B_2_b lab=vss}
+T {unit 2 of 2} 3560 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 1600 0 0 {name=MN2A_1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3860 1570 0 1 {name=l_MN2A_1_d lab=firstn}
+C {lab_pin.sym} 3820 1600 0 0 {name=l_MN2A_1_g lab=dn}
+C {lab_pin.sym} 3860 1630 0 1 {name=l_MN2A_1_s lab=vss}
+C {lab_pin.sym} 3860 1600 0 1 {name=l_MN2A_1_b lab=vss}
+T {mirror, as MN1A, into firstn} 3880 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4160 1600 0 0 {name=MN2A_2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4180 1570 0 1 {name=l_MN2A_2_d lab=firstn}
+C {lab_pin.sym} 4140 1600 0 0 {name=l_MN2A_2_g lab=dn}
+C {lab_pin.sym} 4180 1630 0 1 {name=l_MN2A_2_s lab=vss}
+C {lab_pin.sym} 4180 1600 0 1 {name=l_MN2A_2_b lab=vss}
+T {unit 2 of 2} 4200 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4480 1600 0 0 {name=MN2B_1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4500 1570 0 1 {name=l_MN2B_1_d lab=firstn}
+C {lab_pin.sym} 4460 1600 0 0 {name=l_MN2B_1_g lab=dn}
+C {lab_pin.sym} 4500 1630 0 1 {name=l_MN2B_1_s lab=vss}
+C {lab_pin.sym} 4500 1600 0 1 {name=l_MN2B_1_b lab=vss}
+T {mirror unit} 4520 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 1600 0 0 {name=MN2B_2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 1570 0 1 {name=l_MN2B_2_d lab=firstn}
+C {lab_pin.sym} 4780 1600 0 0 {name=l_MN2B_2_g lab=dn}
+C {lab_pin.sym} 4820 1630 0 1 {name=l_MN2B_2_s lab=vss}
+C {lab_pin.sym} 4820 1600 0 1 {name=l_MN2B_2_b lab=vss}
+T {unit 2 of 2} 4840 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RF1_1 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1870 0 1 {name=l_RF1_1_a lab=outp}
+C {lab_pin.sym} 0 1930 0 1 {name=l_RF1_1_b lab=rf1_1}
+T {Rf, 53 units in series, 0.66 MOhm, centres code 16 on 400 /V at tt with the drawn core; the unit of every gain resistor is rppd 0.5/24.34 um, about 12.65 kOhm, so Rf Rb / (Rx Ry) is a ratio of counts (53 x 30 / 5 / 5)} 40 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 160 1900 0 0 {name=RF1_2 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 1870 0 1 {name=l_RF1_2_a lab=rf1_1}
+C {lab_pin.sym} 160 1930 0 1 {name=l_RF1_2_b lab=rf1_2}
+C {sg13g2_pr/rppd.sym} 320 1900 0 0 {name=RF1_3 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 1870 0 1 {name=l_RF1_3_a lab=rf1_2}
+C {lab_pin.sym} 320 1930 0 1 {name=l_RF1_3_b lab=rf1_3}
+C {sg13g2_pr/rppd.sym} 480 1900 0 0 {name=RF1_4 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 1870 0 1 {name=l_RF1_4_a lab=rf1_3}
+C {lab_pin.sym} 480 1930 0 1 {name=l_RF1_4_b lab=rf1_4}
+C {sg13g2_pr/rppd.sym} 640 1900 0 0 {name=RF1_5 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1870 0 1 {name=l_RF1_5_a lab=rf1_4}
+C {lab_pin.sym} 640 1930 0 1 {name=l_RF1_5_b lab=rf1_5}
+C {sg13g2_pr/rppd.sym} 800 1900 0 0 {name=RF1_6 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1870 0 1 {name=l_RF1_6_a lab=rf1_5}
+C {lab_pin.sym} 800 1930 0 1 {name=l_RF1_6_b lab=rf1_6}
+C {sg13g2_pr/rppd.sym} 960 1900 0 0 {name=RF1_7 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 1870 0 1 {name=l_RF1_7_a lab=rf1_6}
+C {lab_pin.sym} 960 1930 0 1 {name=l_RF1_7_b lab=rf1_7}
+C {sg13g2_pr/rppd.sym} 1120 1900 0 0 {name=RF1_8 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1120 1870 0 1 {name=l_RF1_8_a lab=rf1_7}
+C {lab_pin.sym} 1120 1930 0 1 {name=l_RF1_8_b lab=rf1_8}
+C {sg13g2_pr/rppd.sym} 1280 1900 0 0 {name=RF1_9 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 1870 0 1 {name=l_RF1_9_a lab=rf1_8}
+C {lab_pin.sym} 1280 1930 0 1 {name=l_RF1_9_b lab=rf1_9}
+C {sg13g2_pr/rppd.sym} 1440 1900 0 0 {name=RF1_10 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 1870 0 1 {name=l_RF1_10_a lab=rf1_9}
+C {lab_pin.sym} 1440 1930 0 1 {name=l_RF1_10_b lab=rf1_10}
+C {sg13g2_pr/rppd.sym} 1600 1900 0 0 {name=RF1_11 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1870 0 1 {name=l_RF1_11_a lab=rf1_10}
+C {lab_pin.sym} 1600 1930 0 1 {name=l_RF1_11_b lab=rf1_11}
+C {sg13g2_pr/rppd.sym} 1760 1900 0 0 {name=RF1_12 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 1870 0 1 {name=l_RF1_12_a lab=rf1_11}
+C {lab_pin.sym} 1760 1930 0 1 {name=l_RF1_12_b lab=rf1_12}
+C {sg13g2_pr/rppd.sym} 1920 1900 0 0 {name=RF1_13 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 1870 0 1 {name=l_RF1_13_a lab=rf1_12}
+C {lab_pin.sym} 1920 1930 0 1 {name=l_RF1_13_b lab=rf1_13}
+C {sg13g2_pr/rppd.sym} 2080 1900 0 0 {name=RF1_14 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2080 1870 0 1 {name=l_RF1_14_a lab=rf1_13}
+C {lab_pin.sym} 2080 1930 0 1 {name=l_RF1_14_b lab=rf1_14}
+C {sg13g2_pr/rppd.sym} 2240 1900 0 0 {name=RF1_15 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 1870 0 1 {name=l_RF1_15_a lab=rf1_14}
+C {lab_pin.sym} 2240 1930 0 1 {name=l_RF1_15_b lab=rf1_15}
+C {sg13g2_pr/rppd.sym} 2400 1900 0 0 {name=RF1_16 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1870 0 1 {name=l_RF1_16_a lab=rf1_15}
+C {lab_pin.sym} 2400 1930 0 1 {name=l_RF1_16_b lab=rf1_16}
+C {sg13g2_pr/rppd.sym} 2560 1900 0 0 {name=RF1_17 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2560 1870 0 1 {name=l_RF1_17_a lab=rf1_16}
+C {lab_pin.sym} 2560 1930 0 1 {name=l_RF1_17_b lab=rf1_17}
+C {sg13g2_pr/rppd.sym} 2720 1900 0 0 {name=RF1_18 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2720 1870 0 1 {name=l_RF1_18_a lab=rf1_17}
+C {lab_pin.sym} 2720 1930 0 1 {name=l_RF1_18_b lab=rf1_18}
+C {sg13g2_pr/rppd.sym} 2880 1900 0 0 {name=RF1_19 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2880 1870 0 1 {name=l_RF1_19_a lab=rf1_18}
+C {lab_pin.sym} 2880 1930 0 1 {name=l_RF1_19_b lab=rf1_19}
+C {sg13g2_pr/rppd.sym} 3040 1900 0 0 {name=RF1_20 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3040 1870 0 1 {name=l_RF1_20_a lab=rf1_19}
+C {lab_pin.sym} 3040 1930 0 1 {name=l_RF1_20_b lab=rf1_20}
+C {sg13g2_pr/rppd.sym} 3200 1900 0 0 {name=RF1_21 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 1870 0 1 {name=l_RF1_21_a lab=rf1_20}
+C {lab_pin.sym} 3200 1930 0 1 {name=l_RF1_21_b lab=rf1_21}
+C {sg13g2_pr/rppd.sym} 3360 1900 0 0 {name=RF1_22 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3360 1870 0 1 {name=l_RF1_22_a lab=rf1_21}
+C {lab_pin.sym} 3360 1930 0 1 {name=l_RF1_22_b lab=rf1_22}
+C {sg13g2_pr/rppd.sym} 3520 1900 0 0 {name=RF1_23 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3520 1870 0 1 {name=l_RF1_23_a lab=rf1_22}
+C {lab_pin.sym} 3520 1930 0 1 {name=l_RF1_23_b lab=rf1_23}
+C {sg13g2_pr/rppd.sym} 3680 1900 0 0 {name=RF1_24 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3680 1870 0 1 {name=l_RF1_24_a lab=rf1_23}
+C {lab_pin.sym} 3680 1930 0 1 {name=l_RF1_24_b lab=rf1_24}
+C {sg13g2_pr/rppd.sym} 3840 1900 0 0 {name=RF1_25 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3840 1870 0 1 {name=l_RF1_25_a lab=rf1_24}
+C {lab_pin.sym} 3840 1930 0 1 {name=l_RF1_25_b lab=rf1_25}
+C {sg13g2_pr/rppd.sym} 4000 1900 0 0 {name=RF1_26 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 1870 0 1 {name=l_RF1_26_a lab=rf1_25}
+C {lab_pin.sym} 4000 1930 0 1 {name=l_RF1_26_b lab=rf1_26}
+C {sg13g2_pr/rppd.sym} 4160 1900 0 0 {name=RF1_27 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4160 1870 0 1 {name=l_RF1_27_a lab=rf1_26}
+C {lab_pin.sym} 4160 1930 0 1 {name=l_RF1_27_b lab=rf1_27}
+C {sg13g2_pr/rppd.sym} 4320 1900 0 0 {name=RF1_28 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4320 1870 0 1 {name=l_RF1_28_a lab=rf1_27}
+C {lab_pin.sym} 4320 1930 0 1 {name=l_RF1_28_b lab=rf1_28}
+C {sg13g2_pr/rppd.sym} 4480 1900 0 0 {name=RF1_29 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4480 1870 0 1 {name=l_RF1_29_a lab=rf1_28}
+C {lab_pin.sym} 4480 1930 0 1 {name=l_RF1_29_b lab=rf1_29}
+C {sg13g2_pr/rppd.sym} 4640 1900 0 0 {name=RF1_30 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4640 1870 0 1 {name=l_RF1_30_a lab=rf1_29}
+C {lab_pin.sym} 4640 1930 0 1 {name=l_RF1_30_b lab=rf1_30}
+C {sg13g2_pr/rppd.sym} 4800 1900 0 0 {name=RF1_31 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 1870 0 1 {name=l_RF1_31_a lab=rf1_30}
+C {lab_pin.sym} 4800 1930 0 1 {name=l_RF1_31_b lab=rf1_31}
+C {sg13g2_pr/rppd.sym} 4960 1900 0 0 {name=RF1_32 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4960 1870 0 1 {name=l_RF1_32_a lab=rf1_31}
+C {lab_pin.sym} 4960 1930 0 1 {name=l_RF1_32_b lab=rf1_32}
+C {sg13g2_pr/rppd.sym} 5120 1900 0 0 {name=RF1_33 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5120 1870 0 1 {name=l_RF1_33_a lab=rf1_32}
+C {lab_pin.sym} 5120 1930 0 1 {name=l_RF1_33_b lab=rf1_33}
+C {sg13g2_pr/rppd.sym} 5280 1900 0 0 {name=RF1_34 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5280 1870 0 1 {name=l_RF1_34_a lab=rf1_33}
+C {lab_pin.sym} 5280 1930 0 1 {name=l_RF1_34_b lab=rf1_34}
+C {sg13g2_pr/rppd.sym} 5440 1900 0 0 {name=RF1_35 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5440 1870 0 1 {name=l_RF1_35_a lab=rf1_34}
+C {lab_pin.sym} 5440 1930 0 1 {name=l_RF1_35_b lab=rf1_35}
+C {sg13g2_pr/rppd.sym} 5600 1900 0 0 {name=RF1_36 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5600 1870 0 1 {name=l_RF1_36_a lab=rf1_35}
+C {lab_pin.sym} 5600 1930 0 1 {name=l_RF1_36_b lab=rf1_36}
+C {sg13g2_pr/rppd.sym} 5760 1900 0 0 {name=RF1_37 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5760 1870 0 1 {name=l_RF1_37_a lab=rf1_36}
+C {lab_pin.sym} 5760 1930 0 1 {name=l_RF1_37_b lab=rf1_37}
+C {sg13g2_pr/rppd.sym} 5920 1900 0 0 {name=RF1_38 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5920 1870 0 1 {name=l_RF1_38_a lab=rf1_37}
+C {lab_pin.sym} 5920 1930 0 1 {name=l_RF1_38_b lab=rf1_38}
+C {sg13g2_pr/rppd.sym} 6080 1900 0 0 {name=RF1_39 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6080 1870 0 1 {name=l_RF1_39_a lab=rf1_38}
+C {lab_pin.sym} 6080 1930 0 1 {name=l_RF1_39_b lab=rf1_39}
+C {sg13g2_pr/rppd.sym} 6240 1900 0 0 {name=RF1_40 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6240 1870 0 1 {name=l_RF1_40_a lab=rf1_39}
+C {lab_pin.sym} 6240 1930 0 1 {name=l_RF1_40_b lab=rf1_40}
+C {sg13g2_pr/rppd.sym} 6400 1900 0 0 {name=RF1_41 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6400 1870 0 1 {name=l_RF1_41_a lab=rf1_40}
+C {lab_pin.sym} 6400 1930 0 1 {name=l_RF1_41_b lab=rf1_41}
+C {sg13g2_pr/rppd.sym} 6560 1900 0 0 {name=RF1_42 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6560 1870 0 1 {name=l_RF1_42_a lab=rf1_41}
+C {lab_pin.sym} 6560 1930 0 1 {name=l_RF1_42_b lab=rf1_42}
+C {sg13g2_pr/rppd.sym} 6720 1900 0 0 {name=RF1_43 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6720 1870 0 1 {name=l_RF1_43_a lab=rf1_42}
+C {lab_pin.sym} 6720 1930 0 1 {name=l_RF1_43_b lab=rf1_43}
+C {sg13g2_pr/rppd.sym} 6880 1900 0 0 {name=RF1_44 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6880 1870 0 1 {name=l_RF1_44_a lab=rf1_43}
+C {lab_pin.sym} 6880 1930 0 1 {name=l_RF1_44_b lab=rf1_44}
+C {sg13g2_pr/rppd.sym} 7040 1900 0 0 {name=RF1_45 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7040 1870 0 1 {name=l_RF1_45_a lab=rf1_44}
+C {lab_pin.sym} 7040 1930 0 1 {name=l_RF1_45_b lab=rf1_45}
+C {sg13g2_pr/rppd.sym} 7200 1900 0 0 {name=RF1_46 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 1870 0 1 {name=l_RF1_46_a lab=rf1_45}
+C {lab_pin.sym} 7200 1930 0 1 {name=l_RF1_46_b lab=rf1_46}
+C {sg13g2_pr/rppd.sym} 7360 1900 0 0 {name=RF1_47 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7360 1870 0 1 {name=l_RF1_47_a lab=rf1_46}
+C {lab_pin.sym} 7360 1930 0 1 {name=l_RF1_47_b lab=rf1_47}
+C {sg13g2_pr/rppd.sym} 7520 1900 0 0 {name=RF1_48 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7520 1870 0 1 {name=l_RF1_48_a lab=rf1_47}
+C {lab_pin.sym} 7520 1930 0 1 {name=l_RF1_48_b lab=rf1_48}
+C {sg13g2_pr/rppd.sym} 7680 1900 0 0 {name=RF1_49 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7680 1870 0 1 {name=l_RF1_49_a lab=rf1_48}
+C {lab_pin.sym} 7680 1930 0 1 {name=l_RF1_49_b lab=rf1_49}
+C {sg13g2_pr/rppd.sym} 7840 1900 0 0 {name=RF1_50 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7840 1870 0 1 {name=l_RF1_50_a lab=rf1_49}
+C {lab_pin.sym} 7840 1930 0 1 {name=l_RF1_50_b lab=rf1_50}
+C {sg13g2_pr/rppd.sym} 8000 1900 0 0 {name=RF1_51 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8000 1870 0 1 {name=l_RF1_51_a lab=rf1_50}
+C {lab_pin.sym} 8000 1930 0 1 {name=l_RF1_51_b lab=rf1_51}
+C {sg13g2_pr/rppd.sym} 8160 1900 0 0 {name=RF1_52 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8160 1870 0 1 {name=l_RF1_52_a lab=rf1_51}
+C {lab_pin.sym} 8160 1930 0 1 {name=l_RF1_52_b lab=rf1_52}
+C {sg13g2_pr/rppd.sym} 8320 1900 0 0 {name=RF1_53 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8320 1870 0 1 {name=l_RF1_53_a lab=rf1_52}
+C {lab_pin.sym} 8320 1930 0 1 {name=l_RF1_53_b lab=inn}
+C {sg13g2_pr/rppd.sym} 0 2100 0 0 {name=RF2_1 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2070 0 1 {name=l_RF2_1_a lab=outn}
+C {lab_pin.sym} 0 2130 0 1 {name=l_RF2_1_b lab=rf2_1}
+T {Rf, 53 units, as RF1} 40 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 160 2100 0 0 {name=RF2_2 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 2070 0 1 {name=l_RF2_2_a lab=rf2_1}
+C {lab_pin.sym} 160 2130 0 1 {name=l_RF2_2_b lab=rf2_2}
+C {sg13g2_pr/rppd.sym} 320 2100 0 0 {name=RF2_3 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 2070 0 1 {name=l_RF2_3_a lab=rf2_2}
+C {lab_pin.sym} 320 2130 0 1 {name=l_RF2_3_b lab=rf2_3}
+C {sg13g2_pr/rppd.sym} 480 2100 0 0 {name=RF2_4 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 2070 0 1 {name=l_RF2_4_a lab=rf2_3}
+C {lab_pin.sym} 480 2130 0 1 {name=l_RF2_4_b lab=rf2_4}
+C {sg13g2_pr/rppd.sym} 640 2100 0 0 {name=RF2_5 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 2070 0 1 {name=l_RF2_5_a lab=rf2_4}
+C {lab_pin.sym} 640 2130 0 1 {name=l_RF2_5_b lab=rf2_5}
+C {sg13g2_pr/rppd.sym} 800 2100 0 0 {name=RF2_6 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2070 0 1 {name=l_RF2_6_a lab=rf2_5}
+C {lab_pin.sym} 800 2130 0 1 {name=l_RF2_6_b lab=rf2_6}
+C {sg13g2_pr/rppd.sym} 960 2100 0 0 {name=RF2_7 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 2070 0 1 {name=l_RF2_7_a lab=rf2_6}
+C {lab_pin.sym} 960 2130 0 1 {name=l_RF2_7_b lab=rf2_7}
+C {sg13g2_pr/rppd.sym} 1120 2100 0 0 {name=RF2_8 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1120 2070 0 1 {name=l_RF2_8_a lab=rf2_7}
+C {lab_pin.sym} 1120 2130 0 1 {name=l_RF2_8_b lab=rf2_8}
+C {sg13g2_pr/rppd.sym} 1280 2100 0 0 {name=RF2_9 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 2070 0 1 {name=l_RF2_9_a lab=rf2_8}
+C {lab_pin.sym} 1280 2130 0 1 {name=l_RF2_9_b lab=rf2_9}
+C {sg13g2_pr/rppd.sym} 1440 2100 0 0 {name=RF2_10 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 2070 0 1 {name=l_RF2_10_a lab=rf2_9}
+C {lab_pin.sym} 1440 2130 0 1 {name=l_RF2_10_b lab=rf2_10}
+C {sg13g2_pr/rppd.sym} 1600 2100 0 0 {name=RF2_11 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2070 0 1 {name=l_RF2_11_a lab=rf2_10}
+C {lab_pin.sym} 1600 2130 0 1 {name=l_RF2_11_b lab=rf2_11}
+C {sg13g2_pr/rppd.sym} 1760 2100 0 0 {name=RF2_12 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 2070 0 1 {name=l_RF2_12_a lab=rf2_11}
+C {lab_pin.sym} 1760 2130 0 1 {name=l_RF2_12_b lab=rf2_12}
+C {sg13g2_pr/rppd.sym} 1920 2100 0 0 {name=RF2_13 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 2070 0 1 {name=l_RF2_13_a lab=rf2_12}
+C {lab_pin.sym} 1920 2130 0 1 {name=l_RF2_13_b lab=rf2_13}
+C {sg13g2_pr/rppd.sym} 2080 2100 0 0 {name=RF2_14 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2080 2070 0 1 {name=l_RF2_14_a lab=rf2_13}
+C {lab_pin.sym} 2080 2130 0 1 {name=l_RF2_14_b lab=rf2_14}
+C {sg13g2_pr/rppd.sym} 2240 2100 0 0 {name=RF2_15 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 2070 0 1 {name=l_RF2_15_a lab=rf2_14}
+C {lab_pin.sym} 2240 2130 0 1 {name=l_RF2_15_b lab=rf2_15}
+C {sg13g2_pr/rppd.sym} 2400 2100 0 0 {name=RF2_16 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 2070 0 1 {name=l_RF2_16_a lab=rf2_15}
+C {lab_pin.sym} 2400 2130 0 1 {name=l_RF2_16_b lab=rf2_16}
+C {sg13g2_pr/rppd.sym} 2560 2100 0 0 {name=RF2_17 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2560 2070 0 1 {name=l_RF2_17_a lab=rf2_16}
+C {lab_pin.sym} 2560 2130 0 1 {name=l_RF2_17_b lab=rf2_17}
+C {sg13g2_pr/rppd.sym} 2720 2100 0 0 {name=RF2_18 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2720 2070 0 1 {name=l_RF2_18_a lab=rf2_17}
+C {lab_pin.sym} 2720 2130 0 1 {name=l_RF2_18_b lab=rf2_18}
+C {sg13g2_pr/rppd.sym} 2880 2100 0 0 {name=RF2_19 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2880 2070 0 1 {name=l_RF2_19_a lab=rf2_18}
+C {lab_pin.sym} 2880 2130 0 1 {name=l_RF2_19_b lab=rf2_19}
+C {sg13g2_pr/rppd.sym} 3040 2100 0 0 {name=RF2_20 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3040 2070 0 1 {name=l_RF2_20_a lab=rf2_19}
+C {lab_pin.sym} 3040 2130 0 1 {name=l_RF2_20_b lab=rf2_20}
+C {sg13g2_pr/rppd.sym} 3200 2100 0 0 {name=RF2_21 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 2070 0 1 {name=l_RF2_21_a lab=rf2_20}
+C {lab_pin.sym} 3200 2130 0 1 {name=l_RF2_21_b lab=rf2_21}
+C {sg13g2_pr/rppd.sym} 3360 2100 0 0 {name=RF2_22 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3360 2070 0 1 {name=l_RF2_22_a lab=rf2_21}
+C {lab_pin.sym} 3360 2130 0 1 {name=l_RF2_22_b lab=rf2_22}
+C {sg13g2_pr/rppd.sym} 3520 2100 0 0 {name=RF2_23 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3520 2070 0 1 {name=l_RF2_23_a lab=rf2_22}
+C {lab_pin.sym} 3520 2130 0 1 {name=l_RF2_23_b lab=rf2_23}
+C {sg13g2_pr/rppd.sym} 3680 2100 0 0 {name=RF2_24 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3680 2070 0 1 {name=l_RF2_24_a lab=rf2_23}
+C {lab_pin.sym} 3680 2130 0 1 {name=l_RF2_24_b lab=rf2_24}
+C {sg13g2_pr/rppd.sym} 3840 2100 0 0 {name=RF2_25 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3840 2070 0 1 {name=l_RF2_25_a lab=rf2_24}
+C {lab_pin.sym} 3840 2130 0 1 {name=l_RF2_25_b lab=rf2_25}
+C {sg13g2_pr/rppd.sym} 4000 2100 0 0 {name=RF2_26 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 2070 0 1 {name=l_RF2_26_a lab=rf2_25}
+C {lab_pin.sym} 4000 2130 0 1 {name=l_RF2_26_b lab=rf2_26}
+C {sg13g2_pr/rppd.sym} 4160 2100 0 0 {name=RF2_27 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4160 2070 0 1 {name=l_RF2_27_a lab=rf2_26}
+C {lab_pin.sym} 4160 2130 0 1 {name=l_RF2_27_b lab=rf2_27}
+C {sg13g2_pr/rppd.sym} 4320 2100 0 0 {name=RF2_28 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4320 2070 0 1 {name=l_RF2_28_a lab=rf2_27}
+C {lab_pin.sym} 4320 2130 0 1 {name=l_RF2_28_b lab=rf2_28}
+C {sg13g2_pr/rppd.sym} 4480 2100 0 0 {name=RF2_29 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4480 2070 0 1 {name=l_RF2_29_a lab=rf2_28}
+C {lab_pin.sym} 4480 2130 0 1 {name=l_RF2_29_b lab=rf2_29}
+C {sg13g2_pr/rppd.sym} 4640 2100 0 0 {name=RF2_30 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4640 2070 0 1 {name=l_RF2_30_a lab=rf2_29}
+C {lab_pin.sym} 4640 2130 0 1 {name=l_RF2_30_b lab=rf2_30}
+C {sg13g2_pr/rppd.sym} 4800 2100 0 0 {name=RF2_31 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 2070 0 1 {name=l_RF2_31_a lab=rf2_30}
+C {lab_pin.sym} 4800 2130 0 1 {name=l_RF2_31_b lab=rf2_31}
+C {sg13g2_pr/rppd.sym} 4960 2100 0 0 {name=RF2_32 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4960 2070 0 1 {name=l_RF2_32_a lab=rf2_31}
+C {lab_pin.sym} 4960 2130 0 1 {name=l_RF2_32_b lab=rf2_32}
+C {sg13g2_pr/rppd.sym} 5120 2100 0 0 {name=RF2_33 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5120 2070 0 1 {name=l_RF2_33_a lab=rf2_32}
+C {lab_pin.sym} 5120 2130 0 1 {name=l_RF2_33_b lab=rf2_33}
+C {sg13g2_pr/rppd.sym} 5280 2100 0 0 {name=RF2_34 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5280 2070 0 1 {name=l_RF2_34_a lab=rf2_33}
+C {lab_pin.sym} 5280 2130 0 1 {name=l_RF2_34_b lab=rf2_34}
+C {sg13g2_pr/rppd.sym} 5440 2100 0 0 {name=RF2_35 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5440 2070 0 1 {name=l_RF2_35_a lab=rf2_34}
+C {lab_pin.sym} 5440 2130 0 1 {name=l_RF2_35_b lab=rf2_35}
+C {sg13g2_pr/rppd.sym} 5600 2100 0 0 {name=RF2_36 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5600 2070 0 1 {name=l_RF2_36_a lab=rf2_35}
+C {lab_pin.sym} 5600 2130 0 1 {name=l_RF2_36_b lab=rf2_36}
+C {sg13g2_pr/rppd.sym} 5760 2100 0 0 {name=RF2_37 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5760 2070 0 1 {name=l_RF2_37_a lab=rf2_36}
+C {lab_pin.sym} 5760 2130 0 1 {name=l_RF2_37_b lab=rf2_37}
+C {sg13g2_pr/rppd.sym} 5920 2100 0 0 {name=RF2_38 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5920 2070 0 1 {name=l_RF2_38_a lab=rf2_37}
+C {lab_pin.sym} 5920 2130 0 1 {name=l_RF2_38_b lab=rf2_38}
+C {sg13g2_pr/rppd.sym} 6080 2100 0 0 {name=RF2_39 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6080 2070 0 1 {name=l_RF2_39_a lab=rf2_38}
+C {lab_pin.sym} 6080 2130 0 1 {name=l_RF2_39_b lab=rf2_39}
+C {sg13g2_pr/rppd.sym} 6240 2100 0 0 {name=RF2_40 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6240 2070 0 1 {name=l_RF2_40_a lab=rf2_39}
+C {lab_pin.sym} 6240 2130 0 1 {name=l_RF2_40_b lab=rf2_40}
+C {sg13g2_pr/rppd.sym} 6400 2100 0 0 {name=RF2_41 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6400 2070 0 1 {name=l_RF2_41_a lab=rf2_40}
+C {lab_pin.sym} 6400 2130 0 1 {name=l_RF2_41_b lab=rf2_41}
+C {sg13g2_pr/rppd.sym} 6560 2100 0 0 {name=RF2_42 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6560 2070 0 1 {name=l_RF2_42_a lab=rf2_41}
+C {lab_pin.sym} 6560 2130 0 1 {name=l_RF2_42_b lab=rf2_42}
+C {sg13g2_pr/rppd.sym} 6720 2100 0 0 {name=RF2_43 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6720 2070 0 1 {name=l_RF2_43_a lab=rf2_42}
+C {lab_pin.sym} 6720 2130 0 1 {name=l_RF2_43_b lab=rf2_43}
+C {sg13g2_pr/rppd.sym} 6880 2100 0 0 {name=RF2_44 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6880 2070 0 1 {name=l_RF2_44_a lab=rf2_43}
+C {lab_pin.sym} 6880 2130 0 1 {name=l_RF2_44_b lab=rf2_44}
+C {sg13g2_pr/rppd.sym} 7040 2100 0 0 {name=RF2_45 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7040 2070 0 1 {name=l_RF2_45_a lab=rf2_44}
+C {lab_pin.sym} 7040 2130 0 1 {name=l_RF2_45_b lab=rf2_45}
+C {sg13g2_pr/rppd.sym} 7200 2100 0 0 {name=RF2_46 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7200 2070 0 1 {name=l_RF2_46_a lab=rf2_45}
+C {lab_pin.sym} 7200 2130 0 1 {name=l_RF2_46_b lab=rf2_46}
+C {sg13g2_pr/rppd.sym} 7360 2100 0 0 {name=RF2_47 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7360 2070 0 1 {name=l_RF2_47_a lab=rf2_46}
+C {lab_pin.sym} 7360 2130 0 1 {name=l_RF2_47_b lab=rf2_47}
+C {sg13g2_pr/rppd.sym} 7520 2100 0 0 {name=RF2_48 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7520 2070 0 1 {name=l_RF2_48_a lab=rf2_47}
+C {lab_pin.sym} 7520 2130 0 1 {name=l_RF2_48_b lab=rf2_48}
+C {sg13g2_pr/rppd.sym} 7680 2100 0 0 {name=RF2_49 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7680 2070 0 1 {name=l_RF2_49_a lab=rf2_48}
+C {lab_pin.sym} 7680 2130 0 1 {name=l_RF2_49_b lab=rf2_49}
+C {sg13g2_pr/rppd.sym} 7840 2100 0 0 {name=RF2_50 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7840 2070 0 1 {name=l_RF2_50_a lab=rf2_49}
+C {lab_pin.sym} 7840 2130 0 1 {name=l_RF2_50_b lab=rf2_50}
+C {sg13g2_pr/rppd.sym} 8000 2100 0 0 {name=RF2_51 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8000 2070 0 1 {name=l_RF2_51_a lab=rf2_50}
+C {lab_pin.sym} 8000 2130 0 1 {name=l_RF2_51_b lab=rf2_51}
+C {sg13g2_pr/rppd.sym} 8160 2100 0 0 {name=RF2_52 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8160 2070 0 1 {name=l_RF2_52_a lab=rf2_51}
+C {lab_pin.sym} 8160 2130 0 1 {name=l_RF2_52_b lab=rf2_52}
+C {sg13g2_pr/rppd.sym} 8320 2100 0 0 {name=RF2_53 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8320 2070 0 1 {name=l_RF2_53_a lab=rf2_52}
+C {lab_pin.sym} 8320 2130 0 1 {name=l_RF2_53_b lab=inp}
