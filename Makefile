@@ -8,6 +8,7 @@ CROSSINGS  := ss_hot ff_cold_low ff_hot_low ss_passive_bcs ff_passive_wcs
 CROSS_BENCHES := gm_loop core_dc tia_loop tia_step bias_loop bias_trim bias_start phase_gen lpf_chop step
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE       := signoff/tl_core.toml
+TIA        := signoff/tia.toml
 RUN        ?= build/signoff/ishkar_watt
 CORNER     ?= tt
 
@@ -105,7 +106,7 @@ flow:
 
 # LAYOUT
 # The drawn core: Magic draws it, signoff extracts and matches it, and the core's benches rerun on it.
-layout: build/layout/tl_core.gds
+layout: build/layout/tl_core.gds build/layout/tia.gds
 
 build/layout/tl_core.gds: layout/tl_core.tcl layout/block.tcl
 	@mkdir -p build/layout
@@ -115,6 +116,8 @@ build/layout/tl_core.gds: layout/tl_core.tcl layout/block.tcl
 pex: layout netlists
 	signoff extract $(CORE)
 	$(PYTHON) tools/drop_shorted.py build/extracted/tl_core.spice build/pex/tl_core.spice
+	signoff extract $(TIA)
+	$(PYTHON) tools/drop_shorted.py build/extracted/tia.spice build/pex/tia.spice
 
 post: pex all
 	for corner in $(CORNERS); do \
@@ -124,4 +127,14 @@ post: pex all
 	signoff sim $(CONFIG) chop --corner tt --samples 0
 
 doc/tl_core.png: build/layout/tl_core.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
+
+# TIA
+# Magic writes no EXTBlock, without which no rppd is a device, so it is added to the GDS.
+build/layout/tia.gds: layout/tia.tcl layout/block.tcl tools/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	$(PYTHON) tools/extblock.py $@
+
+doc/tia.png: build/layout/tia.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@

@@ -202,10 +202,10 @@ def loop_deck(fixture, header, cells, loop, run):
                      + body + probes + [".control"] + control + [".endc", ".end"]) + "\n"
 
 
-def measure(fixture_path, header_path, cells_path, folder):
+def measure(fixture_path, header_path, cells_path, folder, loads=()):
     fixture = Path(fixture_path).read_text()
     header = Path(header_path).read_text()
-    cells = Path(cells_path).read_text()
+    cells = "".join(Path(path).read_text() for path in [cells_path, *loads])
     loops = [parse_directive(m.group(1)) for m in map(DIRECTIVE.match, fixture.splitlines()) if m]
     if not loops:
         raise ValueError(f"{fixture_path} names no loop")
@@ -232,9 +232,12 @@ def measure(fixture_path, header_path, cells_path, folder):
 
 
 def main(argv=None):
-    args = spice.parse_command_arguments(spice.command_arguments(__doc__.splitlines()[0], "fixture"), argv)
+    parser = spice.command_arguments(__doc__.splitlines()[0], "fixture")
+    # netlists of load cells outside the signed-off cell, for a configuration that holds one block
+    parser.add_argument("--loads", nargs="*", default=[])
+    args = spice.parse_command_arguments(parser, argv)
     try:
-        results = measure(args.fixture, args.header, args.netlist, args.dir)
+        results = measure(args.fixture, args.header, args.netlist, args.dir, args.loads)
     except (ValueError, spice.SimulationError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1

@@ -340,6 +340,257 @@ proc draw_row {type devices y0} {
     return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
 }
 
+# PASSIVES AND WELL-TIED DEVICES
+# Resistor strings, capacitor rows and long PMOS pairs, each placed about the vertical axis at x =
+# $axis where it has two sides. Every string is a serpentine of equal rppd segments, its halves
+# mirrored about the axis, with one dummy segment at each outer end.
+set res_pitch 1.0      ;# rppd segment pitch, 0.5 um body and the PCell's 0.48 um spacing
+set cap_gap 2.0        ;# Metal5 plate to plate, covers MIM.b and the TopMetal1 strips
+
+# One rppd segment from yb to yb + length, centred on x, with a poly contact and Metal1 at each head
+proc rppd_segment {x yb length} {
+    set yt [expr {$yb + $length}]
+    rect ppolyres [expr {$x - 0.25}] $yb [expr {$x + 0.25}] $yt
+    foreach {edge sign} [list $yb -1 $yt 1] {
+        set far [expr {$edge + $sign * 0.43}]
+        rect poly [expr {$x - 0.25}] [expr {min($edge, $far)}] [expr {$x + 0.25}] [expr {max($edge, $far)}]
+        set c1 [expr {$edge + $sign * 0.20}]; set c2 [expr {$edge + $sign * 0.36}]
+        rect pc [expr {$x - 0.18}] [expr {min($c1, $c2)}] [expr {$x + 0.18}] [expr {max($c1, $c2)}]
+        set m1 [expr {$edge + $sign * 0.095}]; set m2 [expr {$edge + $sign * 0.385}]
+        rect metal1 [expr {$x - 0.23}] [expr {min($m1, $m2)}] [expr {$x + 0.23}] [expr {max($m1, $m2)}]
+    }
+}
+
+# Centre of a segment's head metal, top or bottom
+proc head_y {yb length side} {
+    return [expr {$side eq "top" ? $yb + $length + 0.24 : $yb - 0.24}]
+}
+
+proc head_via {x y} {
+    rect via1 [expr {$x - 0.18}] [expr {$y - 0.14}] [expr {$x + 0.18}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.185}] [expr {$x + 0.18}] [expr {$y + 0.185}]
+}
+
+# Columns of one half, from its outer dummy inwards: {x kind name net_a net_b index count}
+proc string_columns {strings side first} {
+    global axis res_pitch
+    set columns {}
+    set total 1
+    foreach string $strings { incr total [lindex $string 3] }
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    set position [expr {$total - 1 + $first}]
+    lappend columns [list [expr {$axis + $sign * ($position + 0.5) * $res_pitch}] dummy]
+    foreach string $strings {
+        lassign $string name net_a net_b count
+        for {set index 0} {$index < $count} {incr index} {
+            set position [expr {$position - 1}]
+            lappend columns [list [expr {$axis + $sign * ($position + 0.5) * $res_pitch}] segment \
+                $name $net_a $net_b $index $count]
+        }
+    }
+    return $columns
+}
+
+# Free ends of a string segment: list of {net side}
+proc segment_ends {net_a net_b index count} {
+    set ends {}
+    if {$index == 0} { lappend ends [list $net_a bottom] }
+    if {$index == $count - 1} { lappend ends [list $net_b [expr {$count % 2 ? "top" : "bottom"}]] }
+    return $ends
+}
+
+# Draws a row of resistor strings. left and right run from the outer ends to the axis and are
+# drawn as mirror images; centre is an optional string on the axis.
+proc draw_resistors {length left centre right y0} {
+    global stubs_down stubs_up axis res_pitch
+    set stubs_down {}
+    set stubs_up {}
+    set offset [expr {[llength $centre] ? [lindex $centre 3] / 2.0 : 0}]
+    set columns [concat [string_columns $left left $offset] [string_columns $right right $offset]]
+    if {[llength $centre]} {
+        lassign $centre name net_a net_b count
+        for {set index 0} {$index < $count} {incr index} {
+            set x [expr {$axis + ($index - $count / 2.0 + 0.5) * $res_pitch}]
+            lappend columns [list $x segment $name $net_a $net_b $index $count]
+        }
+    }
+
+    set below {}
+    foreach column $columns {
+        if {[lindex $column 1] eq "dummy"} { lappend below [list vss 0 0]; continue }
+        foreach end [segment_ends {*}[lrange $column 3 6]] {
+            if {[lindex $end 1] eq "bottom"} { lappend below [list [lindex $end 0] 0 0] }
+        }
+    }
+    set yb [expr {$y0 + [channel_height $below] + 2.0}]
+    set yt [expr {$yb + $length}]
+
+    # segments in series by Metal1 straps, top after even segments and bottom after odd ones
+    set by_string {}
+    foreach column $columns {
+        set x [lindex $column 0]
+        rppd_segment $x $yb $length
+        if {[lindex $column 1] eq "dummy"} {
+            rect metal1 [expr {$x - 0.23}] [expr {$yb - 0.385}] [expr {$x + 0.23}] [expr {$yt + 0.385}]
+            set y [head_y $yb $length bottom]
+            head_via $x $y
+            terminal down vss $x $y
+            continue
+        }
+        lassign $column x kind name net_a net_b index count
+        dict lappend by_string $name [list $index $x]
+        foreach end [segment_ends $net_a $net_b $index $count] {
+            lassign $end net side
+            set y [head_y $yb $length $side]
+            head_via $x $y
+            terminal [expr {$side eq "top" ? "up" : "down"}] $net $x $y
+        }
+    }
+    dict for {name segments} $by_string {
+        set segments [lsort -integer -index 0 $segments]
+        for {set index 0} {$index < [llength $segments] - 1} {incr index} {
+            set x1 [lindex $segments $index 1]
+            set x2 [lindex $segments [expr {$index + 1}] 1]
+            set side [expr {$index % 2 ? "bottom" : "top"}]
+            set y [head_y $yb $length $side]
+            rect metal1 [expr {min($x1, $x2) - 0.23}] [expr {$y - 0.145}] [expr {max($x1, $x2) + 0.23}] [expr {$y + 0.145}]
+        }
+    }
+
+    draw_channel $stubs_down [expr {$y0 + 1.0}]
+    set body_top [expr {$yt + 2.0}]
+    draw_channel $stubs_up [expr {$body_top + 1.0}]
+    set xs [lmap column $columns {lindex $column 0}]
+    puts [format "resistors %.2f um: %d segments from x = %.2f to %.2f" $length [llength $columns] \
+        [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    set top [expr {[llength $stubs_up] ? $body_top + [channel_height $stubs_up] : $body_top}]
+    return [list $top [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]]
+}
+
+# Staggered via2, via3 and via4 from a Metal5 point down to a Metal2 stub end, returned
+proc plate_down {x y} {
+    via via4 $x $y
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.65}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via via3 $x [expr {$y - 0.5}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 1.15}] [expr {$x + 0.15}] [expr {$y - 0.35}]
+    via via2 $x [expr {$y - 1.0}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 1.15}] [expr {$x + 0.1}] [expr {$y - 0.85}]
+    return [expr {$y - 1.0}]
+}
+
+# One cap_cmim of side s with its lower edge at cb. The top plate leaves through a TopMetal1 strip
+# near one side and the bottom plate through a Metal5 tab near the other; mirror swaps the sides.
+proc cmim_unit {cx cb s top bottom mirror} {
+    set x1 [expr {$cx - $s / 2.0}]; set x2 [expr {$cx + $s / 2.0}]
+    set ct [expr {$cb + $s}]
+    rect metal5 [expr {$x1 - 0.6}] [expr {$cb - 0.6}] [expr {$x2 + 0.6}] [expr {$ct + 0.6}]
+    rect mimcap $x1 $cb $x2 $ct
+    rect mimcc [expr {$x1 + 0.2}] [expr {$cb + 0.2}] [expr {$x2 - 0.2}] [expr {$ct - 0.2}]
+    set sign [expr {$mirror ? 1 : -1}]
+    set xt [expr {$cx + $sign * ($s / 2.0 - 1.0)}]
+    set xb [expr {$cx - $sign * ($s / 2.0 - 1.0)}]
+
+    # top plate
+    rect metal6 [expr {$xt - 0.9}] [expr {$cb - 2.65}] [expr {$xt + 0.9}] [expr {$cb + 1.2}]
+    rect via5 [expr {$xt - 0.31}] [expr {$cb - 2.31}] [expr {$xt + 0.31}] [expr {$cb - 1.69}]
+    rect metal5 [expr {$xt - 0.7}] [expr {$cb - 3.4}] [expr {$xt + 0.7}] [expr {$cb - 1.59}]
+    set y [plate_down $xt [expr {$cb - 2.9}]]
+    terminal down $top $xt $y
+
+    # bottom plate
+    rect metal5 [expr {$xb - 0.5}] [expr {$cb - 3.1}] [expr {$xb + 0.5}] [expr {$cb - 0.6}]
+    set y [plate_down $xb [expr {$cb - 2.2}]]
+    terminal down $bottom $xb $y
+}
+
+# Draws a row of capacitors, left and right from the outer ends to the axis as mirror images and an
+# optional one on the axis. Each is {name top bottom side}; stubs go down only, so this row must be
+# the last, where no Metal4 trunk crosses its vias.
+proc draw_capacitors {left centre right y0} {
+    global stubs_down stubs_up axis cap_gap
+    set stubs_down {}
+    set caps {}
+    set tallest 0
+    set edge [expr {[llength $centre] ? [lindex $centre 3] / 2.0 + 0.6 + $cap_gap / 2.0 : $cap_gap / 2.0}]
+    if {[llength $centre]} { lappend caps [list $axis {*}$centre 0] }
+    foreach {list sign} [list $left -1 $right 1] {
+        set position $edge
+        foreach cap [lreverse $list] {
+            set s [lindex $cap 3]
+            set cx [expr {$axis + $sign * ($position + 0.6 + $s / 2.0)}]
+            lappend caps [list $cx {*}$cap [expr {$sign > 0}]]
+            set position [expr {$position + $s + 1.2 + $cap_gap}]
+        }
+    }
+    set below {}
+    foreach cap $caps {
+        lappend below [list [lindex $cap 2] 0 0] [list [lindex $cap 3] 0 0]
+        set tallest [expr {max($tallest, [lindex $cap 4])}]
+    }
+    set cb [expr {$y0 + [channel_height $below] + 1.0 + 4.5}]
+    foreach cap $caps {
+        lassign $cap cx name top bottom s mirror
+        cmim_unit $cx $cb $s $top $bottom $mirror
+    }
+    draw_channel $stubs_down [expr {$y0 + 1.0}]
+    set xs [lmap cap $caps {expr {[lindex $cap 0] + [lindex $cap 4] / 2.0 + 0.6}}]
+    return [list [expr {$cb + $tallest + 0.6}] [tcl::mathfunc::max {*}$xs]]
+}
+
+# Two PMOS in one n-well whose tap ring is tied to bulk, not to their sources: the lower device's
+# gate and stubs face down, the upper device's face up. Source and drain get Metal1 pads on the side
+# away from the gate, so devices as narrow as 0.3 um meet the Metal1 area rule.
+proc draw_well_pair {bulk devices y0} {
+    global pins tap_margin_x tap_margin_y ring stubs_down stubs_up
+    set stubs_down {}
+    set stubs_up {}
+    lassign $devices lower upper
+    set lmax 0
+    foreach device $devices { set lmax [expr {max($lmax, [lindex $device 2])}] }
+    set below {}
+    foreach net [lrange $pins([lindex $lower 0]) 0 2] { lappend below [list $net 0 0] }
+    set x1 $ring
+    set x2 [expr {$x1 + $lmax + 0.68 + 2 * $tap_margin_x}]
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set over [expr {$ring + 0.62}]
+    set y1 [expr {$y0 + [channel_height $below] + 1.0 + $over}]
+    set yb [expr {$y1 + $tap_margin_y}]
+
+    foreach device [list $lower $upper] side {bottom top} {
+        lassign $device name w l
+        lassign $pins($name) drain gate source
+        set direction [expr {$side eq "bottom" ? "down" : "up"}]
+        lassign [mos p $cx $yb $w $l $side 0] sx gx dx
+        set gy [expr {$side eq "bottom" ? $yb - 0.22 : $yb + $w + 0.22}]
+        via via1 $gx $gy
+        terminal $direction $gate $gx $gy
+        foreach x [list $sx $dx] net [list $source $drain] {
+            if {$side eq "bottom"} {
+                rect metal1 [expr {$x - 0.15}] [expr {$yb + 0.07}] [expr {$x + 0.15}] [expr {$yb + $w + 0.45}]
+                set y [expr {$yb + $w + 0.25}]
+            } else {
+                rect metal1 [expr {$x - 0.15}] [expr {$yb - 0.45}] [expr {$x + 0.15}] [expr {$yb + $w - 0.07}]
+                set y [expr {$yb - 0.25}]
+            }
+            via via1 $x $y
+            terminal $direction $net $x $y
+        }
+        set top_device [expr {$yb + $w}]
+        set yb [expr {$yb + $w + 1.6}]
+    }
+    set y2 [expr {$top_device + $tap_margin_y}]
+    tap_ring hvnsd hvnsc $x1 $y1 $x2 $y2
+    rect nwell [expr {$x1 - $over}] [expr {$y1 - $over}] [expr {$x2 + $over}] [expr {$y2 + $over}]
+    set tie [expr {$x1 - $ring / 2}]
+    via via1 $tie [expr {$y2 + $ring / 2}]
+    terminal up $bulk $tie [expr {$y2 + $ring / 2}]
+
+    draw_channel $stubs_down [expr {$y0 + 1.0}]
+    set body_top [expr {$y2 + $over}]
+    draw_channel $stubs_up [expr {$body_top + 1.0}]
+    return [list [expr {$body_top + [channel_height $stubs_up]}] [expr {$x2 + $over}]]
+}
+
 # TOP CELL
 cellname rename (UNNAMED) $cell
 load $cell
@@ -348,12 +599,15 @@ box values 0 0 0 0
 set y [expr {-$array_gap}]
 set width 0
 foreach block $floorplan {
-    if {[lindex $block 0] eq "array"} {
+    set kind [lindex $block 0]
+    if {$kind eq "array"} {
         lassign $block kind name type w l row0
         lassign [draw_array $name $type $w $l $row0 [expr {$y + $array_gap}]] y block_width
-    } else {
+    } elseif {$kind eq "row"} {
         lassign $block kind type devices
         lassign [draw_row $type $devices [expr {$y + $array_gap}]] y block_width
+    } else {
+        lassign [draw_$kind {*}[lrange $block 1 end] [expr {$y + $array_gap}]] y block_width
     }
     set width [expr {max($width, $block_width)}]
 }

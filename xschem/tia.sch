@@ -182,78 +182,6 @@ C {sg13g2_pr/cap_cmim.sym} 3200 1040 0 0 {name=CV model=cap_cmim w=26e-6 l=26e-6
 C {lab_pin.sym} 3200 1010 0 1 {name=l139 lab=vrefq}
 C {lab_pin.sym} 3200 1070 0 1 {name=l140 lab=vss}
 T {1 pF} 3240 1080 0 0 0.2 0.2 {}
-C {capa.sym} 0 1300 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1270 0 1 {name=l141 lab=firstp}
-C {lab_pin.sym} 0 1330 0 1 {name=l142 lab=vss}
-T {wire load estimate} 40 1340 0 0 0.2 0.2 {}
-C {capa.sym} 320 1300 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 1270 0 1 {name=l143 lab=firstn}
-C {lab_pin.sym} 320 1330 0 1 {name=l144 lab=vss}
-T {wire load estimate} 360 1340 0 0 0.2 0.2 {}
-C {capa.sym} 640 1300 0 0 {name=CW3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 640 1270 0 1 {name=l145 lab=dp}
-C {lab_pin.sym} 640 1330 0 1 {name=l146 lab=vss}
-T {wire load estimate} 680 1340 0 0 0.2 0.2 {}
-C {capa.sym} 960 1300 0 0 {name=CW4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 960 1270 0 1 {name=l147 lab=dn}
-C {lab_pin.sym} 960 1330 0 1 {name=l148 lab=vss}
-T {wire load estimate} 1000 1340 0 0 0.2 0.2 {}
-C {capa.sym} 1280 1300 0 0 {name=CW5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1280 1270 0 1 {name=l149 lab=tail}
-C {lab_pin.sym} 1280 1330 0 1 {name=l150 lab=vss}
-T {wire load estimate} 1320 1340 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1300 0 0 {name=CW6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1270 0 1 {name=l151 lab=outp}
-C {lab_pin.sym} 1600 1330 0 1 {name=l152 lab=vss}
-T {wire load estimate} 1640 1340 0 0 0.2 0.2 {}
-C {capa.sym} 1920 1300 0 0 {name=CW7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1920 1270 0 1 {name=l153 lab=outn}
-C {lab_pin.sym} 1920 1330 0 1 {name=l154 lab=vss}
-T {wire load estimate} 1960 1340 0 0 0.2 0.2 {}
-C {capa.sym} 2240 1300 0 0 {name=CW8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2240 1270 0 1 {name=l155 lab=inp}
-C {lab_pin.sym} 2240 1330 0 1 {name=l156 lab=vss}
-T {wire load estimate} 2280 1340 0 0 0.2 0.2 {}
-C {capa.sym} 2560 1300 0 0 {name=CW9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2560 1270 0 1 {name=l157 lab=inn}
-C {lab_pin.sym} 2560 1330 0 1 {name=l158 lab=vss}
-T {wire load estimate} 2600 1340 0 0 0.2 0.2 {}
-C {capa.sym} 2880 1300 0 0 {name=CW10 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2880 1270 0 1 {name=l159 lab=pushp}
-C {lab_pin.sym} 2880 1330 0 1 {name=l160 lab=vss}
-T {wire load estimate} 2920 1340 0 0 0.2 0.2 {}
-C {capa.sym} 3200 1300 0 0 {name=CW11 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3200 1270 0 1 {name=l161 lab=pushn}
-C {lab_pin.sym} 3200 1330 0 1 {name=l162 lab=vss}
-T {wire load estimate} 3240 1340 0 0 0.2 0.2 {}
-C {capa.sym} 3520 1300 0 0 {name=CW12 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3520 1270 0 1 {name=l163 lab=cm}
-C {lab_pin.sym} 3520 1330 0 1 {name=l164 lab=vss}
-T {wire load estimate} 3560 1340 0 0 0.2 0.2 {}
-C {capa.sym} 3840 1300 0 0 {name=CW13 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3840 1270 0 1 {name=l165 lab=cmtail}
-C {lab_pin.sym} 3840 1330 0 1 {name=l166 lab=vss}
-T {wire load estimate} 3880 1340 0 0 0.2 0.2 {}
-C {capa.sym} 4160 1300 0 0 {name=CW14 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4160 1270 0 1 {name=l167 lab=cmdummy}
-C {lab_pin.sym} 4160 1330 0 1 {name=l168 lab=vss}
-T {wire load estimate} 4200 1340 0 0 0.2 0.2 {}
-C {capa.sym} 4480 1300 0 0 {name=CW15 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4480 1270 0 1 {name=l169 lab=millerp}
-C {lab_pin.sym} 4480 1330 0 1 {name=l170 lab=vss}
-T {wire load estimate} 4520 1340 0 0 0.2 0.2 {}
-C {capa.sym} 4800 1300 0 0 {name=CW16 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4800 1270 0 1 {name=l171 lab=millern}
-C {lab_pin.sym} 4800 1330 0 1 {name=l172 lab=vss}
-T {wire load estimate} 4840 1340 0 0 0.2 0.2 {}
-C {capa.sym} 5120 1300 0 0 {name=CW17 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 5120 1270 0 1 {name=l173 lab=pbias}
-C {lab_pin.sym} 5120 1330 0 1 {name=l174 lab=vss}
-T {wire load estimate} 5160 1340 0 0 0.2 0.2 {}
-C {capa.sym} 5440 1300 0 0 {name=CW18 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 5440 1270 0 1 {name=l175 lab=vrefq}
-C {lab_pin.sym} 5440 1330 0 1 {name=l176 lab=vss}
-T {wire load estimate} 5480 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=M1_1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l_M1_1_d lab=tail}
 C {lab_pin.sym} -20 1600 0 0 {name=l_M1_1_g lab=inn}
