@@ -27,12 +27,13 @@ set ports {vdd vss inp inn outp outn vref ib_tia}
 set axis 70
 set floorplan {
     {resistors 98.43 {{RS1 outp cm 40}} {RV vref vrefq 20} {{RS2 outn cm 40}}}
-    {row   p {{MA1 2 1} {MR1 2 1} {MR2 2 1} {MA2 2 1}}}
-    {row   n {{MB1 2 4} {MB2 2 4} {MB3 1 4} {MDR 1 2} {M5 6 2} {M6 6 2}}}
-    {row   p {{MB4 1 2} {MT1 3 2} {MT2 2 2} {MP1 4 2} {MP2 4 2} {ML1 5 2} {ML2 5 2}}}
-    {well_pair vdd {{MAB1 0.3 120} {MAB2 0.3 120}}}
-    {array loads n 0.5 2 {MN1A MD1 MN2A MN2B MD2 MN1B}}
+    {row   n {{MB1 2 4} {MB2 2 4} {MB3 1 4} {MDR 1 2}}}
+    {row   p {{MB4 1 2} {MT1 3 2} {MT2 2 2} {MA1 2 1} {MR1 2 1} {MR2 2 1} {MA2 2 1}}}
     {array pair  p 1   2 {M1 M2}}
+    {array loads n 0.5 2 {MN1A MD1 MN2A MN2B MD2 MN1B}}
+    {row   n {{M5 6 2} {M6 6 2}}}
+    {row   p {{MP1 4 2} {MP2 4 2} {ML1 5 2} {ML2 5 2}}}
+    {well_pair vdd {{MAB1 0.3 120} {MAB2 0.3 120}}}
     {resistors 24.34 {{RZ1 millerp firstp 14} {RF1 outp inn 53}} {} {{RZ2 millern firstn 14} {RF2 outn inp 53}}}
     {capacitors {{CAB1 pushp firstp 11.5} {CC1 millerp outp 11.5} {CS1 outp cm 9} {CF1 inn outp 8.9}}
                 {CV vrefq vss 26}
