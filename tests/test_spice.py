@@ -78,6 +78,30 @@ def test_only_tied_off_dummies_are_dropped():
     assert "X0 " in kept and "X3 " in kept and "C0 " in kept and "X1 " not in kept and "X2 " not in kept
 
 
+def test_parallel_units_merge_into_one_device_with_m():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("drop_shorted", spice.ROOT / "tools/drop_shorted.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    text = ("X0 p2 rxp vdd vdd sg13_hv_pmos ad=1p pd=4u as=2p ps=6u w=4u l=4u pre_layout=0\n"
+            "X1 vdd rxp p2 vdd sg13_hv_pmos ad=3p pd=8u as=1p ps=4u w=4u l=4u pre_layout=0\n"
+            "X2 p2 rxp vdd vdd sg13_hv_pmos ad=1p pd=4u as=2p ps=6u w=2u l=4u pre_layout=0\n"
+            "X3 p2 ryp vdd vdd sg13_hv_pmos ad=1p pd=4u as=2p ps=6u w=4u l=4u pre_layout=0\n"
+            "X4 n1 g vss vss sg13_hv_nmos w=1u l=1u m=2\n"
+            "X5 n1 g vss vss sg13_hv_nmos w=1u l=1u\n"
+            "C0 p2 vss 1f\n")
+    merged_text, merged = module.merge_parallel(text)
+    lines = merged_text.splitlines()
+    assert merged == 2
+    assert len([line for line in lines if line.startswith("X")]) == 4
+    first = next(line for line in lines if line.startswith("X0 "))
+    # X1 is X0 with drain and source swapped, so its junctions swap too: ad on p2 is (1p + 1p) / 2
+    assert " m=2" in first and "ad=1e-12" in first and "as=2.5e-12" in first and "pd=4e-06" in first
+    assert "X1 " not in merged_text and "X2 " in merged_text and "X3 " in merged_text and "C0 " in merged_text
+    assert " m=3" in next(line for line in lines if line.startswith("X4 "))
+    assert "X5 " not in merged_text
+
+
 def test_a_timestep_stop_is_named_before_the_meas_it_broke(tmp_path, monkeypatch):
     import subprocess
 
