@@ -198,7 +198,7 @@ Each is a patch in tests/faults that signoff applies to a copy of the project, a
 
 ![tl_core](doc/tl_core.png)
 
-layout/tl_core.tcl draws tl_core from the kit's devices in Magic: the four input diodes and their sinking copies in one common-centroid array, each translinear loop in common centroid, the PMOS references with their sourcing copies, the loop bias pairs and the output mirrors, each array ringed by tied-off dummies. Every matched device of the schematic is split into two equal units, placed point-symmetric about its array's centre, so the script prints a centroid offset of 0.000 um for each group. Routing is one track per net joined by vertical trunks, and every port is labelled on Metal4 in the top cell. signoff/tl_core.toml signs the core off on its own (DRC, LVS and the core_dc row on Magic's extraction). The whole-macro benches simulate the same extraction less its 144 tied-off dummies, whose four terminals share one net, and with the two units of each split device merged into one instance with m = 2 (tools/drop_shorted.py), 66 transistors in place of 110. On the chop bench at tt the extraction with and without its dummies read the same to 0.0002 % of gain, and with the units merged it read 0.0127 % FS of offset and -0.0682 % of gain against 0.0127 and -0.0682 (signoff sim at commit e0041c2 and after it), in about 10 % less CPU time a Newton iteration. The kit's mismatch model gives a merged device the threshold and mobility spread of the mean of its units (it divides by the square root of m), but one width and length draw for both, so the sampled runs draw new values, not a different spread.
+layout/tl_core.tcl draws tl_core from the kit's devices in Magic: the four input diodes and their sinking copies in one common-centroid array, each translinear loop in common centroid, the PMOS references with their sourcing copies, the loop bias pairs and the output mirrors, each array ringed by tied-off dummies. Every matched device of the schematic is split into two equal units, placed point-symmetric about its array's centre, so the script prints a centroid offset of 0.000 um for each group. Routing is one track per net joined by vertical trunks, and every port is labelled on Metal4 in the top cell. signoff/tl_core.toml signs the core off on its own (DRC, LVS and the core_dc row on Magic's extraction). The whole-macro benches simulate the same extraction less its 144 tied-off dummies, whose four terminals share one net, and with the two units of each split device merged into one instance with m = 2 (tools/drop_shorted.py), 66 transistors in place of 110. On the chop bench at tt the extraction with and without its dummies read the same to 0.0002 % of gain, and with the units merged it read 0.0127 % FS of offset and -0.0682 % of gain against 0.0127 and -0.0682 (signoff sim at commit e0041c2 and after it), and the first 60 us of that run, simulated twice side by side with the unmerged netlist, took 0.7 % and 10 % less device-load time (16.02 against 16.13 s, 14.99 against 16.63 s). The kit's mismatch model gives a merged device the threshold and mobility spread of the mean of its units (it divides by the square root of m), but one width and length draw for both, so the sampled runs draw new values, not a different spread.
 
 ## Simulation
 
