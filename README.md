@@ -177,7 +177,7 @@ Branch macroint wires integ into the macro with the pins int_en, pavg_p, pavg_n 
 | pavg_gain_pct (%) | -0.32 | -5.1 to +6.0 | stretch, within 15 |
 | supply_ua, integrator running (uA) | 81.7 | 80.9 to 82.7 | at most 90 |
 
-Sample 1 misses the mode agreement, and samples 3 and 6 stopped on the supply ramp in all three tries (at 1.90 and 7.28 us), so the sampled rows are not met there either. The same bench on the earlier core (commit 5285c8a) read 0.22 to 0.49 % of agreement in its six finished samples. A run without a stop took 3.4 to 3.6 minutes against 1.7 to 2.1 for the chop bench without the integrator (signoff sim of both at tt with eight samples, two runs at a time). The cost follows the transistor count, because every PSP instance is evaluated at every Newton iteration: on the first 40 us of the chop deck at tt the integrator added 5.4 ms a timepoint to the rest of the macro's 8 ms, at the same number of timepoints and iterations. Every whole-macro bench would carry it, so the CI sum would rise from the figure in Run times to about 300 CPU-minutes, against 200. The integrator therefore stays out of the macro on main until a whole-macro run costs less, and the pavg rows stay pending with these figures.
+Sample 1 misses the mode agreement, and samples 3 and 6 stopped on the supply ramp in all three tries (at 1.90 and 7.28 us), so the sampled rows are not met there either. The same bench on the earlier core (commit 5285c8a) read 0.22 to 0.49 % of agreement in its six finished samples. A run without a stop took 3.4 to 3.6 minutes against 1.7 to 2.1 for the chop bench without the integrator (signoff sim of both at tt with eight samples, two runs at a time). The cost follows the transistor count, because every PSP instance is evaluated at every Newton iteration: on the first 40 us of the chop deck at tt the integrator added 5.4 ms a timepoint to the rest of the macro's 8 ms, at the same number of timepoints and iterations. Every whole-macro bench would carry it, so the CI sum would rise from the figure in Run times to about 300 CPU-minutes, against 200. Putting it in the chop bench alone, with a netlist without it in the other benches, would still give about 212 CPU-minutes with no repeated run at all, and neither the simulator's settings nor merging the core's parallel units closes the gap (three attempts, in the design failures under Integrating output). The integrator therefore stays out of the macro on main until a whole-macro run costs much less, and the pavg rows stay pending with these figures. The branch merged with main (commit cb3317b) also stops with int_en low: its trim bench at tt without samples stopped twice at 1.69 us, while vdig rose with vdd still at 0, first in the reset phase's generator, and finished on its third try.
 
 ## Logic flow
 
