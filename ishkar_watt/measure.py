@@ -262,10 +262,6 @@ def main(argv=None):
     for name in ("core-dc", "dcgrid"):
         item = sub.add_parser(name)
         item.add_argument("file", nargs="?")
-    tone = sub.add_parser("tones", help="product terms of the tone bench record")
-    tone.add_argument("file", nargs="?", default="tones.dat")
-    tone.add_argument("--start", type=float, required=True)
-    tone.add_argument("--stop", type=float, required=True)
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -276,9 +272,6 @@ def main(argv=None):
                 dcgrid_record(folder / "dcgrid.dat", folder / "dcgrid.csv", folder / "dcgrid_state.dat",
                               folder / "dcgrid_demodulator.dat")
             figures = dcgrid(folder / (args.file or "dcgrid.csv"))
-        elif args.command == "tones":
-            times, values = read_record(folder / args.file)
-            figures = tones(times, values, args.start, args.stop)
     except (MeasureError, OSError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

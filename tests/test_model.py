@@ -171,3 +171,22 @@ def test_drawn_resistors_are_read_from_the_cells():
         "rf": ("0.5e-6", "1304e-6"), "rb": ("0.5e-6", "738.2e-6"), "rx": ("0.5e-6", "122.8e-6")}
     with pytest.raises(model.ModelError):
         model_bench.drawn_resistors(netlist.replace("XRX", "XRY"))
+
+
+def test_sfdr_of_a_simulator_record_on_an_uneven_time_grid():
+    from ishkar_watt import tone_bench
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(50e-9, 250e-9, 8000)
+    times = np.concatenate([[0.0], np.cumsum(steps)])
+    values = 0.5 * np.sin(2 * np.pi * 1e3 * times) + 0.005 * np.sin(2 * np.pi * 31e3 * times)
+    freqs, amplitudes = tone_bench.record_spectrum(times, values, 0.1e-3, 1.1e-3)
+    sfdr, spur = model.sfdr_db(freqs, amplitudes)
+    assert abs(sfdr - 40.0) < 0.2
+    assert spur == pytest.approx(31e3)
+
+
+def test_a_record_shorter_than_the_window_is_refused():
+    from ishkar_watt import measure, tone_bench
+    times = np.linspace(0, 1.0e-3, 1001)
+    with pytest.raises(measure.MeasureError):
+        tone_bench.record_spectrum(times, np.zeros_like(times), 0.1e-3, 1.1e-3)
