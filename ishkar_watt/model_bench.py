@@ -8,34 +8,81 @@ from pathlib import Path
 
 from . import measure, model, spice, trim_bench
 
-DRAWN = {"rf": ("tia", "XRF1"), "rb": ("bias", "XRB"), "rx": ("gm", "XRX")}
+# A resistor is a device name, or for a string of segments the two nets at its ends
+DRAWN = {"rf": ("tia", ("outp", "inn")), "rb": ("bias", "XRB"), "rx": ("gm", "XRX")}
 
 # Each resistor is read at the voltages it sees at full scale: Rf from a TIA output to an input,
 # Rb at vref, Rx with 50 mV across it.
 LEVELS = {"rf": (1.7, 1.2), "rb": (1.2, 0.0), "rx": (1.25, 1.2)}
 
 
+def rppd_devices(body):
+    """(nodes, w, l) of each rppd in a subcircuit's text."""
+    devices = []
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) < 5 or fields[0][0] not in "Xx" or "rppd" not in [f.lower() for f in fields]:
+            continue
+        size = dict(re.findall(r"\b([wl])=(\S+)", line))
+        if set(size) != {"w", "l"}:
+            raise model.ModelError(f"{fields[0]} lacks w or l")
+        devices.append((fields[1:3], size["w"], size["l"]))
+    return devices
+
+
+def string_segments(body, start, end):
+    """(w, l) of the segments of the rppd string from net start to net end, whose inner nets carry
+    nothing but two of its segments. A string is what an extraction leaves of a series resistor."""
+    devices = rppd_devices(body)
+    other = re.findall(r"(?m)^[Xx]\S*\s+(.*)$", body)
+    uses = {}
+    for line in other:
+        for net in line.split():
+            if "=" not in net:
+                uses[net] = uses.get(net, 0) + 1
+    for first in [d for d in devices if start in d[0]]:
+        path, net, previous = [first], [n for n in first[0] if n != start][0], first
+        while net != end:
+            following = [d for d in devices if net in d[0] and d is not previous]
+            if uses.get(net, 0) != 2 or len(following) != 1:
+                break
+            previous = following[0]
+            path.append(previous)
+            net = [n for n in previous[0] if n != net][0]
+        if net == end:
+            return [(w, l) for _, w, l in path]
+    raise model.ModelError(f"no rppd string from {start} to {end}")
+
+
 def drawn_resistors(netlist):
-    """(w, l) of Rf, Rb and Rx as drawn, from the cells' netlist."""
+    """Segments (w, l) of Rf, Rb and Rx as drawn, from the cells' netlist."""
     found = {}
     for key, (cell, name) in DRAWN.items():
         body = re.search(rf"(?ms)^\.subckt {cell}\s.*?^\.ends", netlist)
-        line = body and re.search(rf"(?mi)^{name}\s.*\brppd\b.*$", body.group(0))
+        if not body:
+            raise model.ModelError(f"no cell {cell}")
+        if isinstance(name, tuple):
+            found[key] = string_segments(body.group(0), *name)
+            continue
+        line = re.search(rf"(?mi)^{name}\s.*\brppd\b.*$", body.group(0))
         if not line:
             raise model.ModelError(f"no rppd {name} in cell {cell}")
         size = dict(re.findall(r"\b([wl])=(\S+)", line.group(0)))
         if set(size) != {"w", "l"}:
             raise model.ModelError(f"{name} in {cell} lacks w or l")
-        found[key] = (size["w"], size["l"])
+        found[key] = [(size["w"], size["l"])]
     return found
 
 
 def passives_deck(sizes):
     lines = []
-    for key, (w, l) in sizes.items():
+    for key, segments in sizes.items():
         high, low = LEVELS[key]
-        lines += [f"v{key} a_{key} 0 {high}", f"v{key}_low b_{key} 0 {low}",
-                  f"x{key} a_{key} b_{key} 0 rppd w={w} l={l} m=1 b=0"]
+        lines += [f"v{key} a_{key} 0 {high}", f"v{key}_low b_{key} 0 {low}"]
+        for index, (w, l) in enumerate(segments):
+            left = f"a_{key}" if index == 0 else f"s_{key}_{index}"
+            right = f"b_{key}" if index == len(segments) - 1 else f"s_{key}_{index + 1}"
+            lines.append(f"x{key}_{index} {left} {right} 0 rppd w={w} l={l} m=1 b=0")
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"let {key}_ohm = {(LEVELS[key][0] - LEVELS[key][1]):g} / (-i(v{key}))" for key in sizes]
     lines += ["print " + " ".join(f"{key}_ohm" for key in sizes), ".endc", ".end"]

@@ -168,9 +168,23 @@ def test_drawn_resistors_are_read_from_the_cells():
         ".subckt bias vdd vss", "XRB vr vss vss rppd w=0.5e-6 l=738.2e-6 m=1 b=0", ".ends bias",
         ".subckt gm vdd vss", "XRX xp xn vss rppd w=0.5e-6 l=122.8e-6 m=1 b=0", ".ends gm"])
     assert model_bench.drawn_resistors(netlist) == {
-        "rf": ("0.5e-6", "1304e-6"), "rb": ("0.5e-6", "738.2e-6"), "rx": ("0.5e-6", "122.8e-6")}
+        "rf": [("0.5e-6", "1304e-6")], "rb": [("0.5e-6", "738.2e-6")], "rx": [("0.5e-6", "122.8e-6")]}
     with pytest.raises(model.ModelError):
         model_bench.drawn_resistors(netlist.replace("XRX", "XRY"))
+
+
+def test_a_feedback_string_is_followed_through_anonymous_nets():
+    body = "\n".join([
+        ".subckt tia vdd vss outp inn",
+        "X3 outp a_1 vss rppd l=24.34u w=0.5u", "X9 a_1 a_2 vss rppd l=24.34u w=0.5u",
+        "X4 inn a_2 vss rppd l=24.34u w=0.5u", "X5 outp cm vss rppd l=98.43u w=0.5u",
+        "X6 cm vss vss vss sg13_hv_nmos w=1u l=1u", "X7 vss vss vss rppd l=24.34u w=0.5u", ".ends tia"])
+    assert model_bench.string_segments(body, "outp", "inn") == [("0.5u", "24.34u")] * 3
+    with pytest.raises(model.ModelError):
+        model_bench.string_segments(body, "outp", "vdd")
+    lines = model_bench.passives_deck({"rf": [("0.5u", "24.34u")] * 3})
+    assert [line.split()[1:3] for line in lines if line.startswith("xrf")] == [
+        ["a_rf", "s_rf_1"], ["s_rf_1", "s_rf_2"], ["s_rf_2", "b_rf"]]
 
 
 def test_sfdr_of_a_simulator_record_on_an_uneven_time_grid():

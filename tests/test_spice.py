@@ -102,6 +102,24 @@ def test_parallel_units_merge_into_one_device_with_m():
     assert "X5 " not in merged_text
 
 
+def test_only_floating_nets_get_the_weaker_tie():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("drop_shorted", spice.ROOT / "tools/drop_shorted.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    text = ("X0 a b vss rppd l=24.34u w=0.5u\n"
+            "C0 body a 2f\n"
+            "C1 body vss 9f\n"
+            "Rfloat0 body 0 1e15\n"
+            "Rfloat1 a 0 1e15\n"
+            "R2 b 0 1e15\n")
+    tied_text, tied = module.tie_floating(text)
+    assert tied == 1
+    assert "Rfloat0 body 0 1e9" in tied_text
+    assert "Rfloat1 a 0 1e15" in tied_text and "R2 b 0 1e15" in tied_text
+    assert "C0 body a 2f" in tied_text and "C1 body vss 9f" in tied_text
+
+
 def test_a_timestep_stop_is_named_before_the_meas_it_broke(tmp_path, monkeypatch):
     import subprocess
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Copy an extracted netlist without the MOS devices whose four terminals are one net, and with the
-parallel units of each split device merged into one instance with m."""
+"""Copy an extracted netlist without the MOS devices whose four terminals are one net, with the
+parallel units of each split device merged into one instance with m, and with its floating nets
+tied to ground through 1 GOhm."""
 
 import re
 import sys
@@ -77,6 +78,30 @@ def merge_parallel(text):
     return "\n".join(out) + "\n", merged
 
 
+def tie_floating(text):
+    """Tie each net that only capacitors reach, such as the body of an rppd segment, which Magic
+    extracts apart from its terminals, to ground through 1 GOhm instead of signoff's 1e15 Ohm.
+    With 1e15 Ohm a transient of the drawn TIA at reltol 1e-4 ran over ten times longer; 1 GOhm on
+    some femtofarads is a time constant of tens of microseconds, so the capacitance stays as
+    extracted."""
+    lines = text.splitlines()
+    conducting, ties = set(), {}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0][0] in "*.+" or fields[0][0] in "Cc":
+            continue
+        if fields[0][0] in "Rr" and len(fields) == 4 and "0" in fields[1:3] and number(fields[3]) >= 1e12:
+            ties.setdefault(fields[1] if fields[2] == "0" else fields[2], []).append(index)
+            continue
+        conducting.update(field for field in fields[1:] if "=" not in field)
+    floating = [net for net in ties if net not in conducting]
+    for net in floating:
+        for index in ties[net]:
+            fields = lines[index].split()
+            lines[index] = " ".join(fields[:3] + ["1e9"])
+    return "\n".join(lines) + "\n", len(floating)
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: drop_shorted.py EXTRACTED OUT", file=sys.stderr)
@@ -91,11 +116,12 @@ def main(argv):
         return 1
     text, dropped = drop_shorted(text)
     text, merged = merge_parallel(text)
+    text, floating = tie_floating(text)
     out = Path(argv[2])
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"* {source.name} without its {dropped} tied-off dummies and with {merged} parallel units merged, "
-                   "written by tools/drop_shorted.py\n" + text)
-    print(f"{out}: {dropped} tied-off dummies dropped, {merged} parallel units merged")
+    out.write_text(f"* {source.name} without its {dropped} tied-off dummies, with {merged} parallel units merged and "
+                   f"{floating} floating nets tied through 1 GOhm, written by tools/drop_shorted.py\n" + text)
+    print(f"{out}: {dropped} tied-off dummies dropped, {merged} parallel units merged, {floating} floating nets tied")
     return 0
 
 
