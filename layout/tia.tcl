@@ -24,7 +24,7 @@ set ports {vdd vss inp inn outp outn vref ib_tia}
 # Rf is 53 units a side and RZ 14. RS (40 a side) and RV (20) take a 98.43 um segment.
 # The diode loads and the mirrors share one array at the diode's 0.5/2 unit, so that B = 2 is
 # four units against two.
-set axis 45
+set axis 70
 set floorplan {
     {resistors 98.43 {{RS1 outp cm 40}} {RV vref vrefq 20} {{RS2 outn cm 40}}}
     {row   n {{MB1 2 4} {MB2 2 4} {MB3 1 4} {MDR 1 2}}}
