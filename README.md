@@ -229,7 +229,7 @@ The block's benches at tt on the first commit's schematic (with wire-load estima
 
 The extraction costs 6 to 10 deg of differential margin. Its first-stage, diode, input and output nets carry 25 to 57 fF each against the 3 to 5 fF of the estimates, mostly on their Metal4 trunks and Metal3 tracks across a block whose capacitors and Rf must sit at one end. Taking the wiring off one net pair at a time at fast_hot gave back 4.3 deg (dp, dn), 3.7 deg (inp, inn), 3.6 deg (firstp, firstn) and 1.5 deg (outp, outn). The common-mode margin at fast_hot is 0.8 deg over the macro's 50 deg row, and at full scale it falls under the 50 deg stretch row.
 
-The whole-macro benches simulate the extraction less its tied-off dummies and with its parallel units merged (tools/drop_shorted.py). Magic extracts each rppd segment's body as a net apart from its terminals, which signoff ties to ground through 1e15 Ohm, and with those 238 nets tia_step on the extraction did not finish in its 2 minutes. drop_shorted.py ties them through 1 GOhm instead, and tia_step took 16 s at tt.
+The whole-macro benches simulate the extraction less its tied-off dummies and with its parallel units merged (tools/drop_shorted.py). Magic extracts each rppd segment's body as a net apart from its terminals, which signoff ties to ground through 1e15 Ohm, and with those 238 nets tia_step on the extraction did not finish in its 2 minutes. drop_shorted.py ties them through 1 GOhm instead, and tia_step took 16 s at tt. Its operating point on the extraction is fragile, though: with the passive rows moved 25 um to the left it failed at fast_hot (Design failures, under TIA).
 
 On the chop and trim benches at tt, without mismatch samples, the macro with the TIA's extraction reads as it did with the TIA's schematic. Each pair ran side by side on the same machine (signoff sim at commit e0041c2, the last commit before the TIA was drawn, and at commit 7baf4f1), and the CPU seconds are ngspice's user time:
 

@@ -41,6 +41,7 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **The drawn TIA's row was judged on the schematic.** With the chopper and the filter listed as cells of tia_loop in signoff/tia.toml, signoff held the row to the schematic, since those two have no layout. tools/loopgain.py now takes their netlists as loads (--loads) and the bench lists tia alone.
 - **tia_step on the extraction ran past its 2 minutes.** Magic extracts each rppd segment's body as a net apart from its terminals, and signoff ties those 238 nets to ground through 1e15 Ohm. At reltol 1e-4 the transient crawled (over 120 s against 7 s on the schematic). tools/drop_shorted.py ties them through 1 GOhm instead, which leaves every capacitor as extracted, and the run took 16 s. Folding the nets away (the Schur complement of their capacitance) ran in 11 s and read the same, but it left 600 of Magic's 2,073 fF, under the half that signoff requires of an extraction.
 - **Phase margin lost to the drawn wiring.** The extraction read 73.6 and 60.4 deg of differential margin at tt and fast_hot against 81.5 deg at tt on the split schematic without wire loads, and 50.8 deg of common-mode margin at fast_hot against the 50 deg row. The first-stage, diode, input and output nets carry 25 to 57 fF each, against 3 to 5 fF estimated, because every one of them runs from the transistors to the capacitor row at the top. Moving the 110 um tall CMFB sense string from between the transistors and Rf to the bottom of the block gave back 0.3 deg. Not fixed.
+- **tia_step's operating point on the extraction is fragile.** With the passive rows centred at x = 45 um instead of 70 um, which gave 0.8 deg more common-mode margin at fast_hot, tia_step lost its operating point at fast_hot (a singular matrix at two nodes of the Rf string, then every gmin and source stepping failed) and ran past its 2 minutes at slow_cold. The same deck converged with the body nets tied through 1e15 Ohm but not through 1e12 or 1e9 Ohm, although those ties carry no current at DC, so the failure follows the pivot order rather than the circuit. The rows are back at 70 um, where tia_step ran at the three corners. Not fixed.
 - **Planted TIA faults no longer reached the simulated netlist.** miller_without_nulling and feedback_resistor_double_length patched the schematic only, which the macro no longer simulates once the TIA is drawn. Each now patches layout/tia.tcl as well (CC1 and CC2 onto firstp and firstn; RF2 as 106 segments against 53 units of twice the length), so LVS still matches and `make netlists pex` rebuilds the extraction.
 - **The model bench read Rf by its name.** model_bench.py read XRF1's length, which the split schematic and the extraction lack. It now follows the rppd string from outp to inn through nets that carry nothing else and simulates it segment by segment, so each segment's end resistance counts as drawn.
 
