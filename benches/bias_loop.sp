@@ -1,5 +1,5 @@
 bias reference loop with its loads
-*@loop pm_deg xbias single vr:XM2.2 ugb=ugb_mhz
+*@loop pm_deg xbias single vr:@sg13_hv_nmos.2 ugb=ugb_mhz
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}

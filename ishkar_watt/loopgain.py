@@ -4,6 +4,8 @@ A fixture deck instantiates the cells with their real loads and names each loop 
     *@loop FIGURE INSTANCE MODE NET:DEV.POS[,DEV.POS...] [NET:DEV.POS...] [ugb=FIGURE] [dc=FIGURE]
 MODE is single (one net), dm or cm (a net pair, positive side first). The listed device
 terminals are the loop's input side; they move to a new net, the rest of NET drives it.
+DEV may be @MODEL, every subcircuit instance of MODEL with that node on NET, which still finds
+the devices of an extracted cell, whose names are renumbered.
 ugb prints the highest unity crossing in MHz, dc the loop gain at the lowest swept frequency in dB.
 """
 
@@ -74,6 +76,19 @@ def node_count(tokens):
     return {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "m": 4, "q": 3, "g": 4, "e": 4}.get(kind, 2)
 
 
+def instances_on(lines, model, position, net):
+    """Indices of the subcircuit instances of MODEL whose node POSITION is NET."""
+    found = []
+    for index, line in enumerate(lines[1:-1], start=1):
+        tokens = line.split()
+        if not tokens or tokens[0][0] not in "xX":
+            continue
+        plain = [t for t in tokens if "=" not in t]
+        if plain[-1].lower() == model.lower() and 1 <= position <= node_count(tokens) and tokens[position] == net:
+            found.append(index)
+    return found
+
+
 def broken_copy(body, cell, splits):
     """splits: list of (net, [(device, position)]) -> text of CELL_lg with two ports per split."""
     header = body[0].split()
@@ -89,14 +104,21 @@ def broken_copy(body, cell, splits):
     for number, (net, terminals) in enumerate(splits, start=1):
         load = f"lg_load{number}"
         for device, position in terminals:
-            index = devices.get(device.lower())
-            if index is None:
-                raise ValueError(f"{cell} has no device {device}")
-            tokens = new_lines[index].split()
-            if not 1 <= position <= node_count(tokens) or tokens[position] != net:
-                raise ValueError(f"{cell}: {device} node {position} is not on net {net}")
-            tokens[position] = load
-            new_lines[index] = " ".join(tokens)
+            if device.startswith("@"):
+                indices = instances_on(new_lines, device[1:], position, net)
+                if not indices:
+                    raise ValueError(f"{cell} has no {device[1:]} with node {position} on net {net}")
+            else:
+                index = devices.get(device.lower())
+                if index is None:
+                    raise ValueError(f"{cell} has no device {device}")
+                indices = [index]
+            for index in indices:
+                tokens = new_lines[index].split()
+                if not 1 <= position <= node_count(tokens) or tokens[position] != net:
+                    raise ValueError(f"{cell}: {device} node {position} is not on net {net}")
+                tokens[position] = load
+                new_lines[index] = " ".join(tokens)
         drive = net if net not in ports else f"lg_drive{number}"
         if net in ports:
             shorts.append(f"vlg_short{number} {net} {drive} 0")

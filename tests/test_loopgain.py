@@ -64,3 +64,21 @@ def test_break_on_a_missing_device_fails(tmp_path):
     header.write_text("* no models\n")
     with pytest.raises(ValueError):
         loopgain.measure(fixture, header, f"{CASES}/loop_cell.spice", tmp_path)
+
+
+def test_break_at_every_instance_of_a_model(tmp_path):
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text("split loop fixture\n*@loop pm_deg xloop single b:@half.3\nxloop 0 twohalves\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    results = dict(loopgain.measure(fixture, header, f"{CASES}/loop_split_cell.spice", tmp_path))
+    assert results["pm_deg"] == pytest.approx(52.56, abs=0.1)
+
+
+def test_break_at_a_model_with_no_instance_on_the_net_fails(tmp_path):
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text("bad\n*@loop pm xloop single a:@half.3\nxloop 0 twohalves\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    with pytest.raises(ValueError):
+        loopgain.measure(fixture, header, f"{CASES}/loop_split_cell.spice", tmp_path)
