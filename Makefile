@@ -125,3 +125,21 @@ post: pex all
 
 doc/tl_core.png: build/layout/tl_core.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@
+
+# BIAS LAYOUT
+# Magic leaves EXTBlock off its rppd, so tools/extblock.py adds it to the written GDS.
+layout: build/layout/bias.gds
+
+build/layout/bias.gds: layout/bias.tcl layout/block.tcl tools/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	$(PYTHON) tools/extblock.py $@
+
+pex: build/pex/bias.spice
+
+build/pex/bias.spice: build/layout/bias.gds build/spice/bias.spice tools/drop_shorted.py
+	signoff extract signoff/bias.toml
+	$(PYTHON) tools/drop_shorted.py build/extracted/bias.spice $@
+
+doc/bias.png: build/layout/bias.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@

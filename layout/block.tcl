@@ -340,6 +340,256 @@ proc draw_row {type devices y0} {
     return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
 }
 
+# BIAS BLOCK DRAWING
+# Arrays whose two active rows are given apart, resistor strings and MIM capacitors, each drawn
+# from its bottom edge y0 with its channel above. Each returns its top edge and width.
+
+# A matched array as draw_array draws it, with the lower and upper active rows given, so that a
+# device of one unit can sit alone in the centre column.
+proc draw_rows_array {name type w l lower upper y0} {
+    global pins gap_n_x gap_n_rows gap_n_dummy ring_margin_x ring_margin_y well_gap ring
+    global stubs_down stubs_up
+    set stubs_down {}
+    set stubs_up {}
+    set columns [expr {[llength $lower] + 2}]
+
+    if {$type eq "n"} {
+        set pitch_x [expr {$l + 0.68 + $gap_n_x}]
+        set x0 [expr {$ring_margin_x + $ring + 0.34 + $l / 2.0}]
+        set row_y [list 0 [expr {$w + $gap_n_dummy}] \
+            [expr {2 * $w + $gap_n_dummy + $gap_n_rows}] \
+            [expr {3 * $w + 2 * $gap_n_dummy + $gap_n_rows}]]
+        set body_bottom [expr {$ring + $ring_margin_y}]
+        set body_height [expr {4 * $w + 2 * $gap_n_dummy + $gap_n_rows + 2 * ($ring_margin_y + $ring)}]
+    } else {
+        lassign [pmos_outline $l $w] unit_width unit_height
+        set pitch_x [expr {$unit_width + $well_gap}]
+        set x0 [expr {$unit_width / 2.0}]
+        set pitch_y [expr {$unit_height + $well_gap}]
+        set offset [expr {$unit_height / 2.0 - $w / 2.0}]
+        set row_y [list 0 $pitch_y [expr {2 * $pitch_y}] [expr {3 * $pitch_y}]]
+        set body_bottom $offset
+        set body_height [expr {3 * $pitch_y + $unit_height}]
+    }
+    set width [expr {($columns - 1) * $pitch_x + 2 * $x0}]
+
+    set layout {}
+    for {set row 0} {$row < 4} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set cx [expr {$x0 + $column * $pitch_x}]
+            set dummy [expr {$row == 0 || $row == 3 || $column == 0 || $column == $columns - 1}]
+            set side [expr {$row < 2 ? "bottom" : "top"}]
+            set device ""
+            if {!$dummy} {
+                set device [lindex [expr {$row == 1 ? $lower : $upper}] [expr {$column - 1}]]
+            }
+            lappend layout [list $row $column $cx $dummy $side $device]
+        }
+    }
+
+    # the channel below takes the lower active row's nets
+    set below {}
+    foreach device $lower {
+        foreach net [lrange $pins($device) 0 2] { lappend below [list $net 0 0] }
+    }
+    set base [expr {$y0 + [channel_height $below] + 1.0}]
+
+    set units {}
+    foreach cell $layout {
+        lassign $cell row column cx dummy side device
+        set yb [expr {$base + $body_bottom + [lindex $row_y $row]}]
+        if {$type eq "n"} {
+            set terminals [mos n $cx $yb $w $l $side [expr {!$dummy}]]
+        } else {
+            set terminals [pmos_unit $cx $yb $w $l $side [expr {!$dummy}]]
+        }
+        if {$dummy} continue
+            lappend units [list $device $cx [expr {$yb + $w / 2.0}]]
+        lassign $terminals sx gx dx sdy gy
+        lassign $pins($device) drain gate source bulk
+        set direction [expr {$row == 1 ? "down" : "up"}]
+        terminal $direction $source $sx $sdy
+        terminal $direction $gate $gx $gy
+        terminal $direction $drain $dx $sdy
+    }
+
+    # dummy ring, tied by Metal1 plates
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+    set left [expr {$x0 - $l / 2.0 - 0.34}]
+    set right [expr {$x0 + ($columns - 1) * $pitch_x + $l / 2.0 + 0.34}]
+    set last [expr {$x0 + ($columns - 1) * $pitch_x}]
+    if {$type eq "n"} {
+        set y1 [expr {$base + $body_bottom - $ring_margin_y}]
+        set y2 [expr {$base + $body_bottom + [lindex $row_y 3] + $w + $ring_margin_y}]
+        set x1 [expr {$left - $ring_margin_x}]
+        set x2 [expr {$right + $ring_margin_x}]
+        tap_ring hvpsd hvpsc $x1 $y1 $x2 $y2
+        set low [expr {$base + $body_bottom + $w}]
+        set high [expr {$base + $body_bottom + [lindex $row_y 3]}]
+        rect metal1 $x1 $y1 $x2 $low
+        rect metal1 $x1 $high $x2 $y2
+        rect metal1 $x1 $y1 [expr {$left + $l + 0.68}] $y2
+        rect metal1 [expr {$right - $l - 0.68}] $y1 $x2 $y2
+        set tie_y [expr {$y2 + $ring / 2}]
+    } else {
+        set half_w [expr {$unit_width / 2.0 - 0.92}]
+        set bottom [expr {$base + $body_bottom - $offset + 0.92}]
+        set top [expr {$base + $body_bottom + [lindex $row_y 3] + $unit_height - $offset - 0.92}]
+        set low [expr {$bottom + $unit_height - 1.84}]
+        set high [expr {$top - $unit_height + 1.84}]
+        set x1 [expr {$x0 - $half_w}]
+        set x2 [expr {$last + $half_w}]
+        rect metal1 $x1 $bottom $x2 $low
+        rect metal1 $x1 $high $x2 $top
+        rect metal1 $x1 $bottom [expr {$x0 + $half_w}] $top
+        rect metal1 [expr {$last - $half_w}] $bottom $x2 $top
+        set tie_y [expr {$top - 0.15}]
+    }
+    via via1 $x0 $tie_y
+    terminal up $rail $x0 $tie_y
+
+    # channels
+    draw_channel $stubs_down [expr {$y0 + 1.0}]
+    set body_top [expr {$base + $body_height}]
+    draw_channel $stubs_up [expr {$body_top + 1.0}]
+    report_centroids $name $units
+    return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
+}
+
+# A row of fingers as draw_row draws it. The gate contact's Metal1 of a gate shorter than 0.6 um
+# is under the 0.09 um2 of M1.d, so it is drawn 0.2 um taller, away from the diffusion.
+proc draw_fingers {type devices y0} {
+    global stubs_up
+    set result [draw_row $type $devices $y0]
+    set index 0
+    foreach device $devices {
+        lassign $device name w l
+        lassign [lindex $stubs_up [expr {3 * $index + 1}]] net gx gy
+        if {$l < 0.6} {
+            set half [expr {$l / 2.0 - 0.06}]
+            rect metal1 [expr {$gx - $half}] [expr {$gy - 0.105}] [expr {$gx + $half}] [expr {$gy + 0.305}]
+        }
+        incr index
+    }
+    return $result
+}
+
+# SEGMENT_L is the macro's rppd unit. A string of COUNT segments in series between the two nets of
+# pins(NAME), with DUMMIES tied-off segments at each side so that every active segment sees the same
+# neighbours. Both ends of the string come out at the bottom, so COUNT must be even.
+set segment_w 0.5
+set segment_l 24.34
+set segment_pitch 1.2
+
+proc rppd_segment {cx yb} {
+    global segment_w segment_l
+    set x1 [expr {$cx - $segment_w / 2.0}]
+    set x2 [expr {$cx + $segment_w / 2.0}]
+    set yt [expr {$yb + $segment_l}]
+    rect pres $x1 $yb $x2 $yt
+    rect poly $x1 [expr {$yb - 0.43}] $x2 $yb
+    rect poly $x1 $yt $x2 [expr {$yt + 0.43}]
+    set heads {}
+    foreach y [list [expr {$yb - 0.28}] [expr {$yt + 0.28}]] {
+        rect pc [expr {$cx - 0.08}] [expr {$y - 0.08}] [expr {$cx + 0.08}] [expr {$y + 0.08}]
+        rect metal1 [expr {$cx - 0.23}] [expr {$y - 0.145}] [expr {$cx + 0.23}] [expr {$y + 0.145}]
+        lappend heads $y
+    }
+    return $heads
+}
+
+proc draw_string {name count dummies y0} {
+    global pins segment_l segment_pitch stubs_up
+    set stubs_up {}
+    lassign $pins($name) first last
+    set total [expr {$count + 2 * $dummies}]
+    set yb [expr {$y0 + 1.0}]
+    set x0 1.0
+    for {set index 0} {$index < $total} {incr index} {
+        set cx [expr {$x0 + $index * $segment_pitch}]
+        lassign [rppd_segment $cx $yb] low high
+        set active [expr {$index - $dummies}]
+        if {$active < 0 || $active >= $count} {
+            # dummy: both heads on vss, joined along the top and bottom of its side
+            if {$index == 0 || $index == $total - $dummies} {
+                set left $cx
+            }
+            if {$index == $dummies - 1 || $index == $total - 1} {
+                foreach y [list $low $high] {
+                    rect metal1 [expr {$left - 0.23}] [expr {$y - 0.145}] [expr {$cx + 0.23}] [expr {$y + 0.145}]
+                }
+                rect metal1 [expr {$cx - 0.23}] $low [expr {$cx + 0.23}] $high
+                via via1 $cx $low
+                terminal up vss $cx $low
+            }
+            continue
+        }
+        # series joints alternate between the top and bottom heads
+        if {$active + 1 < $count} {
+            set y [expr {$active % 2 == 0 ? $high : $low}]
+            rect metal1 [expr {$cx - 0.23}] [expr {$y - 0.145}] [expr {$cx + $segment_pitch + 0.23}] [expr {$y + 0.145}]
+        }
+        if {$active == 0} {
+            via via1 $cx $low
+            terminal up $first $cx $low
+        }
+        if {$active == $count - 1} {
+            via via1 $cx $low
+            terminal up $last $cx $low
+        }
+    }
+    set width [expr {2 * $x0 + ($total - 1) * $segment_pitch}]
+    set body_top [expr {$yb + $segment_l + 1.5}]
+    draw_channel $stubs_up [expr {$body_top + 1.0}]
+    puts [format "string %-6s %d segments of %.2f um, %d dummies a side" $name $count $segment_l $dummies]
+    return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
+}
+
+# Metal2 to Metal5 at one point, for a terminal on the fifth metal
+proc via_stack {x y} {
+    foreach layer {metal2 metal3 metal4} {
+        rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    foreach layer {via2 via3 via4} {
+        via $layer $x $y
+    }
+}
+
+# One cap_cmim of W x L um with the nets of pins(NAME), top plate first. The bottom plate's tab is
+# on the left, the top plate reaches Metal5 through TopVia1 on the right, both clear of the MIM by
+# the Via4 and Vmim spacings.
+proc draw_mim {name w l y0} {
+    global pins stubs_up
+    set stubs_up {}
+    lassign $pins($name) top bottom
+    set x1 3.5
+    set y1 [expr {$y0 + 1.5}]
+    set x2 [expr {$x1 + $w}]
+    set y2 [expr {$y1 + $l}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    rect metal5 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+    rect mimcap $x1 $y1 $x2 $y2
+    rect mimcc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+
+    # bottom plate
+    rect metal5 0.5 [expr {$ym - 0.5}] $x1 [expr {$ym + 0.5}]
+    via_stack 1.0 $ym
+    terminal up $bottom 1.0 $ym
+
+    # top plate
+    set island [expr {$x2 + 1.2}]
+    rect metal6 [expr {$x2 - 0.2}] [expr {$ym - 0.9}] [expr {$island + 1.3}] [expr {$ym + 0.9}]
+    rect metal5 $island [expr {$ym - 0.5}] [expr {$island + 2.8}] [expr {$ym + 0.5}]
+    rect via5 [expr {$island + 0.19}] [expr {$ym - 0.31}] [expr {$island + 0.81}] [expr {$ym + 0.31}]
+    via_stack [expr {$island + 2.3}] $ym
+    terminal up $top [expr {$island + 2.3}] $ym
+
+    set width [expr {$island + 3.3}]
+    set body_top [expr {$y2 + 1.5}]
+    draw_channel $stubs_up [expr {$body_top + 1.0}]
+    return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
+}
+
 # TOP CELL
 cellname rename (UNNAMED) $cell
 load $cell
@@ -351,9 +601,11 @@ foreach block $floorplan {
     if {[lindex $block 0] eq "array"} {
         lassign $block kind name type w l row0
         lassign [draw_array $name $type $w $l $row0 [expr {$y + $array_gap}]] y block_width
-    } else {
+    } elseif {[lindex $block 0] eq "row"} {
         lassign $block kind type devices
         lassign [draw_row $type $devices [expr {$y + $array_gap}]] y block_width
+    } else {
+        lassign [draw_[lindex $block 0] {*}[lrange $block 1 end] [expr {$y + $array_gap}]] y block_width
     }
     set width [expr {max($width, $block_width)}]
 }

@@ -111,12 +111,12 @@ C {lab_pin.sym} 2080 260 0 0 {name=l58 lab=vdig}
 C {lab_pin.sym} 2120 290 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 2120 260 0 0 {name=l60 lab=vss}
 T {replica of an on switch at the same density} 2140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M14 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M14 l=166.7u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 0 {name=l61 lab=su}
 C {lab_pin.sym} -20 520 0 0 {name=l62 lab=vref}
 C {lab_pin.sym} 20 490 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l64 lab=vdd}
-T {weak pull-up, gate on vref and L=100u hold it near 0.1 uA} 40 560 0 0 0.2 0.2 {}
+T {weak pull-up, gate on vref and W/L 1/333 hold it near 0.1 uA, 0.5 wide for the drawn contacts} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 520 0 0 {name=M15 l=4u w=40u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 490 0 0 {name=l65 lab=su}
 C {lab_pin.sym} 280 520 0 0 {name=l66 lab=nb}
@@ -207,10 +207,6 @@ C {lab_pin.sym} 2080 780 0 0 {name=l122 lab=nc}
 C {lab_pin.sym} 2120 810 0 0 {name=l123 lab=ka}
 C {lab_pin.sym} 2120 780 0 0 {name=l124 lab=vss}
 T {cascode holds the legs at the Vds of M12} 2140 820 0 0 0.2 0.2 {}
-C {capa.sym} 0 1040 0 0 {name=Cwka m=1 value=5f}
-C {lab_pin.sym} 0 1010 0 0 {name=l125 lab=ka}
-C {lab_pin.sym} 0 1070 0 0 {name=l126 lab=vss}
-T {wire load estimate} 40 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1040 0 0 {name=M50A l=4u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 0 {name=l127 lab=da}
 C {lab_pin.sym} 280 1040 0 0 {name=l128 lab=da}
@@ -223,10 +219,6 @@ C {lab_pin.sym} 580 1040 0 0 {name=l132 lab=da}
 C {lab_pin.sym} 620 1010 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 620 1040 0 0 {name=l134 lab=vdd}
 T {ibias_a output, matched to M50A} 640 1080 0 0 0.2 0.2 {}
-C {capa.sym} 900 1040 0 0 {name=Cwa m=1 value=5f}
-C {lab_pin.sym} 900 1010 0 0 {name=l135 lab=da}
-C {lab_pin.sym} 900 1070 0 0 {name=l136 lab=vss}
-T {wire load estimate} 940 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1040 0 0 {name=M20B l=4u w=70.61u ng=71 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1010 0 0 {name=l137 lab=kb}
 C {lab_pin.sym} 1180 1040 0 0 {name=l138 lab=nb}
@@ -305,10 +297,6 @@ C {lab_pin.sym} -20 1560 0 0 {name=l186 lab=nc}
 C {lab_pin.sym} 20 1590 0 0 {name=l187 lab=kb}
 C {lab_pin.sym} 20 1560 0 0 {name=l188 lab=vss}
 T {cascode holds the legs at the Vds of M12} 40 1600 0 0 0.2 0.2 {}
-C {capa.sym} 300 1560 0 0 {name=Cwkb m=1 value=5f}
-C {lab_pin.sym} 300 1530 0 0 {name=l189 lab=kb}
-C {lab_pin.sym} 300 1590 0 0 {name=l190 lab=vss}
-T {wire load estimate} 340 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1560 0 0 {name=M50B l=4u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1590 0 0 {name=l191 lab=db}
 C {lab_pin.sym} 580 1560 0 0 {name=l192 lab=db}
@@ -321,42 +309,6 @@ C {lab_pin.sym} 880 1560 0 0 {name=l196 lab=db}
 C {lab_pin.sym} 920 1530 0 0 {name=l197 lab=vdd}
 C {lab_pin.sym} 920 1560 0 0 {name=l198 lab=vdd}
 T {ibias_b output, matched to M50B} 940 1600 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1560 0 0 {name=Cwb m=1 value=5f}
-C {lab_pin.sym} 1200 1530 0 0 {name=l199 lab=db}
-C {lab_pin.sym} 1200 1590 0 0 {name=l200 lab=vss}
-T {wire load estimate} 1240 1600 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1560 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 1500 1530 0 0 {name=l201 lab=vg}
-C {lab_pin.sym} 1500 1590 0 0 {name=l202 lab=vss}
-T {wire load estimate} 1540 1600 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1560 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 1800 1530 0 0 {name=l203 lab=vr}
-C {lab_pin.sym} 1800 1590 0 0 {name=l204 lab=vss}
-T {wire load estimate} 1840 1600 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1560 0 0 {name=Cw3 m=1 value=5f}
-C {lab_pin.sym} 2100 1530 0 0 {name=l205 lab=na}
-C {lab_pin.sym} 2100 1590 0 0 {name=l206 lab=vss}
-T {wire load estimate} 2140 1600 0 0 0.2 0.2 {}
-C {capa.sym} 0 1820 0 0 {name=Cw4 m=1 value=5f}
-C {lab_pin.sym} 0 1790 0 0 {name=l207 lab=tail}
-C {lab_pin.sym} 0 1850 0 0 {name=l208 lab=vss}
-T {wire load estimate} 40 1860 0 0 0.2 0.2 {}
-C {capa.sym} 300 1820 0 0 {name=Cw5 m=1 value=5f}
-C {lab_pin.sym} 300 1790 0 0 {name=l209 lab=nb}
-C {lab_pin.sym} 300 1850 0 0 {name=l210 lab=vss}
-T {wire load estimate} 340 1860 0 0 0.2 0.2 {}
-C {capa.sym} 600 1820 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 600 1790 0 0 {name=l211 lab=sr}
-C {lab_pin.sym} 600 1850 0 0 {name=l212 lab=vss}
-T {wire load estimate} 640 1860 0 0 0.2 0.2 {}
-C {capa.sym} 900 1820 0 0 {name=Cw7 m=1 value=5f}
-C {lab_pin.sym} 900 1790 0 0 {name=l213 lab=su}
-C {lab_pin.sym} 900 1850 0 0 {name=l214 lab=vss}
-T {wire load estimate} 940 1860 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1820 0 0 {name=Cw8 m=1 value=5f}
-C {lab_pin.sym} 1200 1790 0 0 {name=l215 lab=nc}
-C {lab_pin.sym} 1200 1850 0 0 {name=l216 lab=vss}
-T {wire load estimate} 1240 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=M2_2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=lu1 lab=na}
 C {lab_pin.sym} -20 2100 0 0 {name=lu2 lab=vr}
