@@ -1,4 +1,4 @@
-CELLS      := gm tl_core tia chopper phase_gen bias lpf sampler integ_ota level_driver nonoverlap nonoverlap_hold
+CELLS      := gm tl_core tia chopper phase_gen bias lpf sampler integ_ota level_driver nonoverlap nonoverlap_hold integ_caps
 CONFIG     := signoff/ishkar_watt.toml
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/spice/%.spice)
@@ -142,4 +142,20 @@ build/pex/bias.spice: build/layout/bias.gds build/spice/bias.spice tools/drop_sh
 	$(PYTHON) tools/drop_shorted.py build/extracted/bias.spice $@
 
 doc/bias.png: build/layout/bias.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
+
+# INTEGRATOR CAPACITOR ARRAY
+layout: build/layout/integ_caps.gds
+
+build/layout/integ_caps.gds: layout/integ_caps.tcl layout/block.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+pex: build/pex/integ_caps.spice
+
+build/pex/integ_caps.spice: build/layout/integ_caps.gds build/spice/integ_caps.spice tools/drop_shorted.py
+	signoff extract signoff/integ_caps.toml
+	$(PYTHON) tools/drop_shorted.py build/extracted/integ_caps.spice $@
+
+doc/integ_caps.png: build/layout/integ_caps.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@

@@ -25,7 +25,9 @@ rtn tia tian 5k
 * One bank delivers Cs through the straight polarity chopper; Ca returns through the closed reset
 * switches' normal path. The op-amp's choppers are held straight.
 xt hi 0 sumpt sumnt outpt outnt vref vrqt vcmt ibt hi 0 hi 0 0 hi integ_ota
-xst hi 0 tiap tian vcmt buspt busnt 0 hi hi 0 sampler
+xst hi 0 tiap tian vcmt buspt busnt 0 hi hi 0 toppt botpt topnt botnt sampler
+xcspt toppt botpt cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcsnt topnt botnt cap_cmim w=8.1e-6 l=8.1e-6 m=1
 xpt hi 0 buspt busnt sumnt sumpt hi 0 0 hi chopper
 xcapt sumnt capt cap_cmim w=36.2e-6 l=36.2e-6 m=1
 xcant sumpt cant cap_cmim w=36.2e-6 l=36.2e-6 m=1
@@ -40,7 +42,9 @@ clnt outnt 0 2p
 * HOLD
 * Both banks are open; the bus stays on the summing nodes.
 xh hi 0 sumph sumnh outph outnh vref vrqh vcmh ibh hi 0 hi 0 0 hi integ_ota
-xsh hi 0 tiap tian vcmh busph busnh 0 hi 0 hi sampler
+xsh hi 0 tiap tian vcmh busph busnh 0 hi 0 hi topph botph topnh botnh sampler
+xcsph topph botph cap_cmim w=8.1e-6 l=8.1e-6 m=1
+xcsnh topnh botnh cap_cmim w=8.1e-6 l=8.1e-6 m=1
 xph hi 0 busph busnh sumnh sumph hi 0 0 hi chopper
 xcaph sumnh caph cap_cmim w=36.2e-6 l=36.2e-6 m=1
 xcanh sumph canh cap_cmim w=36.2e-6 l=36.2e-6 m=1

@@ -590,6 +590,132 @@ proc draw_mim {name w l y0} {
     return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
 }
 
+# INTEGRATOR CAPACITOR ARRAY
+# An array of equal cap_cmim units, top plate on TopMetal1 through Vmim, bottom plate on Metal5,
+# ringed by dummy units. ROWS lists the active rows from the bottom, each a list of names of pins.
+# Each unit's two terminals reach Metal2 through their own stacks in the lane to its right, at an
+# x of their own for each row, so that the stubs pass the other units on Metal2: bottom plates down
+# to the channel below, top plates up to the channel above, which keeps a top plate's wiring from
+# crossing a bottom plate's. The dummies' top plates are shorted to their bottom plates, and Metal5
+# straps tie the ring to one vss stub in the top row. ORDER gives the tracks' order.
+set mim_lane 0.75
+
+# A channel as draw_channel draws it, its tracks in the order of ORDER from the bottom, so that the
+# two plates of one capacitor never have neighbouring tracks
+proc draw_channel_ordered {stubs y0 order} {
+    global track_pitch tracks
+    set nets [channel_nets $stubs]
+    set ordered [concat [lmap net $order {expr {$net in $nets ? $net : [continue]}}] \
+        [lmap net $nets {expr {$net in $order ? [continue] : $net}}]]
+    set index 0
+    foreach net $ordered {
+        set y [expr {$y0 + $index * $track_pitch}]
+        set xmin 1e9
+        set xmax -1e9
+        set xs {}
+        foreach stub $stubs {
+            lassign $stub stub_net x ys
+            if {$stub_net ne $net} continue
+            if {$ys > $y} {
+                rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $ys
+            } else {
+                rect metal2 [expr {$x - 0.1}] $ys [expr {$x + 0.1}] [expr {$y + 0.15}]
+            }
+            via via2 $x $y
+            lappend xs $x
+            set xmin [expr {min($xmin, $x)}]
+            set xmax [expr {max($xmax, $x)}]
+        }
+        lappend tracks [list $net $y $xmin $xmax $xs]
+        incr index
+    }
+}
+
+proc mim_unit {x y w lane_end tied} {
+    rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $w + 0.6}] [expr {$y + $w + 0.6}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $w}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $w - 0.2}]
+
+    # top plate to a Metal5 island through TopVia1, 1.59 um from the Vmim
+    set yt [expr {$y + $w - 1.1}]
+    set island [expr {$tied ? $x + $w + 0.6 : $x + $w + 1.2}]
+    rect metal6 [expr {$x + $w - 0.4}] [expr {$yt - 0.9}] [expr {$x + $w + 2.35}] [expr {$yt + 0.9}]
+    rect metal5 $island [expr {$yt - 0.5}] [expr {max($x + $w + 2.35, $lane_end + 0.3)}] [expr {$yt + 0.5}]
+    rect via5 [expr {$x + $w + 1.39}] [expr {$yt - 0.31}] [expr {$x + $w + 2.01}] [expr {$yt + 0.31}]
+    return $yt
+}
+
+proc draw_mim_array {name w rows order y0} {
+    global pins stubs_up stubs_down mim_lane
+    set stubs_up {}
+    set stubs_down {}
+    set active [llength $rows]
+
+    # the channel below takes the bottom plates
+    set below {}
+    foreach units $rows {
+        foreach device $units { lappend below [list [lindex $pins($device) 1] 0 0] }
+    }
+    set columns [expr {[llength [lindex $rows 0]] + 2}]
+    set pitch_x [expr {$w + 1.5 + 2 * $active * $mim_lane + 5.65}]
+    set pitch_y [expr {$w + 1.9}]
+    set x0 1.0
+    set base [expr {$y0 + [channel_height $below] + 3.0}]
+    set units {}
+    for {set row 0} {$row < $active + 2} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$x0 + $column * $pitch_x}]
+            set y [expr {$base + $row * $pitch_y}]
+            set lane [expr {$x + $w + 1.5}]
+            set dummy [expr {$row == 0 || $row == $active + 1 || $column == 0 || $column == $columns - 1}]
+            if {$dummy} {
+                mim_unit $x $y $w 0 1
+                # straps to the next dummy of the ring
+                if {($row == 0 || $row == $active + 1) && $column < $columns - 1} {
+                    rect metal5 [expr {$x + $w + 0.6}] [expr {$y + $w / 2 - 0.5}] [expr {$x + $pitch_x - 0.6}] [expr {$y + $w / 2 + 0.5}]
+                }
+                if {($column == 0 || $column == $columns - 1) && $row < $active + 1} {
+                    rect metal5 [expr {$x + $w / 2 - 0.5}] [expr {$y + $w + 0.6}] [expr {$x + $w / 2 + 0.5}] [expr {$y + $pitch_y - 0.6}]
+                }
+                if {$row == $active + 1 && $column == $columns - 1} {
+                    rect metal5 [expr {$x + $w + 0.6}] [expr {$y + 0.5}] [expr {$lane + 0.3}] [expr {$y + 1.5}]
+                    via_stack $lane [expr {$y + 1.0}]
+                    terminal up vss $lane [expr {$y + 1.0}]
+                }
+                continue
+            }
+            set device [lindex $rows [expr {$row - 1}] [expr {$column - 1}]]
+            lassign $pins($device) top bottom
+            set bottom_x [expr {$lane + ($row - 1) * $mim_lane}]
+            set top_x [expr {$lane + ($active + $row - 1) * $mim_lane + 4.0}]
+            set yt [mim_unit $x $y $w $top_x 0]
+            via_stack $top_x $yt
+            terminal up $top $top_x $yt
+            rect metal5 [expr {$x + $w + 0.6}] [expr {$y + 0.5}] [expr {$bottom_x + 0.3}] [expr {$y + 1.5}]
+            via_stack $bottom_x [expr {$y + 1.0}]
+            terminal down $bottom $bottom_x [expr {$y + 1.0}]
+            lappend units [list $device [expr {$x + $w / 2.0}] [expr {$y + $w / 2.0}]]
+        }
+    }
+    report_centroids $name $units
+
+    # substrate ring on vss, without which the substrate under the plates is a floating node
+    set x1 [expr {$x0 - 1.0}]
+    set y1 [expr {$base - 1.0}]
+    set x2 [expr {$x0 + ($columns - 1) * $pitch_x + $w + 1.5 + 2 * $active * $mim_lane + 2.5}]
+    set y2 [expr {$base + ($active + 1) * $pitch_y + $w + 1.0}]
+    tap_ring hvpsd hvpsc $x1 $y1 $x2 $y2
+    set tie_x [expr {$x2 + 0.18}]
+    via via1 $tie_x [expr {$y2 + 0.18}]
+    terminal up vss $tie_x [expr {$y2 + 0.18}]
+
+    set width [expr {$x2 + 0.6}]
+    set body_top [expr {$y2 + 1.0}]
+    draw_channel_ordered $stubs_down [expr {$y0 + 1.0}] $order
+    draw_channel_ordered $stubs_up [expr {$body_top + 1.0}] $order
+    return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
+}
+
 # TOP CELL
 cellname rename (UNNAMED) $cell
 load $cell

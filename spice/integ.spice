@@ -19,55 +19,17 @@ xnl_s vdd vss vdig xsign s1 s1b s2 s2b nonoverlap
 * SAMPLING BANKS AND POLARITY CHOPPER
 * A bank delivers minus Cs times its sample onto busp, so the straight path takes busp to the
 * inverting input, sumn, whose Ca returns from pavgp.
-xsa vdd vss tiap tian vcm busp busn ta tab xa xab sampler
-xsb vdd vss tiap tian vcm busp busn tb tbb xb xbb sampler
+xsa vdd vss tiap tian vcm busp busn ta tab xa xab topp_a botp_a topn_a botn_a sampler
+xsb vdd vss tiap tian vcm busp busn tb tbb xb xbb topp_b botp_b topn_b botn_b sampler
 xpol vdd vss busp busn sumn sump s1 s1b s2 s2b chopper
 
 * OP-AMP
 xota vdd vss sump sumn pavgp pavgn vref vrefq vcm ibias en enb c1 c1b c2 c2b integ_ota
 
-* ACCUMULATION CAPACITORS
-* Ca is 20 units a side, separate instances so that each draws its own mismatch.
-xcap1 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap2 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap3 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap4 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap5 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap6 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap7 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap8 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap9 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap10 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap11 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap12 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap13 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap14 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap15 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap16 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap17 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap18 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap19 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcap20 sumn capp cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan1 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan2 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan3 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan4 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan5 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan6 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan7 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan8 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan9 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan10 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan11 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan12 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan13 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan14 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan15 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan16 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan17 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan18 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan19 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
-xcan20 sump capn cap_cmim w=8.1e-6 l=8.1e-6 m=1
+* CAPACITOR ARRAY
+* Ca (20 units a side) and the four Cs units of both banks in one common-centroid array of
+* cap_cmim units with a dummy ring, so that the ratio Cs/Ca is one of unit counts.
+xcaps sumn capp sump capn topp_a botp_a topn_a botn_a topp_b botp_b topn_b botn_b vss integ_caps
 
 * RESET
 * During irst the op-amp runs in unity gain and the output plates of Ca sit on vcm, so Ca stores

@@ -15,14 +15,11 @@ C {iopin.sym} -400 -320 0 0 {name=p8 lab=trk}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=trkb}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=xfr}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=xfrb}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CSP model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=topp}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=botp}
-T {Cs, one 0.1 pF unit} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CSN model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l3 lab=topn}
-C {lab_pin.sym} 320 30 0 0 {name=l4 lab=botn}
-T {Cs, one 0.1 pF unit} 360 40 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -160 0 0 {name=p12 lab=topp}
+C {iopin.sym} -400 -120 0 0 {name=p13 lab=botp}
+C {iopin.sym} -400 -80 0 0 {name=p14 lab=topn}
+C {iopin.sym} -400 -40 0 0 {name=p15 lab=botn}
+T {Cs of both sides, one unit each, are in the integ_caps array} -360 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l5 lab=botp}
 C {lab_pin.sym} 620 0 0 0 {name=l6 lab=trk}

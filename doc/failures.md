@@ -10,6 +10,9 @@ Each entry is a failure met while building the macro, with its cause and the fix
 
 - **Start-up held on.** The first pull-up (PMOS 0.3/50 um, gate at vss) ran in strong inversion at 0.6 uA and overpowered the detector, so the kick stayed on and Iref sat near 8 uA. The pull-up gate now sits on vref with L = 100 um (0.07 to 0.12 uA), against a 40-unit detector.
 - **Trim currents 7 % high.** The output legs ran at 2.4 V of Vds against 0.55 V on the reference diode, in weak inversion at L = 4 um. Each output now has an NMOS cascode biased from a stacked reference.
+- **The bias loop bench lost its break point on the split schematic.** bias_loop broke the loop at the gate of XM2, which became XM2_1 and XM2_2, and Magic's extraction renumbers every device. A break may now name a model instead of a device (vr:@sg13_hv_nmos.2 takes the gate of every NMOS on vr), which finds the same two gates in the schematic and in the extraction.
+- **The start-up pull-up could not be drawn at 0.3 um.** The stub via of a 0.3 um wide drain needs 0.35 um of diffusion. The pull-up is now 0.5/166.7 um, the same W/L as 0.3/100.
+- **248 KLayout M1.d errors on the first drawing of the bias cell.** The gate contact Metal1 of a 0.45 um gate is 0.33 x 0.21 um, under the 0.09 um2 minimum; the core has no gate that short. The bias cell's finger rows now draw that Metal1 0.2 um taller, away from the diffusion. The Miller capacitor's TopMetal1 strip was also 1.6 um wide, under the 1.64 um of TM1.a.
 
 ## Translinear core
 
@@ -109,3 +112,5 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **The integrated macro still stops on the ramp, and it costs twice the CPU.** On branch macroint with the fixture's vdig-first ramp, the chop bench at tt with eight samples (signoff sim at commit 5285c8a) finished six of nine runs, and samples 3, 6 and 8 stopped in all three tries, the last tries at 1.78 and 1.58 us while vdig rose and at 7.32 us. Starting the fixture's 200 ns grid at zero instead of 2 us (commit 1088742, with the loop devices at 1.5/8 um) did not cure it: samples 3 and 6 stopped in all three tries, at 1.90 and 7.28 us, and four more needed a repeat. The first iterates off the rails on the ramp are in the integrator's generators and op-amp while vdd is under 1 V (entry above). A run without a stop took 3.4 to 3.6 minutes against 1.7 to 2.1 for the chop bench on main at tt with eight samples (two runs at a time in both), and every whole-macro bench would carry the integrator's 251 transistors, so the CI sum would reach about 300 CPU-minutes. Not fixed; the integrator stays on the branch.
 - **The integrated macro does not fit CI's 200 CPU-minutes, after three attempts.** The first attempt rebuilt the integrator's switch drivers (383 to 251 transistors, entry above), and a chopped run with the integrator still took 3.4 to 3.6 minutes against 1.7 to 2.1. The second tried the simulator's settings on the first 60 us of the chop deck at tt on main, four or six decks side by side (signoff sim decks of commit d623a3c): 23.3 s as written, KLU 25.5 s, trap 25.1 s, gear at maxord 1 29.9 s, vntol 1e-5 22.0 s, abstol 1e-11 24.3 s, chgtol 1e-15 23.3 s, itl4 5 23.9 s, and reltol 1e-2 19.3 s, which eases the readings and is not taken. A largest step of 400 ns or 1 us over the whole run changed nothing on main (110 s both) and stopped the integrated run at 153.8 us. The third measured where the integrated run's time goes and what the cheapest arrangement would cost. Over the same 60 us of the integrated chop deck (branch macroint merged with main, six decks side by side) the device load took 28.9 s with the integrator, 15.5 s with its instance removed, 20.6 s with only its six switch drivers removed, and 13.5 s on main, at 9,359, 8,049, 8,075 and 7,972 Newton iterations, so each of its transistors costs about as much as one of the macro's. The whole run took 227 against 109 CPU-seconds. With the integrator in every whole-macro bench the CI sum would be about 300 CPU-minutes. With it in the chop bench alone (and a netlist without it in the others) it would be about 226, and removing every repeated run of the CI run of commit 2b3cdab would save 13.5 (the nine runs with a stop took 31.5 minutes against about 18 for runs without), so about 212. Merging the core's parallel units (44 transistors) then took 0.7 to 10 % off a Newton iteration. No arrangement that keeps the circuit whole reaches 200, so the pavg rows stay pending with the branch's figures until a whole-macro run costs much less. Not fixed.
 - **Mode agreement missed in one sample.** In the same run pavg and the analog output of the same window agreed within 0.305 % at tt and 0.19 to 0.53 % over the six finished samples; sample 1 read 0.533 %, against 0.5 %, with its analog ripple at 186 mV. The earlier core read 0.22 to 0.49 % in its six finished samples (commit 5285c8a). The analog reading is the mean over the last cx period, while pavg holds the mean of point samples at the end of each clk period, so their difference grows with the mismatch ripple of the analog output; it has not been separated from the integrator's own gain error. Not fixed.
+- **Ca read 1.0 % above 20 Cs on the first drawing of the capacitor array.** The unit capacitors matched, but the wiring added 37 fF between sumn and capp and 28 fF between sump and capn (Magic's extraction at tt, 2.03 pF of Ca), against 0.8 fF between the plates of a Cs unit. The channel's alphabetical track order put the capp and sumn tracks side by side across the array, Ca units of one side sat above each other in the middle rows, so a top plate faced the bottom plate above it, and the top-plate stubs crossed the bottom-plate tracks. The tracks now run in a given order, the sides alternate from row to row and swap between the halves (still point-symmetric), and the bottom plates go to a channel below the array while the top plates go above, which gives 0.047 % at tt and 0.053 % at fast_hot (signoff run signoff/integ_caps.toml).
+- **The capacitor array had a floating substrate.** With no tap in the cell, Magic extracted the substrate under the plates as its own node (untied_substrate), coupled to every plate by up to 91 fF. A tap ring on vss now surrounds the array.
