@@ -12,19 +12,22 @@ set ports {sumn capp sump capn topp_a botp_a topn_a botn_a topp_b botp_b topn_b 
 # Four rows of eleven 8.1 um units. Ca of each side takes 20 units, each one point-symmetric with
 # another of its side through the array centre. The sides alternate from row to row and swap
 # between the two halves, because a unit's top plate couples to the bottom plate of the unit above
-# and that coupling must join the other side. The centre column holds the four Cs units, with
-# banks a and b of one side mirrored about the centre, so that the mean Cs of a side, which is
-# what a window integrates, shares the centroid of its Ca.
+# and that coupling must join the other side; the centre column, which holds both sides, has one
+# pair of the same side. The four Cs units sit in the two middle rows beside the centre column, the
+# two banks of a side on a diagonal through the centre, so that the mean Cs of a side shares the
+# centroid of its Ca and the two sides see the same neighbours.
+array set cs_units {1,4 CSPA 1,6 CSNA 2,4 CSNB 2,6 CSPB}
 set rows {}
 for {set row 0} {$row < 4} {incr row} {
     set units {}
     for {set column 0} {$column < 11} {incr column} {
-        if {$column == 5} {
-            lappend units [lindex {CSNA CSPA CSPB CSNB} $row]
-            continue
+        if {[info exists cs_units($row,$column)]} {
+            lappend units $cs_units($row,$column)
+        } elseif {$column == 5} {
+            lappend units [lindex {CAP CAN CAN CAP} $row]
+        } else {
+            lappend units [expr {($row + ($column > 5)) % 2 ? "CAN" : "CAP"}]
         }
-        set side [expr {($row + ($column > 5)) % 2}]
-        lappend units [expr {$side ? "CAN" : "CAP"}]
     }
     lappend rows $units
 }
