@@ -474,9 +474,9 @@ proc draw_fingers {type devices y0} {
     return $result
 }
 
-# SEGMENT_L is the macro's rppd unit. A string of COUNT segments in series between the two nets of
-# pins(NAME), with DUMMIES tied-off segments at each side so that every active segment sees the same
-# neighbours. Both ends of the string come out at the bottom, so COUNT must be even.
+# Resistor strings of the macro's rppd unit segment. A string has COUNT segments in series between
+# the two nets of pins(NAME) and DUMMIES tied-off segments at each side, so that every active
+# segment sees the same neighbours. Both ends come out at the bottom, so COUNT must be even.
 set segment_w 0.5
 set segment_l 24.34
 set segment_pitch 1.2
