@@ -200,6 +200,47 @@ Each is a patch in tests/faults that signoff applies to a copy of the project, a
 
 layout/tl_core.tcl draws tl_core from the kit's devices in Magic: the four input diodes and their sinking copies in one common-centroid array, each translinear loop in common centroid, the PMOS references with their sourcing copies, the loop bias pairs and the output mirrors, each array ringed by tied-off dummies. Every matched device of the schematic is split into two equal units, placed point-symmetric about its array's centre, so the script prints a centroid offset of 0.000 um for each group. Routing is one track per net joined by vertical trunks, and every port is labelled on Metal4 in the top cell. signoff/tl_core.toml signs the core off on its own (DRC, LVS and the core_dc row on Magic's extraction). The whole-macro benches simulate the same extraction less its 144 tied-off dummies, whose four terminals share one net, and with the two units of each split device merged into one instance with m = 2 (tools/drop_shorted.py), 66 transistors in place of 110. On the chop bench at tt the extraction with and without its dummies read the same to 0.0002 % of gain, and with the units merged it read 0.0127 % FS of offset and -0.0682 % of gain against 0.0127 and -0.0682 (signoff sim at commit e0041c2 and after it), and the first 60 us of that run, simulated twice side by side with the unmerged netlist, took 0.7 % and 10 % less device-load time (16.02 against 16.13 s, 14.99 against 16.63 s). The kit's mismatch model gives a merged device the threshold and mobility spread of the mean of its units (it divides by the square root of m), but one width and length draw for both, so the sampled runs draw new values, not a different spread.
 
+### Bias
+
+![bias](doc/bias.png)
+
+layout/bias.tcl draws the bias cell. The trim bits of both halves are 62 units of one 1/4 um NMOS in one common-centroid array with a dummy ring: each unit of bits 1 to 4 sits point-symmetric with another of its bit through the array centre, halves A and B interleaved, and bit 0 of each half sits alone in the centre column, so the script prints 0.000 um for every bit but bit 0 (1.0 um in y). The error amplifier pair is split into two 2/2 um units each, in common centroid with its own dummy ring. Rb is a string of 30 unit rppd segments (0.5 x 24.34 um, the macro's unit) with two tied-off segments at each end, and the Miller capacitor is one 18 x 18 um MIM. Every other device is drawn finger by finger in plain rows; the trim reference and the fixed trim parts mix 1.0 and 1.005 um (43.06 um) or 0.995 and 0.99 um (70.61 um) fingers, the nearest the 5 nm grid comes to the schematic's. The start-up pull-up became 0.5/166.7 um, the W/L of 0.3/100, because a 0.3 um drain cannot take its stub via. Magic leaves EXTBlock off its rppd, so tools/extblock.py adds it to the GDS. The cell is 87,066 um2 with 4,368 fF of wiring, and signoff/bias.toml signs it off alone on the worst trim step (bias_trim, at most 0.1 LSB): 0.00064 LSB at tt and 0.00079 at fast_hot (signoff run at commit 7d57581). The macro simulates its extraction less 82 tied-off dummies and with the fingers merged into 53 transistors.
+
+| Figure | Schematic, commit e0041c2 | Split schematic, commit 03b6821 | Extraction, commit 5f521c0 |
+|---|---|---|---|
+| bias_loop phase margin, tt / slow_cold / fast_hot (deg) | 65.46 / 65.94 / 65.34 | 65.54 at tt | 63.01 / 63.25 / 63.12 |
+| bias_trim worst step, tt / slow_cold / fast_hot (LSB) | 0.00064 / 0.00064 / 0.00079 | 0.00064 at tt | 0.00064 / 0.00064 / 0.00079 |
+| Ibias at code 16, tt (uA) | 1.6146 | 1.6146 | 1.6146 |
+| bias_start, tt / slow_cold / fast_hot (us) | 10.055 / 10.044 / 10.064 | 10.052 at tt | 10.075 / 10.063 / 10.087 |
+
+On the whole macro at tt without samples (signoff sim, one run each, two at a time), the drawn bias changed the readings by under 0.01 % and the run time within the spread of a shared machine:
+
+| Chop and trim at tt | Commit e0041c2 | Commit 067b91a (main, core units merged) | Commit 5f521c0 (drawn bias) |
+|---|---|---|---|
+| offset_pct_fs | 0.0127 | 0.0127 | 0.0123 |
+| gain_untrimmed_pct | -0.0682 | -0.0682 | -0.0706 |
+| ripple_mv | 1.60 | 1.60 | 1.60 |
+| supply_ua | 76.52 | 76.52 | 76.51 |
+| trim gain_error_pct | -0.0736 | -0.0683 | -0.0775 |
+| CPU seconds, chop / trim | 133 / 174 | 101 / 164 | 109 / 148 |
+
+The extra wiring capacitance took 2.5 deg off the bias loop's phase margin.
+
+### Integrator capacitors
+
+![integ_caps](doc/integ_caps.png)
+
+layout/integ_caps.tcl draws Ca (20 units a side) and the four Cs units (one a side for each sampling bank) as one array of 8.1 x 8.1 um cap_cmim units in four rows of eleven, ringed by dummy units whose plates are shorted to vss. Each Ca unit is point-symmetric with another of its side through the centre, so both sides print 0.000 um. The two banks of a side sit on a diagonal through the centre in the middle rows, so that the mean Cs of a side, which is what a window integrates, shares the centroid of its Ca and the two sides have the same neighbours. Bottom plates leave on Metal2 to a channel below the array and top plates to a channel above, and the sides alternate from row to row, because a top plate facing the bottom plate of the unit above, a top-plate stub crossing a bottom-plate track and neighbouring tracks of one capacitor had added 1 % to Ca (Design failures, Integrating output). spice/integ.spice and the sampler now use this cell (integ_caps) in place of their own capacitors, and it is the extraction in every bench that simulates the integrator. The cell is 24,438 um2 with 570 fF of wiring, and signoff/integ_caps.toml signs it off alone on the coupling capacitance of Ca against 20 times the mean Cs of a side (at most 0.1 %, the budget's share for the ratio): 0.056 % at tt and 0.062 % at fast_hot (signoff run at commit 7d57581).
+
+| integ_window at tt | Schematic, commit e0041c2 | Array schematic, commit bf401d4 | Extraction, commit bf401d4 |
+|---|---|---|---|
+| Held pavg of the +1 V window against 1 V (%) | -0.285 | -0.285 | +0.154 |
+| Offset with zero input (% FS) | 0.0003 | 0.0003 | 0.038 |
+| Peak-to-peak while valid (mV) | 0.21 | 0.21 | 0.55 |
+| Supply with int_en high (uA) | 5.13 | 5.13 | 5.13 |
+
+The extraction adds about 70 fF from each summing node to vss, 100 fF between the summing nodes and 2 to 4 fF from each Cs plate to the Ca plates and to the other bank, which moved the gain by +0.44 % and the offset to 0.038 % FS (signoff sim at commit bf401d4); the rows still hold (0.5 %, 0.1 % FS and 1 mV). The first drawing, with the Cs units in the centre column and the N side's at the array's edges, read 0.096 % FS of offset. integ_loop reads the same on both (89.23 and 89.17 deg), as it has its own capacitors.
+
 ## Simulation
 
 Every deck with the sequencer's gates sets xtrtol, because ngspice otherwise lowers trtol to 1 for the whole circuit. On the chop bench at tt (commit 0958cdd, before the guard) xtrtol=7 moved the readings from 0.0145 to 0.0116 % FS of offset and from -0.808 to -0.844 % of gain, and the trim bench from 0.282 % (code 15) to 0.237 % (code 15). The guard and the drawn core then doubled the cost of a chopped run, so the sampled benches (chop and trim) run gear at reltol 5e-3 with xtrtol=30. On the chop deck at tt (the deck of commit 073f0e8, one ngspice run each) that took 98 s against 136 s at reltol 2e-3 with xtrtol=15, and moved the offset from 0.0119 to 0.0108 % FS, the untrimmed gain from +0.0003 to -0.058 % and the ripple from 1.0 to 1.5 mV.

@@ -114,3 +114,4 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Mode agreement missed in one sample.** In the same run pavg and the analog output of the same window agreed within 0.305 % at tt and 0.19 to 0.53 % over the six finished samples; sample 1 read 0.533 %, against 0.5 %, with its analog ripple at 186 mV. The earlier core read 0.22 to 0.49 % in its six finished samples (commit 5285c8a). The analog reading is the mean over the last cx period, while pavg holds the mean of point samples at the end of each clk period, so their difference grows with the mismatch ripple of the analog output; it has not been separated from the integrator's own gain error. Not fixed.
 - **Ca read 1.0 % above 20 Cs on the first drawing of the capacitor array.** The unit capacitors matched, but the wiring added 37 fF between sumn and capp and 28 fF between sump and capn (Magic's extraction at tt, 2.03 pF of Ca), against 0.8 fF between the plates of a Cs unit. The channel's alphabetical track order put the capp and sumn tracks side by side across the array, Ca units of one side sat above each other in the middle rows, so a top plate faced the bottom plate above it, and the top-plate stubs crossed the bottom-plate tracks. The tracks now run in a given order, the sides alternate from row to row and swap between the halves (still point-symmetric), and the bottom plates go to a channel below the array while the top plates go above, which gives 0.047 % at tt and 0.053 % at fast_hot (signoff run signoff/integ_caps.toml).
 - **The capacitor array had a floating substrate.** With no tap in the cell, Magic extracted the substrate under the plates as its own node (untied_substrate), coupled to every plate by up to 91 fF. A tap ring on vss now surrounds the array.
+- **The first capacitor array raised the held offset to 0.096 % FS.** With the four Cs units in the centre column, the N side's two sat at the array's edges next to the dummy rows, and only the P side's two banks faced each other, so the sides' plates saw 2.5 against 4.2 fF to vss and 3 fF of cross-bank coupling on one side alone. integ_window at tt on that extraction read 0.096 % FS of offset and 0.59 mV of ripple while valid, against 0.0003 % FS and 0.21 mV on the schematic. The Cs units now sit in the middle rows beside the centre, the banks of a side on a diagonal, which gives 0.038 % FS and 0.55 mV (signoff sim integ_window, extraction of the array as committed).
