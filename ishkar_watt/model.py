@@ -49,6 +49,9 @@ class Parameters:
     filter_tau: float = 2.7e-6      # s, filter with the demodulator conducting
     injection_v: float = 0.0        # output offset left by the output chopper's charge injection
     noise_nv: float = float("nan")  # input-referred on x at the chopping frequency, .noise estimate
+    cs: float = float("nan")        # F, one sampling capacitor
+    integ_ratio: float = 1.0        # W Cs / Ca
+    integ_loop_gain: float = float("inf")   # integrator op-amp's DC loop gain
 
     def ibias(self):
         return self.bias_ratio * self.vref * trim_factor(self.code) / (2 * self.rb)
@@ -132,6 +135,50 @@ def output_record(p, vx, vy, duration, step=STEP_GRID):
             level += (demodulated[index] - level) * weight
         out[index] = level
     return times, out
+
+
+# INTEGRATING OUTPUT
+# A bank samples the TIA outputs just before each rising clk edge and delivers the sample into Ca with
+# that period's co sign. After W transfers pavg holds (W Cs / Ca) times the mean sample, less the
+# share that the op-amp's finite loop gain leaves on the summing nodes.
+
+WINDOW_TRANSFERS = 20
+SAMPLE_LEAD = 25e-9                 # s, sampling instant before the rising clk edge
+BOLTZMANN = 1.380649e-23
+
+
+def pavg(p, x, y, settle_time=60e-6):
+    """Held pavg for DC inputs x, y in volts, after settle_time."""
+    per_clk = int(round(CLK_PERIOD / STEP_GRID))
+    first = int(round(settle_time / CLK_PERIOD))
+    index = np.arange((first + WINDOW_TRANSFERS) * per_clk)
+    cx, cy, co = chopping_states(index // per_clk)
+    tia = settle(p, tia_target(p, cx * x, cy * y))
+    taken = (first + 1 + np.arange(WINDOW_TRANSFERS)) * per_clk - int(round(SAMPLE_LEAD / STEP_GRID)) - 1
+    return p.integ_ratio / (1 + 1 / p.integ_loop_gain) * float(np.mean(tia[taken] * co[taken]))
+
+
+def noise_bandwidth(step_response, step=STEP_GRID):
+    """Equivalent noise bandwidth in Hz of the chain whose normalised step response is given."""
+    impulse = np.diff(np.concatenate(([0.0], np.asarray(step_response, float)))) / step
+    area = impulse.sum() * step
+    if not area > 0:
+        raise ModelError("the step response has no positive final value")
+    return 0.5 * float(np.sum(impulse ** 2)) * step / area ** 2
+
+
+def pavg_noise(p, temp_c):
+    """(kT/C, chain) rms noise of one held window in volts, an estimate.
+
+    Each point sample takes the kT/C noise of both Cs and the chain's white noise at the TIA output
+    over the chain's noise bandwidth; samples 2.5 us apart are taken as uncorrelated."""
+    if p.step_response is None or math.isnan(p.noise_nv) or math.isnan(p.cs):
+        raise ModelError("pavg noise needs the step response, the noise floor and Cs")
+    ktc = math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) / p.cs)
+    density = p.noise_nv * 1e-9 * gain(p) * FULL_SCALE_INPUT
+    chain = density * math.sqrt(noise_bandwidth(p.step_response))
+    root = math.sqrt(WINDOW_TRANSFERS)
+    return p.integ_ratio * ktc / root, p.integ_ratio * chain / root
 
 
 def reading(p, x, y, settle_time=60e-6):

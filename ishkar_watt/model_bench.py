@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import measure, model, spice, trim_bench
+from . import loopgain, measure, model, spice, trim_bench
 
 DRAWN = {"rf": ("tia", "XRF1"), "rb": ("bias", "XRB"), "rx": ("gm", "XRX")}
 
@@ -97,6 +97,57 @@ def fit_blocks(header, netlist, folder, corner_only=True):
     return params
 
 
+# INTEGRATOR
+# Cs is one cap_cmim unit of the sampler, and Ca is the integrator's own array of units.
+INTEG = "spice/integ.spice"
+CAP_FREQ = 1e6
+
+
+def sampler_unit(netlist):
+    """(w, l) of the sampler's Cs, from the cells' netlist."""
+    body = re.search(r"(?ms)^\.subckt sampler\s.*?^\.ends", netlist)
+    line = body and re.search(r"(?mi)^XCSP\s.*\bcap_cmim\b.*$", body.group(0))
+    if not line:
+        raise model.ModelError("no cap_cmim XCSP in cell sampler")
+    size = dict(re.findall(r"\b([wl])=(\S+)", line.group(0)))
+    if set(size) != {"w", "l"}:
+        raise model.ModelError("XCSP in sampler lacks w or l")
+    return size["w"], size["l"]
+
+
+def accumulation_units(text):
+    """(w, l) of each unit of Ca on the inverting side, from the integrator's netlist."""
+    units = re.findall(r"(?mi)^xcap\d+\s+sumn\s+capp\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text)
+    if not units:
+        raise model.ModelError(f"no Ca units (xcapN sumn capp) in {INTEG}")
+    return units
+
+
+def capacitors_deck(header, cs_size, ca_units):
+    lines = ["ishkar-watt integrator capacitors", header, "vcs a_cs 0 dc 0 ac 1", "vca a_ca 0 dc 0 ac 1",
+             f"xcs a_cs 0 cap_cmim w={cs_size[0]} l={cs_size[1]} m=1"]
+    lines += [f"xca{index} a_ca 0 cap_cmim w={w} l={l} m=1" for index, (w, l) in enumerate(ca_units)]
+    lines += [".control", "set num_threads=1", f"ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}",
+              f"let cs_ff = mag(i(vcs)) / (2 * pi * {CAP_FREQ:g}) * 1e15",
+              f"let ca_ff = mag(i(vca)) / (2 * pi * {CAP_FREQ:g}) * 1e15",
+              "print cs_ff ca_ff", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_integrator(params, header, header_path, netlist, folder):
+    """Cs, W Cs / Ca and the op-amp's DC loop gain while holding, from block simulations."""
+    folder = Path(folder)
+    log = spice.run(capacitors_deck(header, sampler_unit(Path(netlist).read_text()),
+                                    accumulation_units(Path(INTEG).read_text())), folder, "capacitors")
+    cs, ca = (model.log_figure(log, name) * 1e-15 for name in ("cs_ff", "ca_ff"))
+    params.cs = cs
+    params.integ_ratio = model.WINDOW_TRANSFERS * cs / ca
+    figures = dict(loopgain.measure("benches/integ_loop.sp", header_path, netlist, folder / "integ_loop"))
+    if "gain_hold_db" not in figures:
+        raise model.ModelError("integ_loop printed no gain_hold_db")
+    params.integ_loop_gain = 10 ** (figures["gain_hold_db"] / 20)
+
+
 def model_gain(params):
     """Relative gain from the model's own readings at x = +50 mV, y = +50 and -50 mV."""
     full = model.FULL_SCALE_INPUT
@@ -127,9 +178,23 @@ def main():
         _, ripple = model.reading(corner, model.FULL_SCALE_INPUT, model.FULL_SCALE_INPUT)
         freqs, amplitudes = model.tone_run(corner)
         sfdr, spur_hz = model.sfdr_db(freqs, amplitudes)
+
+        # INTEGRATING OUTPUT
+        fit_integrator(corner, header, header_path, netlist, folder / "integrator")
+        full = model.FULL_SCALE_INPUT
+        pavg_relative = trim_bench.relative_gain(model.pavg(corner, full, full), model.pavg(corner, full, -full))
+        temp = re.search(r"(?m)^\.temp\s+(\S+)", header)
+        if not temp:
+            raise model.ModelError("the corner's header has no .temp")
+        ktc, chain = model.pavg_noise(corner, float(temp.group(1)))
         rows = model.parameter_rows(corner, room) + [
             ("gain_relative", gain_model, ""), ("ripple_mv", ripple * 1e3, "mV"),
-            ("sfdr_db", sfdr, "dB"), ("spur_khz", spur_hz / 1e3, "kHz")]
+            ("sfdr_db", sfdr, "dB"), ("spur_khz", spur_hz / 1e3, "kHz"),
+            ("cs_ff", corner.cs * 1e15, "fF"), ("integ_ratio", corner.integ_ratio, ""),
+            ("integ_loop_gain_db", 20 * math.log10(corner.integ_loop_gain), "dB"),
+            ("pavg_relative", pavg_relative, ""),
+            ("pavg_noise_ktc_mv_estimate", ktc * 1e3, "mV"), ("pavg_noise_chain_mv_estimate", chain * 1e3, "mV"),
+            ("pavg_noise_mv_estimate", math.hypot(ktc, chain) * 1e3, "mV")]
         model.write_parameters(folder / "model_parameters.csv", rows)
         model.write_spectrum(folder / "model_spectrum.csv", freqs, amplitudes)
 
@@ -137,7 +202,7 @@ def main():
         cells = Path(netlist).read_text()
         readings, _ = trim_bench.run_readings(header, cells, folder, "transistor", [1, -1], [16, 16])
         gain_transistor = trim_bench.relative_gain(*readings)
-    except (spice.SimulationError, measure.MeasureError, model.ModelError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, model.ModelError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 

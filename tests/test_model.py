@@ -190,3 +190,29 @@ def test_a_record_shorter_than_the_window_is_refused():
     times = np.linspace(0, 1.0e-3, 1001)
     with pytest.raises(measure.MeasureError):
         tone_bench.record_spectrum(times, np.zeros_like(times), 0.1e-3, 1.1e-3)
+
+
+def test_pavg_of_an_ideal_chain_is_the_analog_reading():
+    p = nominal()
+    analog, _ = model.reading(p, 0.05, 0.05)
+    assert model.pavg(p, 0.05, 0.05) == pytest.approx(1.0, rel=1e-9)
+    assert model.pavg(p, 0.05, 0.05) == pytest.approx(analog, rel=1e-4)
+    assert model.pavg(p, 0.05, -0.05) == pytest.approx(-analog, rel=1e-4)
+
+
+def test_finite_loop_gain_and_capacitor_ratio_scale_pavg():
+    p = nominal()
+    ideal = model.pavg(p, 0.05, 0.05)
+    p.integ_loop_gain, p.integ_ratio = 1000.0, 0.99
+    assert model.pavg(p, 0.05, 0.05) == pytest.approx(ideal * 0.99 / 1.001, rel=1e-9)
+
+
+def test_noise_bandwidth_of_a_single_pole_is_a_quarter_over_tau():
+    tau = 100e-9
+    times = np.arange(4000) * model.STEP_GRID
+    assert model.noise_bandwidth(1 - np.exp(-times / tau)) == pytest.approx(1 / (4 * tau), rel=0.05)
+
+
+def test_pavg_noise_needs_its_parameters():
+    with pytest.raises(model.ModelError):
+        model.pavg_noise(nominal(), 27)

@@ -117,7 +117,7 @@ Each target builds what it needs first: the netlists and the sequencer's gates, 
 
 ## Model
 
-ishkar_watt/model.py is the behavioural model of the macro. Its gain is K = 8 Rf Rb / (Rx Ry Vref t(code)) with the bias copy ratio, the transconductors' square and cube terms, the core's fitted transfer w(p, q), the settling residual at the end of the guard, the output filter and the output chopper's injection offset. Its noise figure is a .noise estimate of the static chain and says so. The model bench (ishkar_watt/model_bench.py) fits every parameter at the corner from block simulations: the drawn resistors, bias_trim, gm_gain, core_dc, the chain step, lpf_pole, lpf_chop and noise. Away from tt it repeats the gain blocks at 27 C and 3.3 V on the same process for the drift. It then reads the chopped macro's gain at code 16 (x = +50 mV, y = +/-50 mV) and prints the difference (gain_agree_pct). The SFDR comes from a 10 ms record of the model with the 10 and 11 kHz tones at 50 mV, chopping, the guarded demodulator and the loaded filter, a periodic Hann window, and the largest term from 0 to 50 kHz outside the main lobes of 1 and 21 kHz against the 1 kHz term. The fitted parameters and the spectrum stay in the run folder for the datasheet (doc/datasheet.md, from `make datasheet`). The tone bench (ishkar_watt/tone_bench.py) checks that spectrum against the transistors. It reads the product terms from its 1 ms record at tt, then takes the SFDR of the same record, resampled onto the model's 25 ns grid, and of the model fitted at tt over the same 1 ms window, with the same band, window and spur rule (row sfdr_model_agreement, at most 3 dB apart). At tt (signoff sim at commit 067b91a with the bench) the transistors read 72.1 dB with the largest spur at 23 kHz and the model 79.0 dB at 19 kHz, both far inside the 42 dB limit, but 6.9 dB apart, so the row is pending. Both spurs are the 21 kHz term's sidebands 2 kHz away, 0.12 mV on the transistors against about 0.06 mV in the model, and the transistors also show 41 and 43 kHz at -74 dB. The TIA's own static cube term does not explain them: a DC sweep of the TIA alone at tt over +/-1 uA a side gave -5e-5 /V^2, about 5 uV at 19 and 23 kHz. A filter pole that moves with the output level, such as the demodulator's on-resistance, would modulate the 21 kHz term at twice 1 kHz, but no run has tested that, and the model's filter is linear.
+ishkar_watt/model.py is the behavioural model of the macro. Its gain is K = 8 Rf Rb / (Rx Ry Vref t(code)) with the bias copy ratio, the transconductors' square and cube terms, the core's fitted transfer w(p, q), the settling residual at the end of the guard, the output filter and the output chopper's injection offset. Its noise figure is a .noise estimate of the static chain and says so. The model bench (ishkar_watt/model_bench.py) fits every parameter at the corner from block simulations: the drawn resistors, bias_trim, gm_gain, core_dc, the chain step, lpf_pole, lpf_chop and noise. Away from tt it repeats the gain blocks at 27 C and 3.3 V on the same process for the drift. It then reads the chopped macro's gain at code 16 (x = +50 mV, y = +/-50 mV) and prints the difference (gain_agree_pct). The SFDR comes from a 10 ms record of the model with the 10 and 11 kHz tones at 50 mV, chopping, the guarded demodulator and the loaded filter, a periodic Hann window, and the largest term from 0 to 50 kHz outside the main lobes of 1 and 21 kHz against the 1 kHz term. The fitted parameters and the spectrum stay in the run folder for the datasheet (doc/datasheet.md, from `make datasheet`). The model also gives the integrating output: W point samples of the settled TIA output, each taken 25 ns before a rising clk edge with its period's co sign, scaled by W Cs / Ca and by the share that the op-amp's finite loop gain leaves behind. The model bench fits Cs and Ca by an AC run of the sampler's and the integrator's cap_cmim units and takes the loop gain from integ_loop's hold loop. It also estimates the noise of one window, labelled as an estimate: the kT/C noise of both Cs and the chain's white noise at the TIA output (the noise floor times K y at full scale) over the chain's noise bandwidth from the fitted step response, each point sample taken as independent, divided by the square root of W. At tt (signoff sim at commit cc54b6f with the integrator model) Cs is 99.7 fF, W Cs / Ca 1.000, the loop gain 83.6 dB, pavg 1.00059 of nominal at full scale, and the window noise 0.064 mV from kT/C and 1.46 mV from the chain, 1.46 mV rms in all. The row pavg_model_agreement compares the model's pavg with the transistors', which only the integrated macro on branch macroint gives, so it is pending. The tone bench (ishkar_watt/tone_bench.py) checks that spectrum against the transistors. It reads the product terms from its 1 ms record at tt, then takes the SFDR of the same record, resampled onto the model's 25 ns grid, and of the model fitted at tt over the same 1 ms window, with the same band, window and spur rule (row sfdr_model_agreement, at most 3 dB apart). At tt (signoff sim at commit 067b91a with the bench) the transistors read 72.1 dB with the largest spur at 23 kHz and the model 79.0 dB at 19 kHz, both far inside the 42 dB limit, but 6.9 dB apart, so the row is pending. Both spurs are the 21 kHz term's sidebands 2 kHz away, 0.12 mV on the transistors against about 0.06 mV in the model, and the transistors also show 41 and 43 kHz at -74 dB. The TIA's own static cube term does not explain them: a DC sweep of the TIA alone at tt over +/-1 uA a side gave -5e-5 /V^2, about 5 uV at 19 and 23 kHz. A filter pole that moves with the output level, such as the demodulator's on-resistance, would modulate the 21 kHz term at twice 1 kHz, but no run has tested that, and the model's filter is linear.
 
 ## Tools
 
