@@ -1,12 +1,12 @@
 local loops of both transconductor instances with their loads
 * Each figure is printed for one side, for both sides in differential mode and in common
 * mode, so the worst of the three is the one held to the row.
-*@loop pm_x_deg xgmx single yp:XM2P.2 ugb=ugb_x_mhz
-*@loop pm_x_deg xgmx dm yp:XM2P.2 yn:XM2N.2
-*@loop pm_x_deg xgmx cm yp:XM2P.2 yn:XM2N.2
-*@loop pm_y_deg xgmy single yp:XM2P.2 ugb=ugb_y_mhz
-*@loop pm_y_deg xgmy dm yp:XM2P.2 yn:XM2N.2
-*@loop pm_y_deg xgmy cm yp:XM2P.2 yn:XM2N.2
+*@loop pm_x_deg xgmx single yp:xp/yp/vdd/vdd.2 ugb=ugb_x_mhz
+*@loop pm_x_deg xgmx dm yp:xp/yp/vdd/vdd.2 yn:xn/yn/vdd/vdd.2
+*@loop pm_x_deg xgmx cm yp:xp/yp/vdd/vdd.2 yn:xn/yn/vdd/vdd.2
+*@loop pm_y_deg xgmy single yp:xp/yp/vdd/vdd.2 ugb=ugb_y_mhz
+*@loop pm_y_deg xgmy dm yp:xp/yp/vdd/vdd.2 yn:xn/yn/vdd/vdd.2
+*@loop pm_y_deg xgmy cm yp:xp/yp/vdd/vdd.2 yn:xn/yn/vdd/vdd.2
 
 * SUPPLIES AND INPUTS
 vdd vdd 0 {vdd}

@@ -4,6 +4,8 @@ A fixture deck instantiates the cells with their real loads and names each loop 
     *@loop FIGURE INSTANCE MODE NET:DEV.POS[,DEV.POS...] [NET:DEV.POS...] [ugb=FIGURE] [dc=FIGURE]
 MODE is single (one net), dm or cm (a net pair, positive side first). The listed device
 terminals are the loop's input side; they move to a new net, the rest of NET drives it.
+DEV may also be the device's nets joined by slashes (xp/yp/vdd/vdd), which names every
+device on those nets, so the same line breaks a loop of a split or an extracted cell.
 ugb prints the highest unity crossing in MHz, dc the loop gain at the lowest swept frequency in dB.
 """
 
@@ -88,6 +90,7 @@ def broken_copy(body, cell, splits):
     extra = []
     for number, (net, terminals) in enumerate(splits, start=1):
         load = f"lg_load{number}"
+        terminals = expand_patterns(body, cell, terminals)
         for device, position in terminals:
             index = devices.get(device.lower())
             if index is None:
@@ -104,6 +107,34 @@ def broken_copy(body, cell, splits):
     new_lines[0] = " ".join([".subckt", f"{cell}_lg"] + ports + extra)
     new_lines[-1:-1] = shorts
     return "\n".join(new_lines[:-1] + [new_lines[-1].split()[0] + f" {cell}_lg"]) + "\n"
+
+
+def expand_patterns(body, cell, terminals):
+    """Replaces each (n1/n2/..., position) by the devices whose first nets are n1, n2, ..."""
+    expanded = []
+    for device, position in terminals:
+        if "/" not in device:
+            expanded.append((device, position))
+            continue
+        nets = device.split("/")
+        found = []
+        for line in body[1:-1]:
+            tokens = line.split()
+            if not tokens or tokens[0][0] in "*.":
+                continue
+            if node_count(tokens) < len(nets):
+                continue
+            on_nets = tokens[1:len(nets) + 1]
+            # an extractor may give a MOS its source first
+            swapped = on_nets[2:3] + on_nets[1:2] + on_nets[0:1] + on_nets[3:] if len(nets) >= 3 else on_nets
+            if on_nets == nets:
+                found.append((tokens[0], position))
+            elif swapped == nets:
+                found.append((tokens[0], {1: 3, 3: 1}.get(position, position)))
+        if not found:
+            raise ValueError(f"{cell} has no device on nets {device}")
+        expanded += found
+    return expanded
 
 
 def parse_directive(text):

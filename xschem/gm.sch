@@ -11,25 +11,25 @@ C {iopin.sym} -200 120 0 0 {name=p4 lab=inn}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=ib}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=gxp}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=gxn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1P l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1P_1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=fp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=xp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=xp}
-T {input device, W=10u keeps Vsg near Vth for headroom, own n-well on its source} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2P l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input follower, 2 units of 5/1 interdigitated with M1N, together W=10u to keep Vsg near Vth for headroom, own n-well on its source} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2P_1 l=3u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l5 lab=xp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=yp}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
-T {feedback source for I0 + Igx, 3u/3u trades lambda against the loop pole} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3P l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {feedback source for I0 + Igx, 2 units of 1.5/3 in the common-centroid array with M3P, M2N, M3N} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3P_1 l=3u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l9 lab=gxp}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=yp}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {output copy, same size as M2P} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M4P l=4u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output copy, 2 units as M2P} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M4P_1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=fp}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=nb}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
@@ -59,25 +59,25 @@ C {capa.sym} 0 260 0 0 {name=Cw3P m=1 value=5f}
 C {lab_pin.sym} 0 230 0 0 {name=l29 lab=xp}
 C {lab_pin.sym} 0 290 0 0 {name=l30 lab=vss}
 T {wire load estimate} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 260 0 0 {name=M1N l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 260 0 0 {name=M1N_1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 0 {name=l31 lab=fn}
 C {lab_pin.sym} 280 260 0 0 {name=l32 lab=inn}
 C {lab_pin.sym} 320 230 0 0 {name=l33 lab=xn}
 C {lab_pin.sym} 320 260 0 0 {name=l34 lab=xn}
-T {input device, W=10u keeps Vsg near Vth for headroom, own n-well on its source} 340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 260 0 0 {name=M2N l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input follower, 2 units of 5/1 interdigitated with M1P, together W=10u to keep Vsg near Vth for headroom, own n-well on its source} 340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 260 0 0 {name=M2N_1 l=3u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 290 0 0 {name=l35 lab=xn}
 C {lab_pin.sym} 580 260 0 0 {name=l36 lab=yn}
 C {lab_pin.sym} 620 230 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 620 260 0 0 {name=l38 lab=vdd}
-T {feedback source for I0 + Igx, 3u/3u trades lambda against the loop pole} 640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 260 0 0 {name=M3N l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {feedback source for I0 + Igx, 2 units of 1.5/3 in the common-centroid array with M3N, M2P, M3P} 640 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 260 0 0 {name=M3N_1 l=3u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 290 0 0 {name=l39 lab=gxn}
 C {lab_pin.sym} 880 260 0 0 {name=l40 lab=yn}
 C {lab_pin.sym} 920 230 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 920 260 0 0 {name=l42 lab=vdd}
-T {output copy, same size as M2N} 940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=M4N l=4u w=6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output copy, 2 units as M2N} 940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=M4N_1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 0 {name=l43 lab=fn}
 C {lab_pin.sym} 1180 260 0 0 {name=l44 lab=nb}
 C {lab_pin.sym} 1220 290 0 0 {name=l45 lab=vss}
@@ -107,17 +107,17 @@ C {capa.sym} 300 520 0 0 {name=Cw3N m=1 value=5f}
 C {lab_pin.sym} 300 490 0 0 {name=l59 lab=xn}
 C {lab_pin.sym} 300 550 0 0 {name=l60 lab=vss}
 T {wire load estimate} 340 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=RX w=0.5e-6 l=122.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 490 0 0 {name=l61 lab=xp}
-C {lab_pin.sym} 600 550 0 0 {name=l62 lab=xn}
-T {Rx 62.5k, narrow for low end capacitance} 640 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=RX1 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 490 0 0 {name=l1041 lab=xp}
+C {lab_pin.sym} 600 550 0 0 {name=l1042 lab=rx1}
+T {Rx 62.5k as 5 macro rppd units in series (w 0.5, l 24.34 um, b 0, about 12.65k at tt)} 640 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 490 0 0 {name=l63 lab=ib}
 C {lab_pin.sym} 880 520 0 0 {name=l64 lab=ib}
 C {lab_pin.sym} 920 550 0 0 {name=l65 lab=nb}
 C {lab_pin.sym} 920 520 0 0 {name=l66 lab=vss}
 T {cascode reference, sized as M5 at twice its current} 940 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 520 0 0 {name=M8 l=4u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 520 0 0 {name=M8_1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 0 {name=l67 lab=nb}
 C {lab_pin.sym} 1180 520 0 0 {name=l68 lab=nb}
 C {lab_pin.sym} 1220 550 0 0 {name=l69 lab=vss}
@@ -143,3 +143,70 @@ C {capa.sym} 0 780 0 0 {name=Cw5 m=1 value=3f}
 C {lab_pin.sym} 0 750 0 0 {name=l81 lab=nb}
 C {lab_pin.sym} 0 810 0 0 {name=l82 lab=vss}
 T {wire load estimate} 40 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=M1P_2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1130 0 0 {name=l1001 lab=fp}
+C {lab_pin.sym} -20 1100 0 0 {name=l1002 lab=inp}
+C {lab_pin.sym} 20 1070 0 0 {name=l1003 lab=xp}
+C {lab_pin.sym} 20 1100 0 0 {name=l1004 lab=xp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1100 0 0 {name=M2P_2 l=3u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1130 0 0 {name=l1005 lab=xp}
+C {lab_pin.sym} 280 1100 0 0 {name=l1006 lab=yp}
+C {lab_pin.sym} 320 1070 0 0 {name=l1007 lab=vdd}
+C {lab_pin.sym} 320 1100 0 0 {name=l1008 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1100 0 0 {name=M3P_2 l=3u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1130 0 0 {name=l1009 lab=gxp}
+C {lab_pin.sym} 580 1100 0 0 {name=l1010 lab=yp}
+C {lab_pin.sym} 620 1070 0 0 {name=l1011 lab=vdd}
+C {lab_pin.sym} 620 1100 0 0 {name=l1012 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1100 0 0 {name=M4P_2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1070 0 0 {name=l1013 lab=fp}
+C {lab_pin.sym} 880 1100 0 0 {name=l1014 lab=nb}
+C {lab_pin.sym} 920 1130 0 0 {name=l1015 lab=vss}
+C {lab_pin.sym} 920 1100 0 0 {name=l1016 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2200 0 0 {name=M4P_3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2170 0 0 {name=l1017 lab=fp}
+C {lab_pin.sym} 880 2200 0 0 {name=l1018 lab=nb}
+C {lab_pin.sym} 920 2230 0 0 {name=l1019 lab=vss}
+C {lab_pin.sym} 920 2200 0 0 {name=l1020 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1360 0 0 {name=M1N_2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1390 0 0 {name=l1021 lab=fn}
+C {lab_pin.sym} 280 1360 0 0 {name=l1022 lab=inn}
+C {lab_pin.sym} 320 1330 0 0 {name=l1023 lab=xn}
+C {lab_pin.sym} 320 1360 0 0 {name=l1024 lab=xn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1360 0 0 {name=M2N_2 l=3u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1390 0 0 {name=l1025 lab=xn}
+C {lab_pin.sym} 580 1360 0 0 {name=l1026 lab=yn}
+C {lab_pin.sym} 620 1330 0 0 {name=l1027 lab=vdd}
+C {lab_pin.sym} 620 1360 0 0 {name=l1028 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1360 0 0 {name=M3N_2 l=3u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1390 0 0 {name=l1029 lab=gxn}
+C {lab_pin.sym} 880 1360 0 0 {name=l1030 lab=yn}
+C {lab_pin.sym} 920 1330 0 0 {name=l1031 lab=vdd}
+C {lab_pin.sym} 920 1360 0 0 {name=l1032 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1360 0 0 {name=M4N_2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1330 0 0 {name=l1033 lab=fn}
+C {lab_pin.sym} 1180 1360 0 0 {name=l1034 lab=nb}
+C {lab_pin.sym} 1220 1390 0 0 {name=l1035 lab=vss}
+C {lab_pin.sym} 1220 1360 0 0 {name=l1036 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2460 0 0 {name=M4N_3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2430 0 0 {name=l1037 lab=fn}
+C {lab_pin.sym} 1180 2460 0 0 {name=l1038 lab=nb}
+C {lab_pin.sym} 1220 2490 0 0 {name=l1039 lab=vss}
+C {lab_pin.sym} 1220 2460 0 0 {name=l1040 lab=vss}
+C {sg13g2_pr/rppd.sym} 100 3300 0 0 {name=RX2 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 3270 0 0 {name=l1043 lab=rx1}
+C {lab_pin.sym} 100 3330 0 0 {name=l1044 lab=rx2}
+C {sg13g2_pr/rppd.sym} 200 3300 0 0 {name=RX3 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 3270 0 0 {name=l1045 lab=rx2}
+C {lab_pin.sym} 200 3330 0 0 {name=l1046 lab=rx3}
+C {sg13g2_pr/rppd.sym} 300 3300 0 0 {name=RX4 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 3270 0 0 {name=l1047 lab=rx3}
+C {lab_pin.sym} 300 3330 0 0 {name=l1048 lab=rx4}
+C {sg13g2_pr/rppd.sym} 400 3300 0 0 {name=RX5 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 3270 0 0 {name=l1049 lab=rx4}
+C {lab_pin.sym} 400 3330 0 0 {name=l1050 lab=xn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1620 0 0 {name=M8_2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1590 0 0 {name=l1051 lab=nb}
+C {lab_pin.sym} 1180 1620 0 0 {name=l1052 lab=nb}
+C {lab_pin.sym} 1220 1650 0 0 {name=l1053 lab=vss}
+C {lab_pin.sym} 1220 1620 0 0 {name=l1054 lab=vss}
