@@ -11,7 +11,7 @@ CORE       := signoff/tl_core.toml
 RUN        ?= build/signoff/ishkar_watt
 CORNER     ?= tt
 
-.PHONY: all netlists rtl typ corners crossings trim model test signoff clean logic-bench flow layout pex post datasheet requirements
+.PHONY: all netlists rtl typ corners crossings trim model test signoff clean logic-bench flow layout pex pex-gm post datasheet requirements
 
 all: netlists rtl
 
@@ -124,4 +124,22 @@ post: pex all
 	signoff sim $(CONFIG) chop --corner tt --samples 0
 
 doc/tl_core.png: build/layout/tl_core.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
+
+# LAYOUT OF THE TRANSCONDUCTOR
+# Magic writes no EXTBlock over rppd, so tools/extblock.py adds it to the GDS.
+layout: build/layout/gm.gds
+
+build/layout/gm.gds: layout/gm.tcl layout/block.tcl tools/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	$(PYTHON) tools/extblock.py $@
+
+pex: pex-gm
+
+pex-gm: build/layout/gm.gds build/spice/gm.spice
+	signoff extract signoff/gm.toml
+	$(PYTHON) tools/drop_shorted.py build/extracted/gm.spice build/pex/gm.spice
+
+doc/gm.png: build/layout/gm.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@

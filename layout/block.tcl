@@ -340,6 +340,123 @@ proc draw_row {type devices y0} {
     return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
 }
 
+# INTERDIGITATED ROWS AND RESISTOR STRINGS
+# A row of PMOS units in the given order between two dummies, stubs up. Returns the top edge and
+# the width.
+proc draw_interdigitated {name type w l order y0} {
+    global pins well_gap ring stubs_down stubs_up
+    if {$type ne "p"} { error "draw_interdigitated: PMOS only" }
+    set stubs_up {}
+    lassign [pmos_outline $l $w] unit_width unit_height
+    set pitch [expr {$unit_width + $well_gap}]
+    set yb [expr {$y0 + $unit_height / 2.0 - $w / 2.0}]
+    set body_top [expr {$y0 + $unit_height}]
+    set half_w [expr {$unit_width / 2.0 - 0.92}]
+    set units {}
+    set column 0
+    foreach device [concat {""} $order {""}] {
+        set cx [expr {$unit_width / 2.0 + $column * $pitch}]
+        set dummy [expr {$device eq ""}]
+        set terminals [pmos_unit $cx $yb $w $l top [expr {!$dummy}]]
+        incr column
+        if {$dummy} {
+            # plate over the whole unit: gate, source, drain and its n-tap ring on vdd
+            set bottom [expr {$y0 + 0.92}]
+            set top [expr {$body_top - 0.92}]
+            rect metal1 [expr {$cx - $half_w}] $bottom [expr {$cx + $half_w}] $top
+            via via1 $cx [expr {$top - 0.15}]
+            terminal up vdd $cx [expr {$top - 0.15}]
+            continue
+        }
+        lappend units [list $device $cx [expr {$yb + $w / 2.0}]]
+        lassign $terminals sx gx dx sdy gy
+        lassign $pins($device) drain gate source bulk
+        terminal up $source $sx $sdy
+        terminal up $gate $gx $gy
+        terminal up $drain $dx $sdy
+    }
+    draw_channel $stubs_up [expr {$body_top + 1.0}]
+    report_centroids $name $units
+    return [list [expr {$body_top + [channel_height $stubs_up]}] [expr {$column * $pitch - $well_gap}]]
+}
+
+# Unit rppd segment of the whole macro
+set res_w 0.5
+set res_l 24.34
+set res_pitch 2.0      ;# segment to segment, well above Rppd spacing
+set res_head 0.43      ;# poly beyond the resistor body, contact 0.2 from it
+
+# One vertical rppd segment, body from yb to yb + res_l centred on cx. Returns the y of its
+# bottom and top contacts.
+proc rppd_segment {cx yb} {
+    global res_w res_l res_head
+    set x1 [expr {$cx - $res_w / 2.0}]
+    set x2 [expr {$cx + $res_w / 2.0}]
+    set yt [expr {$yb + $res_l}]
+    rect pres $x1 $yb $x2 $yt
+    rect poly $x1 [expr {$yb - $res_head}] $x2 $yb
+    rect poly $x1 $yt $x2 [expr {$yt + $res_head}]
+    set contacts [list [expr {$yb - 0.28}] [expr {$yt + 0.28}]]
+    foreach y $contacts {
+        rect pc [expr {$cx - 0.08}] [expr {$y - 0.08}] [expr {$cx + 0.08}] [expr {$y + 0.08}]
+        rect metal1 [expr {$cx - 0.23}] [expr {$y - 0.145}] [expr {$cx + 0.23}] [expr {$y + 0.145}]
+    }
+    return $contacts
+}
+
+# A series string of unit segments from the first net to the last, joined head to head on
+# Metal1, with a dummy segment on vss at each end. The ends go down (a bottom contact) or up (a top
+# contact) to the channels. Returns the top edge and the width.
+proc draw_resistors {name nets y0} {
+    global res_l res_pitch res_head stubs_down stubs_up
+    set stubs_down {}
+    set stubs_up {}
+    set count [expr {[llength $nets] - 1}]
+    set x0 1.0
+    set columns [expr {$count + 2}]
+
+    # the channel below holds the bottom ends
+    set below [list [list [lindex $nets 0] 0 0]]
+    if {$count % 2 == 0} { lappend below [list [lindex $nets end] 0 0] }
+    set yb [expr {$y0 + [channel_height $below] + 1.0 + $res_head + 0.5}]
+
+    set units {}
+    set previous {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set cx [expr {$x0 + $column * $res_pitch}]
+        lassign [rppd_segment $cx $yb] low high
+        if {$column == 0 || $column == $columns - 1} {
+            rect metal1 [expr {$cx - 0.23}] [expr {$low - 0.145}] [expr {$cx + 0.23}] [expr {$high + 0.145}]
+            via via1 $cx $high
+            terminal up vss $cx $high
+            continue
+        }
+        set k [expr {$column - 1}]
+        lappend units [list $name $cx [expr {$yb + $res_l / 2.0}]]
+        # even segments run up from net k, odd ones down
+        set first [expr {$k % 2 == 0 ? $low : $high}]
+        set last [expr {$k % 2 == 0 ? $high : $low}]
+        if {$k == 0} {
+            via via1 $cx $first
+            terminal [expr {$first == $low ? "down" : "up"}] [lindex $nets 0] $cx $first
+        } else {
+            lassign $previous px py
+            rect metal1 [expr {$px - 0.23}] [expr {$py - 0.145}] [expr {$cx + 0.23}] [expr {$py + 0.145}]
+        }
+        if {$k == $count - 1} {
+            via via1 $cx $last
+            terminal [expr {$last == $low ? "down" : "up"}] [lindex $nets end] $cx $last
+        }
+        set previous [list $cx $last]
+    }
+    draw_channel $stubs_down [expr {$y0 + 1.0}]
+    set body_top [expr {$yb + $res_l + $res_head + 0.5}]
+    draw_channel $stubs_up [expr {$body_top + 1.0}]
+    report_centroids $name $units
+    set width [expr {2 * $x0 + ($columns - 1) * $res_pitch}]
+    return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
+}
+
 # TOP CELL
 cellname rename (UNNAMED) $cell
 load $cell
@@ -351,9 +468,12 @@ foreach block $floorplan {
     if {[lindex $block 0] eq "array"} {
         lassign $block kind name type w l row0
         lassign [draw_array $name $type $w $l $row0 [expr {$y + $array_gap}]] y block_width
-    } else {
+    } elseif {[lindex $block 0] eq "row"} {
         lassign $block kind type devices
         lassign [draw_row $type $devices [expr {$y + $array_gap}]] y block_width
+    } else {
+        # other kinds name their own procedure, draw_KIND
+        lassign [draw_[lindex $block 0] {*}[lrange $block 1 end] [expr {$y + $array_gap}]] y block_width
     }
     set width [expr {max($width, $block_width)}]
 }

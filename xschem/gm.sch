@@ -47,18 +47,6 @@ C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vdd}
 T {0.6 uA load of the gain node, 1 unit} 1540 40 0 0 0.2 0.2 {}
-C {capa.sym} 1800 0 0 0 {name=Cw1P m=1 value=5f}
-C {lab_pin.sym} 1800 -30 0 0 {name=l25 lab=yp}
-C {lab_pin.sym} 1800 30 0 0 {name=l26 lab=vss}
-T {wire load estimate} 1840 40 0 0 0.2 0.2 {}
-C {capa.sym} 2100 0 0 0 {name=Cw2P m=1 value=3f}
-C {lab_pin.sym} 2100 -30 0 0 {name=l27 lab=fp}
-C {lab_pin.sym} 2100 30 0 0 {name=l28 lab=vss}
-T {wire load estimate} 2140 40 0 0 0.2 0.2 {}
-C {capa.sym} 0 260 0 0 {name=Cw3P m=1 value=5f}
-C {lab_pin.sym} 0 230 0 0 {name=l29 lab=xp}
-C {lab_pin.sym} 0 290 0 0 {name=l30 lab=vss}
-T {wire load estimate} 40 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 260 0 0 {name=M1N_1 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 0 {name=l31 lab=fn}
 C {lab_pin.sym} 280 260 0 0 {name=l32 lab=inn}
@@ -95,22 +83,10 @@ C {lab_pin.sym} 1780 260 0 0 {name=l52 lab=pb}
 C {lab_pin.sym} 1820 230 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1820 260 0 0 {name=l54 lab=vdd}
 T {0.6 uA load of the gain node, 1 unit} 1840 300 0 0 0.2 0.2 {}
-C {capa.sym} 2100 260 0 0 {name=Cw1N m=1 value=5f}
-C {lab_pin.sym} 2100 230 0 0 {name=l55 lab=yn}
-C {lab_pin.sym} 2100 290 0 0 {name=l56 lab=vss}
-T {wire load estimate} 2140 300 0 0 0.2 0.2 {}
-C {capa.sym} 0 520 0 0 {name=Cw2N m=1 value=3f}
-C {lab_pin.sym} 0 490 0 0 {name=l57 lab=fn}
-C {lab_pin.sym} 0 550 0 0 {name=l58 lab=vss}
-T {wire load estimate} 40 560 0 0 0.2 0.2 {}
-C {capa.sym} 300 520 0 0 {name=Cw3N m=1 value=5f}
-C {lab_pin.sym} 300 490 0 0 {name=l59 lab=xn}
-C {lab_pin.sym} 300 550 0 0 {name=l60 lab=vss}
-T {wire load estimate} 340 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=RX1 w=0.5e-6 l=24.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 490 0 0 {name=l1041 lab=xp}
 C {lab_pin.sym} 600 550 0 0 {name=l1042 lab=rx1}
-T {Rx 62.5k as 5 macro rppd units in series (w 0.5, l 24.34 um, b 0, about 12.65k at tt)} 640 560 0 0 0.2 0.2 {}
+T {Rx 62.5k, 5 units in series of the macro rppd segment w 0.5 l 24.34 um b 0 (12.5k at tt)} 640 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 490 0 0 {name=l63 lab=ib}
 C {lab_pin.sym} 880 520 0 0 {name=l64 lab=ib}
@@ -135,14 +111,6 @@ C {lab_pin.sym} 1780 520 0 0 {name=l76 lab=pb}
 C {lab_pin.sym} 1820 490 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1820 520 0 0 {name=l78 lab=vdd}
 T {PMOS load reference diode, 1 unit} 1840 560 0 0 0.2 0.2 {}
-C {capa.sym} 2100 520 0 0 {name=Cw4 m=1 value=3f}
-C {lab_pin.sym} 2100 490 0 0 {name=l79 lab=pb}
-C {lab_pin.sym} 2100 550 0 0 {name=l80 lab=vss}
-T {wire load estimate} 2140 560 0 0 0.2 0.2 {}
-C {capa.sym} 0 780 0 0 {name=Cw5 m=1 value=3f}
-C {lab_pin.sym} 0 750 0 0 {name=l81 lab=nb}
-C {lab_pin.sym} 0 810 0 0 {name=l82 lab=vss}
-T {wire load estimate} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=M1P_2 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l1001 lab=fp}
 C {lab_pin.sym} -20 1100 0 0 {name=l1002 lab=inp}
