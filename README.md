@@ -100,8 +100,8 @@ Each target builds what it needs first: the netlists and the sequencer's gates, 
 | Target | What it does |
 |---|---|
 | `make all` | netlists every xschem cell into build/spice and writes the sequencer's gate netlist |
-| `make layout` | draws tl_core with Magic into build/layout/tl_core.gds and prints each matched group's centroid offset |
-| `make pex` | extracts the drawn core (`signoff extract`) and writes the copy without tied-off dummies that the macro simulates |
+| `make layout` | draws tl_core and gm with Magic into build/layout and prints each matched group's centroid offset |
+| `make pex` | extracts the drawn blocks (`signoff extract`) and writes the copies without tied-off dummies that the macro simulates |
 | `make post` | reruns core_dc at every corner, dcgrid and chop at tt on the extraction |
 | `make typ` | tone bench at tt: prints p1k_err_pct and p21k_err_pct |
 | `make corners` | chop and trim benches at tt, slow_cold and fast_hot, without mismatch samples |
@@ -113,7 +113,7 @@ Each target builds what it needs first: the netlists and the sequencer's gates, 
 | `make flow` | chop_seq through the stock OpenROAD flow, then the worst setup and hold slack over the slow and fast corners and the route violations |
 | `make model` | the model bench at CORNER (tt by default): fits the model to its block simulations, prints the fitted parameters, gain_agree_pct and sfdr_db |
 | `make datasheet LABEL=...` | doc/datasheet.md and its plots in doc/datasheet/ from a sign-off run's folder (RUN, build/signoff/ishkar_watt by default) |
-| `doc/tl_core.png` | the layout picture, from tools/layout_png.py with KLayout |
+| `doc/tl_core.png`, `doc/gm.png` | the layout pictures, from tools/layout_png.py with KLayout |
 
 ## Model
 
@@ -199,6 +199,34 @@ Each is a patch in tests/faults that signoff applies to a copy of the project, a
 ![tl_core](doc/tl_core.png)
 
 layout/tl_core.tcl draws tl_core from the kit's devices in Magic: the four input diodes and their sinking copies in one common-centroid array, each translinear loop in common centroid, the PMOS references with their sourcing copies, the loop bias pairs and the output mirrors, each array ringed by tied-off dummies. Every matched device of the schematic is split into two equal units, placed point-symmetric about its array's centre, so the script prints a centroid offset of 0.000 um for each group. Routing is one track per net joined by vertical trunks, and every port is labelled on Metal4 in the top cell. signoff/tl_core.toml signs the core off on its own (DRC, LVS and the core_dc row on Magic's extraction). The whole-macro benches simulate the same extraction less its 144 tied-off dummies, whose four terminals share one net (tools/drop_shorted.py); on the chop bench at tt the two netlists read the same to 0.0002 % of gain.
+
+![gm](doc/gm.png)
+
+layout/gm.tcl draws the transconductor, the one cell that the macro places as xgm_x and xgm_y. From the bottom up:
+
+- Rx is five unit rppd segments in series (w 0.5 um, l 24.34 um, the macro's unit), joined head to head on Metal1, with a dummy segment on vss at each end. Magic writes no EXTBlock over rppd, so tools/extblock.py adds it to the GDS.
+- The input followers, two 5/1 um units a side, are interdigitated in one row (M1P M1N M1N M1P) between dummy units, each unit in its own n-well on its source.
+- M2 and M3 of both sides, two 1.5/3 um units each, share one common-centroid array with a dummy ring, so the feedback mirrors and their output copies see the same gradients.
+- The fold sinks, cascodes and bias devices are single-finger units in rows, without dummies.
+
+Every matched group prints a centroid offset of 0.000 um. The cell is 50.7 by 165.9 um (8,417 um2) with 228 fF of wiring. The extraction puts 26 fF on yp and 25 fF on xp, against the 5 fF that the schematic estimated, which slows the local loop from 11.0 to 8.7 MHz of unity-gain frequency at tt and raises its phase margin. signoff/gm.toml signs the cell off on its own (DRC, LVS and the gm_rx_error row on the extraction). The row holds Gm Rx to 1 within 1 % over +/-50 mV, with Rx read from a replica of its five segments held at the voltages of Rx's ends (gm_dc bench, 62.50 kOhm at tt). `signoff run signoff/gm.toml` at commit a0c669a ended `SIGNOFF PASS gm: 5 passed` with 0.170, 0.441 and -0.068 % at tt, slow_cold and fast_hot.
+
+The whole-macro benches simulate the gm extraction in both places. Each figure below is `signoff sim` without mismatch samples, on the unsplit schematic (commit e0041c2), the split schematic with its wire loads (commit 428a081) and the extraction (commit a0c669a); tl_core is extracted in all three.
+
+| Bench, corner | Figure | Unsplit | Split | Extracted |
+|---|---|---|---|---|
+| gm_loop, tt | x loop phase margin, worst of single, dm and cm (deg) | 64.67 | 64.14 | 65.86 |
+| gm_loop, slow_cold | the same | 64.57 | 63.99 | 65.77 |
+| gm_loop, fast_hot | the same | 64.72 | 64.24 | 65.90 |
+| gm_loop, tt | x loop unity-gain frequency (MHz) | 11.01 | 11.04 | 8.69 |
+| gm_gain, tt | gx_err_pct against 62.5 kOhm | 0.175 | 0.168 | 0.168 |
+| chop, tt | offset_pct_fs | 0.012692 | | 0.012625 |
+| chop, tt | gain_untrimmed_pct | -0.068248 | | -0.088126 |
+| chop, tt | ripple_mv | 1.5972 | | 1.607 |
+| chop, tt | supply_ua | 76.52 | | 76.44 |
+| trim, tt | gain_error_pct (code 16) | -0.07357 | | -0.09257 |
+
+The chop run took 111.8 s of CPU on the schematic and 103.4 s on the extraction, and the trim run 171.0 s and 139.9 s, one ngspice process each on a shared machine, so the difference is within the spread of CPU time from run to run.
 
 ## Simulation
 
