@@ -8,34 +8,66 @@ from pathlib import Path
 
 from . import measure, model, spice, trim_bench
 
-DRAWN = {"rf": ("tia", "XRF1"), "rb": ("bias", "XRB"), "rx": ("gm", "XRX")}
+DRAWN = {"rf": ("tia", "outp", "inn"), "rb": ("bias", "vr", "vss"), "rx": ("gm", "xp", "xn")}
 
 # Each resistor is read at the voltages it sees at full scale: Rf from a TIA output to an input,
 # Rb at vref, Rx with 50 mV across it.
 LEVELS = {"rf": (1.7, 1.2), "rb": (1.2, 0.0), "rx": (1.25, 1.2)}
 
 
+def resistor_string(body, cell, start, end):
+    """(w, l, count) of the rppd segments in series from net start to net end of a cell.
+
+    A string of equal units, in the schematic or an extraction, is followed through nets that
+    join exactly two segments, whatever the devices are called.
+    """
+    segments = []
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) > 4 and fields[0][0] in "Xx" and fields[4].lower() == "rppd":
+            size = dict(re.findall(r"\b([wl])=(\S+)", line))
+            if set(size) != {"w", "l"}:
+                raise model.ModelError(f"{fields[0]} in {cell} lacks w or l")
+            segments.append((fields[1], fields[2], size["w"], size["l"]))
+    strings = []
+    for first in (index for index, segment in enumerate(segments) if start in segment[:2]):
+        net, index, sizes = start, first, []
+        while True:
+            a, b, w, l = segments[index]
+            sizes.append((w, l))
+            net = b if net == a else a
+            onward = [other for other, segment in enumerate(segments) if net in segment[:2] and other != index]
+            if net == end or net == start or len(onward) != 1:
+                break
+            index = onward[0]
+        if net == end:
+            strings.append(sizes)
+    if len(strings) != 1:
+        raise model.ModelError(f"no single rppd string from {start} to {end} in cell {cell}")
+    sizes = strings[0]
+    if len(set(sizes)) != 1:
+        raise model.ModelError(f"the rppd string from {start} to {end} in cell {cell} has unequal segments")
+    return sizes[0] + (len(sizes),)
+
+
 def drawn_resistors(netlist):
-    """(w, l) of Rf, Rb and Rx as drawn, from the cells' netlist."""
+    """(w, l, count) of Rf, Rb and Rx as drawn, from the cells' netlist."""
     found = {}
-    for key, (cell, name) in DRAWN.items():
+    for key, (cell, start, end) in DRAWN.items():
         body = re.search(rf"(?ms)^\.subckt {cell}\s.*?^\.ends", netlist)
-        line = body and re.search(rf"(?mi)^{name}\s.*\brppd\b.*$", body.group(0))
-        if not line:
-            raise model.ModelError(f"no rppd {name} in cell {cell}")
-        size = dict(re.findall(r"\b([wl])=(\S+)", line.group(0)))
-        if set(size) != {"w", "l"}:
-            raise model.ModelError(f"{name} in {cell} lacks w or l")
-        found[key] = (size["w"], size["l"])
+        if not body:
+            raise model.ModelError(f"no cell {cell} in the netlist")
+        found[key] = resistor_string(body.group(0), cell, start, end)
     return found
 
 
 def passives_deck(sizes):
     lines = []
-    for key, (w, l) in sizes.items():
+    for key, (w, l, count) in sizes.items():
         high, low = LEVELS[key]
-        lines += [f"v{key} a_{key} 0 {high}", f"v{key}_low b_{key} 0 {low}",
-                  f"x{key} a_{key} b_{key} 0 rppd w={w} l={l} m=1 b=0"]
+        nets = [f"a_{key}"] + [f"n_{key}_{unit}" for unit in range(1, count)] + [f"b_{key}"]
+        lines += [f"v{key} a_{key} 0 {high}", f"v{key}_low b_{key} 0 {low}"]
+        lines += [f"x{key}_{unit} {nets[unit]} {nets[unit + 1]} 0 rppd w={w} l={l} m=1 b=0" for unit in range(count)]
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"let {key}_ohm = {(LEVELS[key][0] - LEVELS[key][1]):g} / (-i(v{key}))" for key in sizes]
     lines += ["print " + " ".join(f"{key}_ohm" for key in sizes), ".endc", ".end"]

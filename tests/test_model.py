@@ -168,6 +168,27 @@ def test_drawn_resistors_are_read_from_the_cells():
         ".subckt bias vdd vss", "XRB vr vss vss rppd w=0.5e-6 l=738.2e-6 m=1 b=0", ".ends bias",
         ".subckt gm vdd vss", "XRX xp xn vss rppd w=0.5e-6 l=122.8e-6 m=1 b=0", ".ends gm"])
     assert model_bench.drawn_resistors(netlist) == {
-        "rf": ("0.5e-6", "1304e-6"), "rb": ("0.5e-6", "738.2e-6"), "rx": ("0.5e-6", "122.8e-6")}
+        "rf": ("0.5e-6", "1304e-6", 1), "rb": ("0.5e-6", "738.2e-6", 1), "rx": ("0.5e-6", "122.8e-6", 1)}
     with pytest.raises(model.ModelError):
-        model_bench.drawn_resistors(netlist.replace("XRX", "XRY"))
+        model_bench.drawn_resistors(netlist.replace("XRX xp", "XRX xq"))
+
+
+def test_drawn_resistor_strings_are_followed_through_their_nets():
+    # an extraction renumbers the segments, lists them in any order and adds tied-off dummies
+    body = "\n".join([".subckt gm vdd vss",
+                      "X4 net_2 net_4 vss rppd l=24.34u w=0.5u", "X6 vss vss vss rppd l=24.34u w=0.5u",
+                      "X14 net_2 xp vss rppd l=24.34u w=0.5u", "X18 xn net_8 vss rppd l=24.34u w=0.5u",
+                      "X42 net_6 net_8 vss rppd l=24.34u w=0.5u", "X51 net_6 net_4 vss rppd l=24.34u w=0.5u",
+                      "C1 net_2 vss 1f", ".ends gm"])
+    assert model_bench.resistor_string(body, "gm", "xp", "xn") == ("0.5u", "24.34u", 5)
+    with pytest.raises(model.ModelError):
+        model_bench.resistor_string(body.replace("X42 net_6 net_8 vss rppd l=24.34u", "X42 net_6 net_8 vss rppd l=20u"),
+                                    "gm", "xp", "xn")
+    with pytest.raises(model.ModelError):
+        model_bench.resistor_string(body + "\nX60 net_4 vdd vss rppd l=24.34u w=0.5u", "gm", "xp", "xn")
+
+
+def test_drawn_resistor_string_leaves_other_resistors_on_its_end():
+    body = "\n".join([".subckt tia vdd vss", "XRF1 outp inn vss rppd w=0.5e-6 l=1304e-6 m=1 b=0",
+                      "XRS1 outp cm vss rppd w=0.5e-6 l=3937e-6 m=1 b=0", ".ends tia"])
+    assert model_bench.resistor_string(body, "tia", "outp", "inn") == ("0.5e-6", "1304e-6", 1)

@@ -225,6 +225,9 @@ The whole-macro benches simulate the gm extraction in both places. Each figure b
 | chop, tt | ripple_mv | 1.5972 | | 1.607 |
 | chop, tt | supply_ua | 76.52 | | 76.44 |
 | trim, tt | gain_error_pct (code 16) | -0.07357 | | -0.09257 |
+| model, tt | rx_kohm | 62.50 | | 62.50 |
+| model, tt | model_gain_agreement (%) | 0.2318 | | 0.2361 |
+| model, tt | sfdr_db | 78.98 | | 78.92 |
 
 The chop run took 111.8 s of CPU on the schematic and 103.4 s on the extraction, and the trim run 171.0 s and 139.9 s, one ngspice process each on a shared machine, so the difference is within the spread of CPU time from run to run.
 

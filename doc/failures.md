@@ -6,6 +6,7 @@ Each entry is a failure met while building the macro, with its cause and the fix
 
 - **Flipped voltage follower out of saturation at fast_hot.** The input device's drain sat at the feedback device's gate (vdd minus its Vsg) while its source followed the input, so at 3.6 V the drain rose above the source. The drain is now folded into an NMOS sink with a cascode, and a PMOS current source loads the gain node.
 - **Loop bench broke on a device name that the split cell no longer has.** gm_loop broke the local loop at XM2P's gate, but the split schematic has XM2P_1 and XM2P_2, and an extraction renumbers every device. A loop line can now name its devices by their nets (xp/yp/vdd/vdd), with drain and source in either order.
+- **Model bench lost Rx.** It read Rx as the one rppd named XRX, which the five-segment string and its extraction no longer have. It now follows the rppd string between the resistor's end nets (xp and xn for Rx, outp and inn for Rf, vr and vss for Rb) and simulates that many units, whatever the devices are called. On the extraction at tt it reads 62.50 kOhm, as before.
 - **Wire loads of the drawn cell five times the estimate.** yp spans the four M2 and M3 gates of the common-centroid array and the drains in the rows above, 26 fF against 5 fF, and xp 25 fF. The local loop's unity-gain frequency fell from 11.0 to 8.7 MHz at tt and its phase margin rose to 65.8 deg or more, so nothing was changed.
 
 ## Bias
