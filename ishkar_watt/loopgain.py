@@ -110,7 +110,7 @@ def broken_copy(body, cell, splits):
 
 
 def expand_patterns(body, cell, terminals):
-    """Replaces each (n1/n2/..., position) by the devices whose first nets are n1, n2, ..."""
+    """Replaces each (n1/n2/..., position) by the X devices whose first nets are n1, n2, ..."""
     expanded = []
     for device, position in terminals:
         if "/" not in device:
@@ -120,13 +120,12 @@ def expand_patterns(body, cell, terminals):
         found = []
         for line in body[1:-1]:
             tokens = line.split()
-            if not tokens or tokens[0][0] in "*.":
-                continue
-            if node_count(tokens) < len(nets):
+            # kit devices only, never an extraction's wiring capacitors
+            if not tokens or tokens[0][0] not in "Xx" or node_count(tokens) < len(nets):
                 continue
             on_nets = tokens[1:len(nets) + 1]
             # an extractor may give a MOS its source first
-            swapped = on_nets[2:3] + on_nets[1:2] + on_nets[0:1] + on_nets[3:] if len(nets) >= 3 else on_nets
+            swapped = [on_nets[2], on_nets[1], on_nets[0], on_nets[3]] if len(nets) == 4 else on_nets
             if on_nets == nets:
                 found.append((tokens[0], position))
             elif swapped == nets:

@@ -68,9 +68,10 @@ def test_break_on_a_missing_device_fails(tmp_path):
 
 def test_break_by_nets_names_every_matching_device():
     body = [".subckt pair a b vdd", "xm1 a g vdd vdd pmos w=1u", "xm2 vdd g a vdd pmos w=1u",
-            "xm3 b g vdd vdd pmos w=1u", "c1 g 0 1f", ".ends"]
+            "xm3 b g vdd vdd pmos w=1u", "c1 a g 1f", ".ends"]
     found = loopgain.expand_patterns(body, "pair", [("a/g/vdd/vdd", 2), ("a/g/vdd/vdd", 1)])
     assert found == [("xm1", 2), ("xm2", 2), ("xm1", 1), ("xm2", 3)]
+    assert loopgain.expand_patterns(body, "pair", [("a/g", 2)]) == [("xm1", 2)]
 
 
 def test_break_by_nets_on_no_device_fails():
