@@ -225,11 +225,13 @@ The whole-macro benches simulate the gm extraction in both places. Each figure b
 | chop, tt | ripple_mv | 1.5972 | | 1.607 |
 | chop, tt | supply_ua | 76.52 | | 76.44 |
 | trim, tt | gain_error_pct (code 16) | -0.07357 | | -0.09257 |
+| chop_settle, fast_hot | chop_residual_pct | 0.0038789 | | 0.0038752 |
+| step, fast_hot | b_ns | 302.35 | | 312.3 |
 | model, tt | rx_kohm | 62.50 | | 62.50 |
 | model, tt | model_gain_agreement (%) | 0.2318 | | 0.2361 |
 | model, tt | sfdr_db | 78.98 | | 78.92 |
 
-The chop run took 111.8 s of CPU on the schematic and 103.4 s on the extraction, and the trim run 171.0 s and 139.9 s, one ngspice process each on a shared machine, so the difference is within the spread of CPU time from run to run.
+The slower local loop adds 10 ns to the settling area b of the static step, which the guard's residual in chopping mode does not see. The chop run took 111.8 s of CPU on the schematic and 103.4 s on the extraction, and the trim run 171.0 s and 139.9 s, one ngspice process each on a shared machine, so the difference is within the spread of CPU time from run to run.
 
 ## Simulation
 
