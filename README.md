@@ -209,9 +209,9 @@ layout/gm.tcl draws the transconductor, the one cell that the macro places as xg
 - M2 and M3 of both sides, two 1.5/3 um units each, share one common-centroid array with a dummy ring, so the feedback mirrors and their output copies see the same gradients.
 - The fold sinks, cascodes and bias devices are single-finger units in rows, without dummies.
 
-Every matched group prints a centroid offset of 0.000 um. The cell is 50.7 by 165.9 um (8,417 um2) with 228 fF of wiring. The extraction puts 26 fF on yp and 25 fF on xp, against the 5 fF that the schematic estimated, which slows the local loop from 11.0 to 8.7 MHz of unity-gain frequency at tt and raises its phase margin. signoff/gm.toml signs the cell off on its own (DRC, LVS and the gm_rx_error row on the extraction). The row holds Gm Rx to 1 within 1 % over +/-50 mV, with Rx read from a replica of its five segments held at the voltages of Rx's ends (gm_dc bench, 62.50 kOhm at tt). `signoff run signoff/gm.toml` at commit a0c669a ended `SIGNOFF PASS gm: 5 passed` with 0.170, 0.441 and -0.068 % at tt, slow_cold and fast_hot.
+Every matched group prints a centroid offset of 0.000 um. The cell is 50.7 by 165.9 um (8,417 um2) with 228 fF of wiring. The extraction puts 26 fF on yp and 25 fF on xp, against the 5 fF that the schematic estimated, which slows the local loop from 11.0 to 8.7 MHz of unity-gain frequency at tt and raises its phase margin. signoff/gm.toml signs the cell off on its own (DRC, LVS and the gm_rx_error row on the extraction). The row holds Gm Rx to 1 within 1 % over +/-50 mV, with Rx read from a replica of its five segments held at the voltages of Rx's ends (gm_dc bench, 62.50 kOhm at tt). `signoff run signoff/gm.toml` at commit d30a5cb ended `SIGNOFF PASS gm: 6 passed` with 0.170, 0.441 and -0.068 % at tt, slow_cold and fast_hot, and its LVS caught the planted fault, an Rx string one segment short.
 
-The whole-macro benches simulate the gm extraction in both places. Each figure below is `signoff sim` without mismatch samples, on the unsplit schematic (commit e0041c2), the split schematic with its wire loads (commit 428a081) and the extraction (commit a0c669a); tl_core is extracted in all three.
+The whole-macro benches simulate the gm extraction in both places. Each figure below is `signoff sim` without mismatch samples, on the unsplit schematic (commit e0041c2), the split schematic with its wire loads (commit 428a081) and the extraction (commit a0c669a, the model rows at commit 8ee3fc7, whose model bench reads Rx as a string); tl_core is extracted in all three.
 
 | Bench, corner | Figure | Unsplit | Split | Extracted |
 |---|---|---|---|---|
