@@ -231,7 +231,14 @@ The whole-macro benches simulate the gm extraction in both places. Each figure b
 | model, tt | model_gain_agreement (%) | 0.2318 | | 0.2361 |
 | model, tt | sfdr_db | 78.98 | | 78.92 |
 
-The slower local loop adds 10 ns to the settling area b of the static step, which the guard's residual in chopping mode does not see. The chop run took 111.8 s of CPU on the schematic and 103.4 s on the extraction, and the trim run 171.0 s and 139.9 s, one ngspice process each on a shared machine, so the difference is within the spread of CPU time from run to run.
+The slower local loop adds 10 ns to the settling area b of the static step, which the guard's residual in chopping mode does not see. With the parallel units of both extractions merged into instances with m (tools/drop_shorted.py, commit 6945997), gm has 16 transistors in place of 27 and the chop and trim figures at tt are the same to every printed digit. CPU time of one run, one ngspice process each on a shared machine:
+
+| Bench at tt | e0041c2, gm schematic | main 067b91a, gm schematic, core merged | a0c669a, gm extracted | 6945997, both merged |
+|---|---|---|---|---|
+| chop | 111.8 s | 110.8 s | 103.4 s | 87.8 s |
+| trim | 171.0 s | 161.0 s | 139.9 s | 112.7 s |
+
+The extracted gm costs no more than its schematic, which carried two- and three-finger devices and ten wire-load capacitors. The spread of CPU time from run to run on this machine has not been measured, so the savings are not yet attributed to either change.
 
 ## Simulation
 
