@@ -66,19 +66,15 @@ def test_break_on_a_missing_device_fails(tmp_path):
         loopgain.measure(fixture, header, f"{CASES}/loop_cell.spice", tmp_path)
 
 
-def test_break_at_every_instance_of_a_model(tmp_path):
-    fixture = tmp_path / "fixture.sp"
-    fixture.write_text("split loop fixture\n*@loop pm_deg xloop single b:@half.3\nxloop 0 twohalves\n.end\n")
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
-    results = dict(loopgain.measure(fixture, header, f"{CASES}/loop_split_cell.spice", tmp_path))
-    assert results["pm_deg"] == pytest.approx(52.56, abs=0.1)
+def test_break_by_nets_names_every_matching_device():
+    body = [".subckt pair a b vdd", "xm1 a g vdd vdd pmos w=1u", "xm2 vdd g a vdd pmos w=1u",
+            "xm3 b g vdd vdd pmos w=1u", "c1 a g 1f", ".ends"]
+    found = loopgain.expand_patterns(body, "pair", [("a/g/vdd/vdd", 2), ("a/g/vdd/vdd", 1)])
+    assert found == [("xm1", 2), ("xm2", 2), ("xm1", 1), ("xm2", 3)]
+    assert loopgain.expand_patterns(body, "pair", [("a/g", 2)]) == [("xm1", 2)]
 
 
-def test_break_at_a_model_with_no_instance_on_the_net_fails(tmp_path):
-    fixture = tmp_path / "fixture.sp"
-    fixture.write_text("bad\n*@loop pm xloop single a:@half.3\nxloop 0 twohalves\n.end\n")
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
+def test_break_by_nets_on_no_device_fails():
+    body = [".subckt pair a b vdd", "xm1 a g vdd vdd pmos w=1u", ".ends"]
     with pytest.raises(ValueError):
-        loopgain.measure(fixture, header, f"{CASES}/loop_split_cell.spice", tmp_path)
+        loopgain.expand_patterns(body, "pair", [("b/g/vdd/vdd", 2)])

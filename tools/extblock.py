@@ -1,45 +1,30 @@
 #!/usr/bin/env python3
-"""Add EXTBlock (111/0) over every rppd of a GDS written by Magic, which leaves it out."""
+"""Adds the EXTBlock layer over every rppd of a GDS that Magic wrote, in place."""
 
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-GATPOLY, POLYRES, SALBLOCK, PSD, EXTBLOCK = (5, 0), (128, 0), (28, 0), (14, 0), (111, 0)
-ENCLOSURE_UM = 0.18  # Rppd.d
-CLOSE_UM = 0.2       # joins neighbouring segments, whose blocks would stand 0.34 um apart
-
-
-def add_extblock(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-
-    def region(pair):
-        return db.Region(top.begin_shapes_rec(layout.layer(*pair)))
-
-    poly = (region(GATPOLY) + region(POLYRES)).merged()
-    bodies = region(POLYRES) & region(PSD) & region(SALBLOCK)
-    resistors = poly.interacting(bodies)
-    grow = int(round(ENCLOSURE_UM / layout.dbu))
-    close = int(round(CLOSE_UM / layout.dbu))
-    block = resistors.sized(grow).sized(close).sized(-close).merged()
-    top.shapes(layout.layer(*EXTBLOCK)).insert(block)
-    layout.write(str(path))
-    return bodies.count(), block.count()
+POLY = (5, 0)
+POLYRES = (128, 0)
+EXTBLOCK = (111, 0)
+GROW_UM = 0.18  # Magic's own rule for EXTBlock, which its GDS output leaves empty
 
 
 def main(argv):
     if len(argv) != 2:
         print("usage: extblock.py GDS", file=sys.stderr)
         return 2
-    path = Path(argv[1])
-    if not path.is_file():
-        print(f"extblock.py: no GDS {path}", file=sys.stderr)
-        return 1
-    bodies, blocks = add_extblock(path)
-    print(f"{path}: EXTBlock over {bodies} rppd bodies in {blocks} shapes")
+    layout = db.Layout()
+    layout.read(argv[1])
+    top = layout.top_cell()
+    body = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*POLY))) + body
+    resistors = poly.merged().interacting(body)
+    block = resistors.sized(round(GROW_UM / layout.dbu)).merged()
+    top.shapes(layout.layer(*EXTBLOCK)).insert(block)
+    layout.write(argv[1])
+    print(f"{argv[1]}: EXTBlock over {resistors.count()} resistors")
     return 0
 
 

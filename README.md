@@ -100,8 +100,8 @@ Each target builds what it needs first: the netlists and the sequencer's gates, 
 | Target | What it does |
 |---|---|
 | `make all` | netlists every xschem cell into build/spice and writes the sequencer's gate netlist |
-| `make layout` | draws tl_core with Magic into build/layout/tl_core.gds and prints each matched group's centroid offset |
-| `make pex` | extracts the drawn core (`signoff extract`) and writes the copy without tied-off dummies that the macro simulates |
+| `make layout` | draws tl_core and gm with Magic into build/layout and prints each matched group's centroid offset |
+| `make pex` | extracts the drawn blocks (`signoff extract`) and writes the copies without tied-off dummies that the macro simulates |
 | `make post` | reruns core_dc at every corner, dcgrid and chop at tt on the extraction |
 | `make typ` | tone bench at tt: prints p1k_err_pct and p21k_err_pct |
 | `make corners` | chop and trim benches at tt, slow_cold and fast_hot, without mismatch samples |
@@ -113,11 +113,11 @@ Each target builds what it needs first: the netlists and the sequencer's gates, 
 | `make flow` | chop_seq through the stock OpenROAD flow, then the worst setup and hold slack over the slow and fast corners and the route violations |
 | `make model` | the model bench at CORNER (tt by default): fits the model to its block simulations, prints the fitted parameters, gain_agree_pct and sfdr_db |
 | `make datasheet LABEL=...` | doc/datasheet.md and its plots in doc/datasheet/ from a sign-off run's folder (RUN, build/signoff/ishkar_watt by default) |
-| `doc/tl_core.png` | the layout picture, from tools/layout_png.py with KLayout |
+| `doc/tl_core.png`, `doc/gm.png` | the layout pictures, from tools/layout_png.py with KLayout |
 
 ## Model
 
-ishkar_watt/model.py is the behavioural model of the macro. Its gain is K = 8 Rf Rb / (Rx Ry Vref t(code)) with the bias copy ratio, the transconductors' square and cube terms, the core's fitted transfer w(p, q), the settling residual at the end of the guard, the output filter and the output chopper's injection offset. Its noise figure is a .noise estimate of the static chain and says so. The model bench (ishkar_watt/model_bench.py) fits every parameter at the corner from block simulations: the drawn resistors, bias_trim, gm_gain, core_dc, the chain step, lpf_pole, lpf_chop and noise. Away from tt it repeats the gain blocks at 27 C and 3.3 V on the same process for the drift. It then reads the chopped macro's gain at code 16 (x = +50 mV, y = +/-50 mV) and prints the difference (gain_agree_pct). The SFDR comes from a 10 ms record of the model with the 10 and 11 kHz tones at 50 mV, chopping, the guarded demodulator and the loaded filter, a periodic Hann window, and the largest term from 0 to 50 kHz outside the main lobes of 1 and 21 kHz against the 1 kHz term. The fitted parameters and the spectrum stay in the run folder for the datasheet (doc/datasheet.md, from `make datasheet`).
+ishkar_watt/model.py is the behavioural model of the macro. Its gain is K = 8 Rf Rb / (Rx Ry Vref t(code)) with the bias copy ratio, the transconductors' square and cube terms, the core's fitted transfer w(p, q), the settling residual at the end of the guard, the output filter and the output chopper's injection offset. Its noise figure is a .noise estimate of the static chain and says so. The model bench (ishkar_watt/model_bench.py) fits every parameter at the corner from block simulations: the drawn resistors, bias_trim, gm_gain, core_dc, the chain step, lpf_pole, lpf_chop and noise. Away from tt it repeats the gain blocks at 27 C and 3.3 V on the same process for the drift. It then reads the chopped macro's gain at code 16 (x = +50 mV, y = +/-50 mV) and prints the difference (gain_agree_pct). The SFDR comes from a 10 ms record of the model with the 10 and 11 kHz tones at 50 mV, chopping, the guarded demodulator and the loaded filter, a periodic Hann window, and the largest term from 0 to 50 kHz outside the main lobes of 1 and 21 kHz against the 1 kHz term. The fitted parameters and the spectrum stay in the run folder for the datasheet (doc/datasheet.md, from `make datasheet`). The model also gives the integrating output: W point samples of the settled TIA output, each taken 25 ns before a rising clk edge with its period's co sign, scaled by W Cs / Ca and by the share that the op-amp's finite loop gain leaves behind. The model bench fits Cs and Ca from the coupling capacitances of the integ_caps array (benches/integ_caps_ratio.sp on the array's extraction, so its wiring counts) and takes the loop gain from integ_loop's hold loop. It also estimates the noise of one window, labelled as an estimate: the kT/C noise of both Cs and the chain's white noise at the TIA output (the noise floor times K y at full scale) over the chain's noise bandwidth from the fitted step response, each point sample taken as independent, divided by the square root of W. At tt (signoff sim at commit cc54b6f with the integrator model) Cs is 99.7 fF, W Cs / Ca 1.000, the loop gain 83.6 dB, pavg 1.00059 of nominal at full scale, and the window noise 0.064 mV from kT/C and 1.46 mV from the chain, 1.46 mV rms in all. The row pavg_model_agreement compares the model's pavg with the transistors', which only the integrated macro on branch macroint gives, so it is pending. The tone bench (ishkar_watt/tone_bench.py) checks that spectrum against the transistors. It reads the product terms from its 1 ms record at tt, then takes the SFDR of the same record, resampled onto the model's 25 ns grid, and of the model fitted at tt over the same 1 ms window, with the same band, window and spur rule (row sfdr_model_agreement, at most 3 dB apart). At tt (signoff sim at commit 067b91a with the bench) the transistors read 72.1 dB with the largest spur at 23 kHz and the model 79.0 dB at 19 kHz, both far inside the 42 dB limit, but 6.9 dB apart, so the row is pending. Both spurs are the 21 kHz term's sidebands 2 kHz away, 0.12 mV on the transistors against about 0.06 mV in the model, and the transistors also show 41 and 43 kHz at -74 dB. The TIA's own static cube term does not explain them: a DC sweep of the TIA alone at tt over +/-1 uA a side gave -5e-5 /V^2, about 5 uV at 19 and 23 kHz. A filter pole that moves with the output level, such as the demodulator's on-resistance, would modulate the 21 kHz term at twice 1 kHz, but no run has tested that, and the model's filter is linear.
 
 ## Tools
 
@@ -200,6 +200,46 @@ Each is a patch in tests/faults that signoff applies to a copy of the project, a
 
 layout/tl_core.tcl draws tl_core from the kit's devices in Magic: the four input diodes and their sinking copies in one common-centroid array, each translinear loop in common centroid, the PMOS references with their sourcing copies, the loop bias pairs and the output mirrors, each array ringed by tied-off dummies. Every matched device of the schematic is split into two equal units, placed point-symmetric about its array's centre, so the script prints a centroid offset of 0.000 um for each group. Routing is one track per net joined by vertical trunks, and every port is labelled on Metal4 in the top cell. signoff/tl_core.toml signs the core off on its own (DRC, LVS and the core_dc row on Magic's extraction). The whole-macro benches simulate the same extraction less its 144 tied-off dummies, whose four terminals share one net, and with the two units of each split device merged into one instance with m = 2 (tools/drop_shorted.py), 66 transistors in place of 110. On the chop bench at tt the extraction with and without its dummies read the same to 0.0002 % of gain, and with the units merged it read 0.0127 % FS of offset and -0.0682 % of gain against 0.0127 and -0.0682 (signoff sim at commit e0041c2 and after it), and the first 60 us of that run, simulated twice side by side with the unmerged netlist, took 0.7 % and 10 % less device-load time (16.02 against 16.13 s, 14.99 against 16.63 s). The kit's mismatch model gives a merged device the threshold and mobility spread of the mean of its units (it divides by the square root of m), but one width and length draw for both, so the sampled runs draw new values, not a different spread.
 
+![gm](doc/gm.png)
+
+layout/gm.tcl draws the transconductor, the one cell that the macro places as xgm_x and xgm_y. From the bottom up:
+
+- Rx is five unit rppd segments in series (w 0.5 um, l 24.34 um, the macro's unit), joined head to head on Metal1, with a dummy segment on vss at each end. Magic writes no EXTBlock over rppd, so tools/extblock.py adds it to the GDS.
+- The input followers, two 5/1 um units a side, are interdigitated in one row (M1P M1N M1N M1P) between dummy units, each unit in its own n-well on its source.
+- M2 and M3 of both sides, two 1.5/3 um units each, share one common-centroid array with a dummy ring, so the feedback mirrors and their output copies see the same gradients.
+- The fold sinks, cascodes and bias devices are single-finger units in rows, without dummies.
+
+Every matched group prints a centroid offset of 0.000 um. The cell is 50.7 by 165.9 um (8,417 um2) with 228 fF of wiring. The extraction puts 26 fF on yp and 25 fF on xp, against the 5 fF that the schematic estimated, which slows the local loop from 11.0 to 8.7 MHz of unity-gain frequency at tt and raises its phase margin. signoff/gm.toml signs the cell off on its own (DRC, LVS and the gm_rx_error row on the extraction). The row holds Gm Rx to 1 within 1 % over +/-50 mV, with Rx read from a replica of its five segments held at the voltages of Rx's ends (gm_dc bench, 62.50 kOhm at tt). `signoff run signoff/gm.toml` at commit d30a5cb ended `SIGNOFF PASS gm: 6 passed` with 0.170, 0.441 and -0.068 % at tt, slow_cold and fast_hot, and its LVS caught the planted fault, an Rx string one segment short.
+
+The whole-macro benches simulate the gm extraction in both places. Each figure below is `signoff sim` without mismatch samples, on the unsplit schematic (commit e0041c2), the split schematic with its wire loads (commit 428a081) and the extraction (commit a0c669a, the model rows at commit 8ee3fc7, whose model bench reads Rx as a string); tl_core is extracted in all three.
+
+| Bench, corner | Figure | Unsplit | Split | Extracted |
+|---|---|---|---|---|
+| gm_loop, tt | x loop phase margin, worst of single, dm and cm (deg) | 64.67 | 64.14 | 65.86 |
+| gm_loop, slow_cold | the same | 64.57 | 63.99 | 65.77 |
+| gm_loop, fast_hot | the same | 64.72 | 64.24 | 65.90 |
+| gm_loop, tt | x loop unity-gain frequency (MHz) | 11.01 | 11.04 | 8.69 |
+| gm_gain, tt | gx_err_pct against 62.5 kOhm | 0.175 | 0.168 | 0.168 |
+| chop, tt | offset_pct_fs | 0.012692 | | 0.012625 |
+| chop, tt | gain_untrimmed_pct | -0.068248 | | -0.088126 |
+| chop, tt | ripple_mv | 1.5972 | | 1.607 |
+| chop, tt | supply_ua | 76.52 | | 76.44 |
+| trim, tt | gain_error_pct (code 16) | -0.07357 | | -0.09257 |
+| chop_settle, fast_hot | chop_residual_pct | 0.0038789 | | 0.0038752 |
+| step, fast_hot | b_ns | 302.35 | | 312.3 |
+| model, tt | rx_kohm | 62.50 | | 62.50 |
+| model, tt | model_gain_agreement (%) | 0.2318 | | 0.2361 |
+| model, tt | sfdr_db | 78.98 | | 78.92 |
+
+The slower local loop adds 10 ns to the settling area b of the static step, which the guard's residual in chopping mode does not see. With the parallel units of both extractions merged into instances with m (tools/drop_shorted.py, commit 6945997), gm has 16 transistors in place of 27 and the chop and trim figures at tt are the same to every printed digit. CPU time of one run, one ngspice process each on a shared machine:
+
+| Bench at tt | e0041c2, gm schematic | main 067b91a, gm schematic, core merged | a0c669a, gm extracted | 6945997, both merged |
+|---|---|---|---|---|
+| chop | 111.8 s | 110.8 s | 103.4 s | 87.8 s |
+| trim | 171.0 s | 161.0 s | 139.9 s | 112.7 s |
+
+The extracted gm costs no more than its schematic, which carried two- and three-finger devices and ten wire-load capacitors. The spread of CPU time from run to run on this machine has not been measured, so the savings are not yet attributed to either change.
+
 ### Bias
 
 ![bias](doc/bias.png)
@@ -239,7 +279,7 @@ layout/integ_caps.tcl draws Ca (20 units a side) and the four Cs units (one a si
 | Peak-to-peak while valid (mV) | 0.21 | 0.21 | 0.55 |
 | Supply with int_en high (uA) | 5.13 | 5.13 | 5.13 |
 
-The extraction adds about 70 fF from each summing node to vss, 100 fF between the summing nodes and 2 to 4 fF from each Cs plate to the Ca plates and to the other bank, which moved the gain by +0.44 % and the offset to 0.038 % FS (signoff sim at commit bf401d4); the rows still hold (0.5 %, 0.1 % FS and 1 mV). The first drawing, with the Cs units in the centre column and the N side's at the array's edges, read 0.096 % FS of offset. integ_loop reads the same on both (89.23 and 89.17 deg), as it has its own capacitors.
+The extraction adds about 70 fF from each summing node to vss, 100 fF between the summing nodes and 2 to 4 fF from each Cs plate to the Ca plates and to the other bank, which moved the gain by +0.44 % and the offset to 0.038 % FS (signoff sim at commit bf401d4); the rows still hold (0.5 %, 0.1 % FS and 1 mV). At slow_cold and fast_hot the extraction reads +0.080 and +0.179 % of gain, 0.027 and 0.056 % FS of offset and 0.71 and 0.47 mV (signoff sim at commit 43e4539). The first drawing, with the Cs units in the centre column and the N side's at the array's edges, read 0.096 % FS of offset. integ_loop reads the same on both (89.23 and 89.17 deg), as it has its own capacitors. The model bench takes Cs and Ca from the array's coupling capacitances too, which on the extraction at tt gives Cs = 100.5 fF and W Cs / Ca = 0.9995 (signoff sim of the model bench after merging main).
 
 ## Simulation
 

@@ -5,12 +5,15 @@ Each entry is a failure met while building the macro, with its cause and the fix
 ## Transconductors
 
 - **Flipped voltage follower out of saturation at fast_hot.** The input device's drain sat at the feedback device's gate (vdd minus its Vsg) while its source followed the input, so at 3.6 V the drain rose above the source. The drain is now folded into an NMOS sink with a cascode, and a PMOS current source loads the gain node.
+- **Loop bench broke on a device name that the split cell no longer has.** gm_loop broke the local loop at XM2P's gate, but the split schematic has XM2P_1 and XM2P_2, and an extraction renumbers every device. A loop line can now name its devices by their nets (xp/yp/vdd/vdd), with drain and source in either order.
+- **Model bench lost Rx.** It read Rx as the one rppd named XRX, which the five-segment string and its extraction no longer have. It now follows the rppd string between the resistor's end nets (xp and xn for Rx, outp and inn for Rf, vr and vss for Rb) and simulates that many units, whatever the devices are called. On the extraction at tt it reads 62.50 kOhm, as before.
+- **Wire loads of the drawn cell five times the estimate.** yp spans the four M2 and M3 gates of the common-centroid array and the drains in the rows above, 26 fF against 5 fF, and xp 25 fF. The local loop's unity-gain frequency fell from 11.0 to 8.7 MHz at tt and its phase margin rose to 65.8 deg or more, so nothing was changed.
 
 ## Bias
 
 - **Start-up held on.** The first pull-up (PMOS 0.3/50 um, gate at vss) ran in strong inversion at 0.6 uA and overpowered the detector, so the kick stayed on and Iref sat near 8 uA. The pull-up gate now sits on vref with L = 100 um (0.07 to 0.12 uA), against a 40-unit detector.
 - **Trim currents 7 % high.** The output legs ran at 2.4 V of Vds against 0.55 V on the reference diode, in weak inversion at L = 4 um. Each output now has an NMOS cascode biased from a stacked reference.
-- **The bias loop bench lost its break point on the split schematic.** bias_loop broke the loop at the gate of XM2, which became XM2_1 and XM2_2, and Magic's extraction renumbers every device. A break may now name a model instead of a device (vr:@sg13_hv_nmos.2 takes the gate of every NMOS on vr), which finds the same two gates in the schematic and in the extraction.
+- **The bias loop bench lost its break point on the split schematic.** bias_loop broke the loop at the gate of XM2, which became XM2_1 and XM2_2, and Magic's extraction renumbers every device. The break now names the device by its nets (vr:na/vr/tail/vss.2, the loop bench syntax that the transconductor's drawing brought), which finds the same two gates in the schematic and in the extraction.
 - **The start-up pull-up could not be drawn at 0.3 um.** The stub via of a 0.3 um wide drain needs 0.35 um of diffusion. The pull-up is now 0.5/166.7 um, the same W/L as 0.3/100.
 - **248 KLayout M1.d errors on the first drawing of the bias cell.** The gate contact Metal1 of a 0.45 um gate is 0.33 x 0.21 um, under the 0.09 um2 minimum; the core has no gate that short. The bias cell's finger rows now draw that Metal1 0.2 um taller, away from the diffusion. The Miller capacitor's TopMetal1 strip was also 1.6 um wide, under the 1.64 um of TM1.a.
 
