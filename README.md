@@ -255,14 +255,14 @@ layout/bias.tcl draws the bias cell. The trim bits of both halves are 62 units o
 
 On the whole macro at tt without samples (signoff sim, one run each, two at a time), the drawn bias changed the readings by under 0.01 % and the run time within the spread of a shared machine:
 
-| Chop and trim at tt | Commit e0041c2 | Commit 067b91a (main, core units merged) | Commit 5f521c0 (drawn bias) |
-|---|---|---|---|
-| offset_pct_fs | 0.0127 | 0.0127 | 0.0123 |
-| gain_untrimmed_pct | -0.0682 | -0.0682 | -0.0706 |
-| ripple_mv | 1.60 | 1.60 | 1.60 |
-| supply_ua | 76.52 | 76.52 | 76.51 |
-| trim gain_error_pct | -0.0736 | -0.0683 | -0.0775 |
-| CPU seconds, chop / trim | 133 / 174 | 101 / 164 | 109 / 148 |
+| Chop and trim at tt | Commit e0041c2 | Commit 067b91a (main, core units merged) | Commit 5f521c0 (drawn bias) | Commit 0e94750 (drawn gm and bias) |
+|---|---|---|---|---|
+| offset_pct_fs | 0.0127 | 0.0127 | 0.0123 | 0.0125 |
+| gain_untrimmed_pct | -0.0682 | -0.0682 | -0.0706 | -0.0905 |
+| ripple_mv | 1.60 | 1.60 | 1.60 | 1.61 |
+| supply_ua | 76.52 | 76.52 | 76.51 | 76.44 |
+| trim gain_error_pct | -0.0736 | -0.0683 | -0.0775 | -0.0969 |
+| CPU seconds, chop / trim | 133 / 174 | 101 / 164 | 109 / 148 | 105 / 138 |
 
 The extra wiring capacitance took 2.5 deg off the bias loop's phase margin.
 
