@@ -1,4 +1,4 @@
-CELLS      := gm tl_core tia chopper phase_gen bias lpf sampler integ_ota level_driver nonoverlap nonoverlap_hold
+CELLS      := gm tl_core tia chopper phase_gen bias lpf sampler integ_ota level_driver nonoverlap nonoverlap_hold integ_caps
 CONFIG     := signoff/ishkar_watt.toml
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/spice/%.spice)
@@ -8,11 +8,10 @@ CROSSINGS  := ss_hot ff_cold_low ff_hot_low ss_passive_bcs ff_passive_wcs
 CROSS_BENCHES := gm_loop core_dc tia_loop tia_step bias_loop bias_trim bias_start phase_gen lpf_chop step
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE       := signoff/tl_core.toml
-TIA        := signoff/tia.toml
 RUN        ?= build/signoff/ishkar_watt
 CORNER     ?= tt
 
-.PHONY: all netlists rtl typ corners crossings trim model test signoff clean logic-bench flow layout pex post datasheet requirements
+.PHONY: all netlists rtl typ corners crossings trim model test signoff clean logic-bench flow layout pex pex-gm post datasheet requirements
 
 all: netlists rtl
 
@@ -106,7 +105,7 @@ flow:
 
 # LAYOUT
 # The drawn core: Magic draws it, signoff extracts and matches it, and the core's benches rerun on it.
-layout: build/layout/tl_core.gds build/layout/tia.gds
+layout: build/layout/tl_core.gds
 
 build/layout/tl_core.gds: layout/tl_core.tcl layout/block.tcl
 	@mkdir -p build/layout
@@ -116,8 +115,6 @@ build/layout/tl_core.gds: layout/tl_core.tcl layout/block.tcl
 pex: layout netlists
 	signoff extract $(CORE)
 	$(PYTHON) tools/drop_shorted.py build/extracted/tl_core.spice build/pex/tl_core.spice
-	signoff extract $(TIA)
-	$(PYTHON) tools/drop_shorted.py build/extracted/tia.spice build/pex/tia.spice
 
 post: pex all
 	for corner in $(CORNERS); do \
@@ -129,12 +126,70 @@ post: pex all
 doc/tl_core.png: build/layout/tl_core.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@
 
-# TIA
-# Magic writes no EXTBlock, without which no rppd is a device, so it is added to the GDS.
+# LAYOUT OF THE TRANSCONDUCTOR
+# Magic writes no EXTBlock over rppd, so tools/extblock.py adds it to the GDS.
+layout: build/layout/gm.gds
+
+build/layout/gm.gds: layout/gm.tcl layout/block.tcl tools/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	$(PYTHON) tools/extblock.py $@
+
+pex: pex-gm
+
+pex-gm: build/layout/gm.gds build/spice/gm.spice
+	signoff extract signoff/gm.toml
+	$(PYTHON) tools/drop_shorted.py build/extracted/gm.spice build/pex/gm.spice
+
+doc/gm.png: build/layout/gm.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
+
+# BIAS LAYOUT
+layout: build/layout/bias.gds
+
+build/layout/bias.gds: layout/bias.tcl layout/block.tcl tools/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	$(PYTHON) tools/extblock.py $@
+
+pex: build/pex/bias.spice
+
+build/pex/bias.spice: build/layout/bias.gds build/spice/bias.spice tools/drop_shorted.py
+	signoff extract signoff/bias.toml
+	$(PYTHON) tools/drop_shorted.py build/extracted/bias.spice $@
+
+doc/bias.png: build/layout/bias.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
+
+# INTEGRATOR CAPACITOR ARRAY
+layout: build/layout/integ_caps.gds
+
+build/layout/integ_caps.gds: layout/integ_caps.tcl layout/block.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+pex: build/pex/integ_caps.spice
+
+build/pex/integ_caps.spice: build/layout/integ_caps.gds build/spice/integ_caps.spice tools/drop_shorted.py
+	signoff extract signoff/integ_caps.toml
+	$(PYTHON) tools/drop_shorted.py build/extracted/integ_caps.spice $@
+
+doc/integ_caps.png: build/layout/integ_caps.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
+
+# TIA LAYOUT
+layout: build/layout/tia.gds
+
 build/layout/tia.gds: layout/tia.tcl layout/block.tcl tools/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	$(PYTHON) tools/extblock.py $@
+
+pex: build/pex/tia.spice
+
+build/pex/tia.spice: build/layout/tia.gds build/spice/tia.spice tools/drop_shorted.py
+	signoff extract signoff/tia.toml
+	$(PYTHON) tools/drop_shorted.py build/extracted/tia.spice $@
 
 doc/tia.png: build/layout/tia.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@

@@ -6,83 +6,68 @@ import re
 import sys
 from pathlib import Path
 
-from . import measure, model, spice, trim_bench
+from . import loopgain, measure, model, spice, trim_bench
 
-# A resistor is a device name, or for a string of segments the two nets at its ends
-DRAWN = {"rf": ("tia", ("outp", "inn")), "rb": ("bias", "XRB"), "rx": ("gm", "XRX")}
+DRAWN = {"rf": ("tia", "outp", "inn"), "rb": ("bias", "vr", "vss"), "rx": ("gm", "xp", "xn")}
 
 # Each resistor is read at the voltages it sees at full scale: Rf from a TIA output to an input,
 # Rb at vref, Rx with 50 mV across it.
 LEVELS = {"rf": (1.7, 1.2), "rb": (1.2, 0.0), "rx": (1.25, 1.2)}
 
 
-def rppd_devices(body):
-    """(nodes, w, l) of each rppd in a subcircuit's text."""
-    devices = []
+def resistor_string(body, cell, start, end):
+    """(w, l, count) of the rppd segments in series from net start to net end of a cell.
+
+    A string of equal units, in the schematic or an extraction, is followed through nets that
+    join exactly two segments, whatever the devices are called.
+    """
+    segments = []
     for line in body.splitlines():
         fields = line.split()
-        if len(fields) < 5 or fields[0][0] not in "Xx" or "rppd" not in [f.lower() for f in fields]:
-            continue
-        size = dict(re.findall(r"\b([wl])=(\S+)", line))
-        if set(size) != {"w", "l"}:
-            raise model.ModelError(f"{fields[0]} lacks w or l")
-        devices.append((fields[1:3], size["w"], size["l"]))
-    return devices
-
-
-def string_segments(body, start, end):
-    """(w, l) of the segments of the rppd string from net start to net end, whose inner nets carry
-    nothing but two of its segments. A string is what an extraction leaves of a series resistor."""
-    devices = rppd_devices(body)
-    other = re.findall(r"(?m)^[Xx]\S*\s+(.*)$", body)
-    uses = {}
-    for line in other:
-        for net in line.split():
-            if "=" not in net:
-                uses[net] = uses.get(net, 0) + 1
-    for first in [d for d in devices if start in d[0]]:
-        path, net, previous = [first], [n for n in first[0] if n != start][0], first
-        while net != end:
-            following = [d for d in devices if net in d[0] and d is not previous]
-            if uses.get(net, 0) != 2 or len(following) != 1:
+        if len(fields) > 4 and fields[0][0] in "Xx" and fields[4].lower() == "rppd":
+            size = dict(re.findall(r"\b([wl])=(\S+)", line))
+            if set(size) != {"w", "l"}:
+                raise model.ModelError(f"{fields[0]} in {cell} lacks w or l")
+            segments.append((fields[1], fields[2], size["w"], size["l"]))
+    strings = []
+    for first in (index for index, segment in enumerate(segments) if start in segment[:2]):
+        net, index, sizes = start, first, []
+        while True:
+            a, b, w, l = segments[index]
+            sizes.append((w, l))
+            net = b if net == a else a
+            onward = [other for other, segment in enumerate(segments) if net in segment[:2] and other != index]
+            if net == end or net == start or len(onward) != 1:
                 break
-            previous = following[0]
-            path.append(previous)
-            net = [n for n in previous[0] if n != net][0]
+            index = onward[0]
         if net == end:
-            return [(w, l) for _, w, l in path]
-    raise model.ModelError(f"no rppd string from {start} to {end}")
+            strings.append(sizes)
+    if len(strings) != 1:
+        raise model.ModelError(f"no single rppd string from {start} to {end} in cell {cell}")
+    sizes = strings[0]
+    if len(set(sizes)) != 1:
+        raise model.ModelError(f"the rppd string from {start} to {end} in cell {cell} has unequal segments")
+    return sizes[0] + (len(sizes),)
 
 
 def drawn_resistors(netlist):
-    """Segments (w, l) of Rf, Rb and Rx as drawn, from the cells' netlist."""
+    """(w, l, count) of Rf, Rb and Rx as drawn, from the cells' netlist."""
     found = {}
-    for key, (cell, name) in DRAWN.items():
+    for key, (cell, start, end) in DRAWN.items():
         body = re.search(rf"(?ms)^\.subckt {cell}\s.*?^\.ends", netlist)
         if not body:
-            raise model.ModelError(f"no cell {cell}")
-        if isinstance(name, tuple):
-            found[key] = string_segments(body.group(0), *name)
-            continue
-        line = re.search(rf"(?mi)^{name}\s.*\brppd\b.*$", body.group(0))
-        if not line:
-            raise model.ModelError(f"no rppd {name} in cell {cell}")
-        size = dict(re.findall(r"\b([wl])=(\S+)", line.group(0)))
-        if set(size) != {"w", "l"}:
-            raise model.ModelError(f"{name} in {cell} lacks w or l")
-        found[key] = [(size["w"], size["l"])]
+            raise model.ModelError(f"no cell {cell} in the netlist")
+        found[key] = resistor_string(body.group(0), cell, start, end)
     return found
 
 
 def passives_deck(sizes):
     lines = []
-    for key, segments in sizes.items():
+    for key, (w, l, count) in sizes.items():
         high, low = LEVELS[key]
+        nets = [f"a_{key}"] + [f"n_{key}_{unit}" for unit in range(1, count)] + [f"b_{key}"]
         lines += [f"v{key} a_{key} 0 {high}", f"v{key}_low b_{key} 0 {low}"]
-        for index, (w, l) in enumerate(segments):
-            left = f"a_{key}" if index == 0 else f"s_{key}_{index}"
-            right = f"b_{key}" if index == len(segments) - 1 else f"s_{key}_{index + 1}"
-            lines.append(f"x{key}_{index} {left} {right} 0 rppd w={w} l={l} m=1 b=0")
+        lines += [f"x{key}_{unit} {nets[unit]} {nets[unit + 1]} 0 rppd w={w} l={l} m=1 b=0" for unit in range(count)]
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"let {key}_ohm = {(LEVELS[key][0] - LEVELS[key][1]):g} / (-i(v{key}))" for key in sizes]
     lines += ["print " + " ".join(f"{key}_ohm" for key in sizes), ".endc", ".end"]
@@ -144,6 +129,27 @@ def fit_blocks(header, netlist, folder, corner_only=True):
     return params
 
 
+# INTEGRATOR
+# Cs and Ca are the coupling capacitances of the integ_caps array in the cells' netlist, so the
+# extraction's wiring enters the ratio. Cs is the mean of the four sampling units, Ca the mean of
+# the two sides.
+CAPACITOR_BENCH = "benches/integ_caps_ratio.sp"
+
+
+def fit_integrator(params, header, header_path, netlist, folder):
+    """Cs, W Cs / Ca and the op-amp's DC loop gain while holding, from block simulations."""
+    folder = Path(folder)
+    log = spice.run(block_deck(CAPACITOR_BENCH, header, netlist), folder, "capacitors")
+    cs = sum(model.log_figure(log, f"cs_{unit}_ff") for unit in ("pa", "na", "pb", "nb")) / 4 * 1e-15
+    ca = sum(model.log_figure(log, f"ca_{side}_ff") for side in ("p", "n")) / 2 * 1e-15
+    params.cs = cs
+    params.integ_ratio = model.WINDOW_TRANSFERS * cs / ca
+    figures = dict(loopgain.measure("benches/integ_loop.sp", header_path, netlist, folder / "integ_loop"))
+    if "gain_hold_db" not in figures:
+        raise model.ModelError("integ_loop printed no gain_hold_db")
+    params.integ_loop_gain = 10 ** (figures["gain_hold_db"] / 20)
+
+
 def model_gain(params):
     """Relative gain from the model's own readings at x = +50 mV, y = +50 and -50 mV."""
     full = model.FULL_SCALE_INPUT
@@ -174,9 +180,23 @@ def main():
         _, ripple = model.reading(corner, model.FULL_SCALE_INPUT, model.FULL_SCALE_INPUT)
         freqs, amplitudes = model.tone_run(corner)
         sfdr, spur_hz = model.sfdr_db(freqs, amplitudes)
+
+        # INTEGRATING OUTPUT
+        fit_integrator(corner, header, header_path, netlist, folder / "integrator")
+        full = model.FULL_SCALE_INPUT
+        pavg_relative = trim_bench.relative_gain(model.pavg(corner, full, full), model.pavg(corner, full, -full))
+        temp = re.search(r"(?m)^\.temp\s+(\S+)", header)
+        if not temp:
+            raise model.ModelError("the corner's header has no .temp")
+        ktc, chain = model.pavg_noise(corner, float(temp.group(1)))
         rows = model.parameter_rows(corner, room) + [
             ("gain_relative", gain_model, ""), ("ripple_mv", ripple * 1e3, "mV"),
-            ("sfdr_db", sfdr, "dB"), ("spur_khz", spur_hz / 1e3, "kHz")]
+            ("sfdr_db", sfdr, "dB"), ("spur_khz", spur_hz / 1e3, "kHz"),
+            ("cs_ff", corner.cs * 1e15, "fF"), ("integ_ratio", corner.integ_ratio, ""),
+            ("integ_loop_gain_db", 20 * math.log10(corner.integ_loop_gain), "dB"),
+            ("pavg_relative", pavg_relative, ""),
+            ("pavg_noise_ktc_mv_estimate", ktc * 1e3, "mV"), ("pavg_noise_chain_mv_estimate", chain * 1e3, "mV"),
+            ("pavg_noise_mv_estimate", math.hypot(ktc, chain) * 1e3, "mV")]
         model.write_parameters(folder / "model_parameters.csv", rows)
         model.write_spectrum(folder / "model_spectrum.csv", freqs, amplitudes)
 
@@ -184,7 +204,7 @@ def main():
         cells = Path(netlist).read_text()
         readings, _ = trim_bench.run_readings(header, cells, folder, "transistor", [1, -1], [16, 16])
         gain_transistor = trim_bench.relative_gain(*readings)
-    except (spice.SimulationError, measure.MeasureError, model.ModelError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, model.ModelError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 

@@ -168,23 +168,30 @@ def test_drawn_resistors_are_read_from_the_cells():
         ".subckt bias vdd vss", "XRB vr vss vss rppd w=0.5e-6 l=738.2e-6 m=1 b=0", ".ends bias",
         ".subckt gm vdd vss", "XRX xp xn vss rppd w=0.5e-6 l=122.8e-6 m=1 b=0", ".ends gm"])
     assert model_bench.drawn_resistors(netlist) == {
-        "rf": [("0.5e-6", "1304e-6")], "rb": [("0.5e-6", "738.2e-6")], "rx": [("0.5e-6", "122.8e-6")]}
+        "rf": ("0.5e-6", "1304e-6", 1), "rb": ("0.5e-6", "738.2e-6", 1), "rx": ("0.5e-6", "122.8e-6", 1)}
     with pytest.raises(model.ModelError):
-        model_bench.drawn_resistors(netlist.replace("XRX", "XRY"))
+        model_bench.drawn_resistors(netlist.replace("XRX xp", "XRX xq"))
 
 
-def test_a_feedback_string_is_followed_through_anonymous_nets():
-    body = "\n".join([
-        ".subckt tia vdd vss outp inn",
-        "X3 outp a_1 vss rppd l=24.34u w=0.5u", "X9 a_1 a_2 vss rppd l=24.34u w=0.5u",
-        "X4 inn a_2 vss rppd l=24.34u w=0.5u", "X5 outp cm vss rppd l=98.43u w=0.5u",
-        "X6 cm vss vss vss sg13_hv_nmos w=1u l=1u", "X7 vss vss vss rppd l=24.34u w=0.5u", ".ends tia"])
-    assert model_bench.string_segments(body, "outp", "inn") == [("0.5u", "24.34u")] * 3
+def test_drawn_resistor_strings_are_followed_through_their_nets():
+    # an extraction renumbers the segments, lists them in any order and adds tied-off dummies
+    body = "\n".join([".subckt gm vdd vss",
+                      "X4 net_2 net_4 vss rppd l=24.34u w=0.5u", "X6 vss vss vss rppd l=24.34u w=0.5u",
+                      "X14 net_2 xp vss rppd l=24.34u w=0.5u", "X18 xn net_8 vss rppd l=24.34u w=0.5u",
+                      "X42 net_6 net_8 vss rppd l=24.34u w=0.5u", "X51 net_6 net_4 vss rppd l=24.34u w=0.5u",
+                      "C1 net_2 vss 1f", ".ends gm"])
+    assert model_bench.resistor_string(body, "gm", "xp", "xn") == ("0.5u", "24.34u", 5)
     with pytest.raises(model.ModelError):
-        model_bench.string_segments(body, "outp", "vdd")
-    lines = model_bench.passives_deck({"rf": [("0.5u", "24.34u")] * 3})
-    assert [line.split()[1:3] for line in lines if line.startswith("xrf")] == [
-        ["a_rf", "s_rf_1"], ["s_rf_1", "s_rf_2"], ["s_rf_2", "b_rf"]]
+        model_bench.resistor_string(body.replace("X42 net_6 net_8 vss rppd l=24.34u", "X42 net_6 net_8 vss rppd l=20u"),
+                                    "gm", "xp", "xn")
+    with pytest.raises(model.ModelError):
+        model_bench.resistor_string(body + "\nX60 net_4 vdd vss rppd l=24.34u w=0.5u", "gm", "xp", "xn")
+
+
+def test_drawn_resistor_string_leaves_other_resistors_on_its_end():
+    body = "\n".join([".subckt tia vdd vss", "XRF1 outp inn vss rppd w=0.5e-6 l=1304e-6 m=1 b=0",
+                      "XRS1 outp cm vss rppd w=0.5e-6 l=3937e-6 m=1 b=0", ".ends tia"])
+    assert model_bench.resistor_string(body, "tia", "outp", "inn") == ("0.5e-6", "1304e-6", 1)
 
 
 def test_sfdr_of_a_simulator_record_on_an_uneven_time_grid():
@@ -204,3 +211,29 @@ def test_a_record_shorter_than_the_window_is_refused():
     times = np.linspace(0, 1.0e-3, 1001)
     with pytest.raises(measure.MeasureError):
         tone_bench.record_spectrum(times, np.zeros_like(times), 0.1e-3, 1.1e-3)
+
+
+def test_pavg_of_an_ideal_chain_is_the_analog_reading():
+    p = nominal()
+    analog, _ = model.reading(p, 0.05, 0.05)
+    assert model.pavg(p, 0.05, 0.05) == pytest.approx(1.0, rel=1e-9)
+    assert model.pavg(p, 0.05, 0.05) == pytest.approx(analog, rel=1e-4)
+    assert model.pavg(p, 0.05, -0.05) == pytest.approx(-analog, rel=1e-4)
+
+
+def test_finite_loop_gain_and_capacitor_ratio_scale_pavg():
+    p = nominal()
+    ideal = model.pavg(p, 0.05, 0.05)
+    p.integ_loop_gain, p.integ_ratio = 1000.0, 0.99
+    assert model.pavg(p, 0.05, 0.05) == pytest.approx(ideal * 0.99 / 1.001, rel=1e-9)
+
+
+def test_noise_bandwidth_of_a_single_pole_is_a_quarter_over_tau():
+    tau = 100e-9
+    times = np.arange(4000) * model.STEP_GRID
+    assert model.noise_bandwidth(1 - np.exp(-times / tau)) == pytest.approx(1 / (4 * tau), rel=0.05)
+
+
+def test_pavg_noise_needs_its_parameters():
+    with pytest.raises(model.ModelError):
+        model.pavg_noise(nominal(), 27)

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Add EXTBlock (111/0) over every rppd in the top cell of a GDS that Magic wrote, in place."""
+"""Adds the EXTBlock layer over every rppd of a GDS that Magic wrote, in place."""
 
 import sys
 
 import klayout.db as db
 
 POLY = (5, 0)
-POLYRES = (128, 0)      # each rppd body, which Magic writes apart from GatPoly
+POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
+GROW_UM = 0.18  # Magic's own rule for EXTBlock, which its GDS output leaves empty
+SPACE_UM = 0.31  # EXTB.b: gaps under this between resistors on a tight pitch are filled
 
 
 def main(argv):
@@ -17,19 +19,14 @@ def main(argv):
     layout = db.Layout()
     layout.read(argv[1])
     top = layout.top_cell()
-    dbu = layout.dbu
-    poly = db.Region(top.begin_shapes_rec(layout.layer(*POLY)))
-    bodies = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
-    resistors = (poly.interacting(bodies) + bodies).merged()
-
-    # grown 0.18 um past the whole resistor, as Magic's own rule for the layer, then gaps under
-    # 0.31 um closed so that neighbouring segments share one shape
-    grow = round(0.18 / dbu)
-    close = round(0.155 / dbu)
-    block = resistors.sized(grow).sized(close).sized(-close).merged()
+    body = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*POLY))) + body
+    resistors = poly.merged().interacting(body)
+    close = round(SPACE_UM / 2 / layout.dbu)
+    block = resistors.sized(round(GROW_UM / layout.dbu)).sized(close).sized(-close).merged()
     top.shapes(layout.layer(*EXTBLOCK)).insert(block)
     layout.write(argv[1])
-    print(f"{argv[1]}: EXTBlock over {bodies.count()} rppd bodies")
+    print(f"{argv[1]}: EXTBlock over {resistors.count()} resistors")
     return 0
 
 
