@@ -326,6 +326,20 @@ On the chop and trim benches at tt, without mismatch samples, the macro with the
 
 A whole-macro run costs 13 to 15 % more, and more than that against main alone, whose merge of the core's parallel units came in between. The extraction adds 238 rppd segments, their 238 body nets and about 1,900 capacitors, against 23 transistors after the merge. With the body nets tied through 1e15 Ohm the chop run took 140.9 s against 150.3 s through 1 GOhm (side by side), but tia_step could not finish.
 
+With main's drawn transconductor, bias cell and capacitor array merged in (commit fffd647), the same two benches side by side against main at commit a904072 read:
+
+| Figure | Main | With the drawn TIA |
+|---|---|---|
+| chop offset_pct_fs (% FS) | 0.012483 | 0.01279 |
+| chop gain_untrimmed_pct (%) | -0.090525 | -0.093532 |
+| chop ripple_mv (mV) | 1.6073 | 1.7752 |
+| chop supply_ua (uA) | 76.44 | 76.44 |
+| trim gain_error_pct at code 16 (%) | -0.09691 | -0.1000 |
+| chop CPU (s) | 100.6 | 132.4 |
+| trim CPU (s) | 132.8 | 174.7 |
+
+So the TIA's extraction adds about a third to every whole-macro run, which CI's 200 CPU-minutes may not carry. Most of it is the 238 rppd segments, each a compiled r3_cmc instance. As a trial outside the project, the extraction with each string merged into one rppd of the summed length (internal nets' capacitors split between the string's ends) ran the chop bench in 112.4 s against 141.7 s side by side, but its gain moved to -1.20 %, because a merged string loses the end resistance of its inner joints (about 1.1 % of Rf), and a length corrected for them falls outside the 1 % that signoff allows between an extraction and its schematic. The same-deck CPU times varied by up to 10 % between side-by-side pairs.
+
 ## Simulation
 
 Every deck with the sequencer's gates sets xtrtol, because ngspice otherwise lowers trtol to 1 for the whole circuit. On the chop bench at tt (commit 0958cdd, before the guard) xtrtol=7 moved the readings from 0.0145 to 0.0116 % FS of offset and from -0.808 to -0.844 % of gain, and the trim bench from 0.282 % (code 15) to 0.237 % (code 15). The guard and the drawn core then doubled the cost of a chopped run, so the sampled benches (chop and trim) run gear at reltol 5e-3 with xtrtol=30. On the chop deck at tt (the deck of commit 073f0e8, one ngspice run each) that took 98 s against 136 s at reltol 2e-3 with xtrtol=15, and moved the offset from 0.0119 to 0.0108 % FS, the untrimmed gain from +0.0003 to -0.058 % and the ripple from 1.0 to 1.5 mV.

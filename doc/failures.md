@@ -42,13 +42,14 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **tia_step had no operating point with the chopper held off.** The off chopper left the filter nodes floating, gmin and source stepping failed, and a bad fallback solution read 19.9 uA at slow_cold. The bench ties each filter node to vref through 1 GOhm.
 - **Slew rate read at ten times full scale was meaningless.** The ideal current sources drove the inputs to +/-5 V. The slew rate is now read from a doubled reversal, timing each output through its middle volt.
 
-- **No rppd in the drawn TIA's first LVS.** Magic writes rppd without EXTBlock (111/0), and Magic's own GDS reader then takes no poly as a resistor, so LVS found 0 of 7 resistors. tools/extblock.py now adds EXTBlock over every rppd (GatPoly touching the PolyRes marker, grown 0.18 um) in the GDS that `make layout` writes.
+- **No rppd in the drawn TIA's first LVS.** Magic writes rppd without EXTBlock (111/0), and Magic's own GDS reader then takes no poly as a resistor, so LVS found 0 of 7 resistors. tools/extblock.py now adds EXTBlock over every rppd (GatPoly touching the PolyRes marker, grown 0.18 um) in the GDS that `make layout` writes. At the TIA's 1 um segment pitch the grown shapes left 0.14 um gaps, which KLayout flagged 236 times under EXTB.b (0.31 um), so gaps under 0.31 um are now filled.
 - **The loop benches broke the loop by device name.** tia_loop and tia_loop_fs moved XRF1.1, XCF1.2, XRS1.1 and XCS1.1 to the load side, and neither the split schematic (XRF1_1) nor an extraction (X0, X1, ...) has those names, so both benches exited with an error. A term MODEL~OTHER now takes every device of that model between the output and OTHER (rppd~*, cap_cmim~inn, cap_cmim~cm), which finds the same devices in both.
 - **The drawn TIA's row was judged on the schematic.** With the chopper and the filter listed as cells of tia_loop in signoff/tia.toml, signoff held the row to the schematic, since those two have no layout. tools/loopgain.py now takes their netlists as loads (--loads) and the bench lists tia alone.
 - **tia_step on the extraction ran past its 2 minutes.** Magic extracts each rppd segment's body as a net apart from its terminals, and signoff ties those 238 nets to ground through 1e15 Ohm. At reltol 1e-4 the transient crawled (over 120 s against 7 s on the schematic). tools/drop_shorted.py ties them through 1 GOhm instead, which leaves every capacitor as extracted, and the run took 16 s. Folding the nets away (the Schur complement of their capacitance) ran in 11 s and read the same, but it left 600 of Magic's 2,073 fF, under the half that signoff requires of an extraction.
 - **Phase margin lost to the drawn wiring.** The extraction read 73.6 and 60.4 deg of differential margin at tt and fast_hot against 81.5 deg at tt on the split schematic without wire loads, and 50.8 deg of common-mode margin at fast_hot against the 50 deg row. The first-stage, diode, input and output nets carry 25 to 57 fF each, against 3 to 5 fF estimated, because every one of them runs from the transistors to the capacitor row at the top. Moving the 110 um tall CMFB sense string from between the transistors and Rf to the bottom of the block gave back 0.3 deg. Not fixed.
 - **tia_step's operating point on the extraction is fragile.** With the passive rows centred at x = 45 um instead of 70 um, which gave 0.8 deg more common-mode margin at fast_hot, tia_step lost its operating point at fast_hot (a singular matrix at two nodes of the Rf string, then every gmin and source stepping failed) and ran past its 2 minutes at slow_cold. The same deck converged with the body nets tied through 1e15 Ohm but not through 1e12 or 1e9 Ohm, although those ties carry no current at DC, so the failure follows the pivot order rather than the circuit. The rows are back at 70 um, where tia_step ran at the three corners. Not fixed.
 - **Planted TIA faults no longer reached the simulated netlist.** miller_without_nulling and feedback_resistor_double_length patched the schematic only, which the macro no longer simulates once the TIA is drawn. Each now patches layout/tia.tcl as well (CC1 and CC2 onto firstp and firstn; RF2 as 106 segments against 53 units of twice the length), so LVS still matches and `make netlists pex` rebuilds the extraction.
+- **The drawn TIA costs a third more CPU in every whole-macro run.** Against main at commit a904072, side by side, the chop bench at tt took 132.4 s against 100.6 s and the trim bench 174.7 s against 132.8 s. The extraction holds 238 rppd segments, each a compiled r3_cmc instance, and about 1,900 capacitors. Merging each string into one rppd cut the chop run to 112.4 s (against 141.7 s) but moved the gain by 1.1 %, the lost end resistance of the inner joints. Not fixed.
 - **The model bench read Rf by its name.** model_bench.py read XRF1's length, which the split schematic and the extraction lack. It now follows the rppd string from outp to inn through nets that carry nothing else and simulates it segment by segment, so each segment's end resistance counts as drawn.
 
 ## Guarded demodulator
