@@ -294,7 +294,7 @@ layout/tia.tcl draws the TIA with the same procedures and one-track-per-net rout
 
 Rf and RZ share one row, RS and RV another. The cap_cmim row (CAB, CC, CS and CF of each side mirrored, CV on the axis) is the top row, where no Metal4 trunk crosses its via stacks, and the class-AB pull-downs MAB1 and MAB2 (0.3/120 um) share one n-well tied to vdd. Magic writes no EXTBlock, without which no rppd is a device, so tools/extblock.py adds it to the GDS. LVS merges the series segments, so RS, RV and RZ stay single devices in the schematic. The block is 57,174 um2 (138 x 413 um), with 2,073 fF of extracted wiring.
 
-signoff/tia.toml signs the TIA off on its own (DRC, LVS and the row tia_drawn_phase_margin, the differential loop phase margin of tia_loop on Magic's extraction with the chopper and filter schematics as loads, at least 60 deg). It read 73.6, 87.2 and 60.4 deg at tt, slow_cold and fast_hot (signoff run signoff/tia.toml at commit 3ff8f37, SIGNOFF PASS). The limit keeps 5 deg over the macro's 55 deg row for the crossing corners and mismatch.
+signoff/tia.toml signs the TIA off on its own (DRC, LVS and the row tia_drawn_phase_margin, the differential loop phase margin of tia_loop on Magic's extraction with the chopper and filter schematics as loads, at least 60 deg). It read 73.6, 87.2 and 60.4 deg at tt, slow_cold and fast_hot (signoff run signoff/tia.toml at commit 3ff8f37 and again after the merge with main at commit fffd647, SIGNOFF PASS both times). The limit keeps 5 deg over the macro's 55 deg row for the crossing corners and mismatch.
 
 The block's benches at tt on the first commit's schematic (with wire-load estimates), on the split schematic (commit 64a25ab, wire loads kept) and on the extraction, and at the other two corners on the extraction (signoff sim without mismatch samples; the extraction at commit 7baf4f1):
 
