@@ -103,7 +103,7 @@ Each target builds what it needs first: the netlists and the sequencer's gates, 
 | `make layout` | draws tl_core, gm, bias, integ_caps and tia with Magic into build/layout and prints each matched group's centroid offset |
 | `make pex` | extracts the drawn blocks (`signoff extract`) and writes the copies that the macro simulates (tools/drop_shorted.py) |
 | `make post` | reruns core_dc at every corner, dcgrid and chop at tt on the extraction |
-| `make typ` | tone bench at tt: prints p1k_err_pct and p21k_err_pct |
+| `make typ` | tone bench at tt: prints p1k_err_pct and p21k_err_pct, and the SFDR of its record beside the model's over the same window |
 | `make corners` | chop and trim benches at tt, slow_cold and fast_hot, without mismatch samples |
 | `make crossings` | each block's shortest bench at the crossing corners of signoff/crossings.toml (doc/crossings.md) |
 | `make trim DUT=meas.csv` | trim code and predicted residual from four tester readings |
@@ -111,9 +111,9 @@ Each target builds what it needs first: the netlists and the sequencer's gates, 
 | `make logic-bench` | self-checking Icarus bench and reset test of the sequencer |
 | `make signoff` | `signoff run` on signoff/ishkar_watt.toml |
 | `make flow` | chop_seq through the stock OpenROAD flow, then the worst setup and hold slack over the slow and fast corners and the route violations |
-| `make model` | the model bench at CORNER (tt by default): fits the model to its block simulations, prints the fitted parameters, gain_agree_pct and sfdr_db |
+| `make model` | the model bench at CORNER (tt by default): fits the model to its block simulations, prints the fitted parameters, gain_agree_pct, sfdr_db, the model's pavg and its noise estimate |
 | `make datasheet LABEL=...` | doc/datasheet.md and its plots in doc/datasheet/ from a sign-off run's folder (RUN, build/signoff/ishkar_watt by default) |
-| `doc/tl_core.png`, `doc/gm.png`, `doc/tia.png` | the layout pictures, from tools/layout_png.py with KLayout |
+| `doc/tl_core.png`, `doc/gm.png`, `doc/bias.png`, `doc/integ_caps.png`, `doc/tia.png` | the layout pictures, from tools/layout_png.py with KLayout |
 
 ## Model
 
