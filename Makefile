@@ -76,7 +76,7 @@ trim:
 # LABEL names the run in the datasheet and its plots, for example "the CI run of commit abc1234".
 datasheet:
 	@test -n "$(LABEL)" || { echo 'usage: make datasheet LABEL="the run'"'"'s name" [RUN=build/signoff/ishkar_watt]'; exit 2; }
-	$(PYTHON) tools/datasheet.py $(RUN) "$(LABEL)" --core $(dir $(patsubst %/,%,$(RUN)))tl_core
+	$(PYTHON) tools/datasheet.py $(RUN) "$(LABEL)" --blocks $(dir $(patsubst %/,%,$(RUN)))
 
 # fitted parameters and model figures at one corner; the run folder keeps the CSVs for the datasheet
 model: all pex requirements

@@ -603,7 +603,7 @@ def table_lines(rows, with_margin):
     return lines
 
 
-def build(run, label, out_dir, config_path, pending_path, core_run=None):
+def build(run, label, out_dir, config_path, pending_path, blocks_dir=None):
     run = Path(run)
     spec_dir = run / "spec"
     rows = read_table(spec_dir / "table.md")
@@ -757,14 +757,18 @@ def build(run, label, out_dir, config_path, pending_path, core_run=None):
         lines += ["The run has no tia_loop records, so the loop gain plot is not drawn.", ""]
 
     # LAYOUT
-    lines += ["### Layout of tl_core", ""]
-    picture = out_dir / "tl_core.png"
-    if picture.is_file():
-        lines += ["tl_core as drawn by layout/tl_core.tcl in Magic. The picture is made by tools/layout_png.py "
-                  "(`make doc/tl_core.png`) from the drawn GDS, not by this run.", "",
-                  "![tl_core layout](tl_core.png)", ""]
-    else:
-        lines += ["There is no picture of the tl_core layout (doc/tl_core.png); `make doc/tl_core.png` draws it.", ""]
+    lines += ["### Layout", ""]
+    for name in BLOCKS:
+        picture = out_dir / f"{name}.png"
+        own = block_report(blocks_dir, name)
+        area = (own or {}).get("figures", {}).get(f"{name}.area_um2")
+        area_text = f"{area:,.0f} um2 in its own sign-off run" if isinstance(area, (int, float)) else "area not in this run"
+        if picture.is_file():
+            lines += [f"{name} as drawn by layout/{name}.tcl in Magic ({area_text}). The picture is made by "
+                      f"tools/layout_png.py (`make doc/{name}.png`) from the drawn GDS, not by this run.", "",
+                      f"![{name} layout]({name}.png)", ""]
+        else:
+            lines += [f"There is no picture of the {name} layout (doc/{name}.png); `make doc/{name}.png` draws it.", ""]
 
     # TABLES
     verdict = report.get("verdict")
@@ -787,7 +791,7 @@ def build(run, label, out_dir, config_path, pending_path, core_run=None):
     if notes:
         lines += ["### Rows not measured", ""]
         lines += [f"- {row.about} ({row.name}): {row.note}" for row in notes] + [""]
-    lines += core_section(core_run, label)
+    lines += block_sections(blocks_dir, label)
     (out_dir / "datasheet.md").write_text("\n".join(lines).rstrip() + "\n")
 
 
@@ -864,27 +868,38 @@ def ripple_lines(values, corners):
     return ["### Analog output ripple", "", text, ""]
 
 
-def core_section(core_run, label):
-    if core_run is None:
+BLOCKS = ["tl_core", "gm", "bias", "integ_caps", "tia"]     # drawn blocks with their own configuration
+
+
+def block_report(blocks_dir, name):
+    path = Path(blocks_dir) / name / "report.json" if blocks_dir else None
+    return json.loads(path.read_text()) if path and path.is_file() else None
+
+
+def block_sections(blocks_dir, label):
+    if blocks_dir is None:
         return []
-    core_run = Path(core_run)
-    table = core_run / "spec" / "table.md"
-    if not table.is_file():
-        return ["### Drawn core alone", "", f"The run has no sign-off of the tl_core configuration ({core_run}).", ""]
-    rows = read_table(table)
-    report_path = core_run / "report.json"
-    lines = ["### Drawn core alone", ""]
-    if report_path.is_file():
-        report = json.loads(report_path.read_text())
-        checks = report.get("checks", {})
-        done = [f"{name.upper()} {checks[name]['status']}" for name in ("drc", "lvs", "pex") if name in checks]
-        lines += [f"The tl_core configuration of {label} signs off the drawn core on its own, on its extraction "
-                  f"({', '.join(done)}; verdict {report.get('verdict')}).", ""]
-    benches = run_folders(core_run, "spec")
-    source = bench_source(core_run / "spec", benches[0].name) if len(benches) == 1 else "not recorded in the run"
-    for row in rows:
-        row.source = source
-    return lines + table_lines(rows, True) + [""]
+    lines = []
+    for name in BLOCKS:
+        run = Path(blocks_dir) / name
+        table = run / "spec" / "table.md"
+        lines += [f"### {name} alone", ""]
+        if not table.is_file():
+            lines += [f"The run has no sign-off of the {name} configuration ({run}).", ""]
+            continue
+        rows = read_table(table)
+        report = block_report(blocks_dir, name)
+        if report is not None:
+            checks = report.get("checks", {})
+            done = [f"{check.upper()} {checks[check]['status']}" for check in ("drc", "lvs", "pex") if check in checks]
+            lines += [f"The {name} configuration of {label} signs the drawn block off on its own, on its extraction "
+                      f"({', '.join(done)}; verdict {report.get('verdict')}).", ""]
+        benches = run_folders(run, "spec")
+        source = bench_source(run / "spec", benches[0].name) if len(benches) == 1 else "not recorded in the run"
+        for row in rows:
+            row.source = source
+        lines += table_lines(rows, True) + [""]
+    return lines
 
 
 def main(argv=None):
@@ -894,12 +909,12 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder of datasheet.md and datasheet/*.png")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "ishkar_watt.toml"))
     parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
-    parser.add_argument("--core", help="run folder of the tl_core configuration")
+    parser.add_argument("--blocks", help="folder of the drawn blocks' own sign-off runs, for example build/signoff")
     args = parser.parse_args(argv)
     if not args.label.strip():
         parser.error("the run label is empty")
     try:
-        build(args.run, args.label.strip(), Path(args.out), args.config, args.pending, args.core)
+        build(args.run, args.label.strip(), Path(args.out), args.config, args.pending, args.blocks)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
