@@ -209,3 +209,18 @@ def test_temperature_table_from_another_tool_is_refused(tmp_path):
     table.write_text("process,vdd_v,temp_c,code,gain_error_pct\ntt,3.3,27,16,0.1\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.temperature_lines(tmp_path, tmp_path / "figures", "label")
+
+
+def test_each_drawn_block_gets_its_own_section(tmp_path):
+    import json
+    run = tmp_path / "gm"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "table.md", run / "spec" / "table.md")
+    (run / "report.json").write_text(json.dumps({
+        "verdict": "SIGNOFF PASS", "figures": {"gm.area_um2": 8416.6},
+        "checks": {"drc": {"status": "pass"}, "lvs": {"status": "pass"}, "pex": {"status": "pass"}}}))
+    text = "\n".join(datasheet.block_sections(tmp_path, "a run"))
+    assert "### gm alone" in text and "DRC pass, LVS pass, PEX pass; verdict SIGNOFF PASS" in text
+    assert "| Supply current |" in text
+    assert "The run has no sign-off of the tia configuration" in text
+    assert datasheet.block_report(tmp_path, "gm")["figures"]["gm.area_um2"] == 8416.6
