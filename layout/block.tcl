@@ -179,173 +179,9 @@ proc report_centroids {name units} {
 }
 
 # ARRAY DRAWING
-# Draws a matched array with its dummy ring from the bottom edge y0. Returns the top edge.
-proc draw_array {name type w l row0 y0} {
-    global pins gap_n_x gap_n_rows gap_n_dummy ring_margin_x ring_margin_y well_gap ring
-    global stubs_down stubs_up
-    set stubs_down {}
-    set stubs_up {}
-    set columns [expr {[llength $row0] + 2}]
-    set row1 [lreverse $row0]
-
-    if {$type eq "n"} {
-        set pitch_x [expr {$l + 0.68 + $gap_n_x}]
-        set x0 [expr {$ring_margin_x + $ring + 0.34 + $l / 2.0}]
-        set row_y [list 0 [expr {$w + $gap_n_dummy}] \
-            [expr {2 * $w + $gap_n_dummy + $gap_n_rows}] \
-            [expr {3 * $w + 2 * $gap_n_dummy + $gap_n_rows}]]
-        set body_bottom [expr {$ring + $ring_margin_y}]
-        set body_height [expr {4 * $w + 2 * $gap_n_dummy + $gap_n_rows + 2 * ($ring_margin_y + $ring)}]
-    } else {
-        lassign [pmos_outline $l $w] unit_width unit_height
-        set pitch_x [expr {$unit_width + $well_gap}]
-        set x0 [expr {$unit_width / 2.0}]
-        set pitch_y [expr {$unit_height + $well_gap}]
-        set offset [expr {$unit_height / 2.0 - $w / 2.0}]
-        set row_y [list 0 $pitch_y [expr {2 * $pitch_y}] [expr {3 * $pitch_y}]]
-        set body_bottom $offset
-        set body_height [expr {3 * $pitch_y + $unit_height}]
-    }
-    set width [expr {($columns - 1) * $pitch_x + 2 * $x0}]
-
-    set layout {}
-    for {set row 0} {$row < 4} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            set cx [expr {$x0 + $column * $pitch_x}]
-            set dummy [expr {$row == 0 || $row == 3 || $column == 0 || $column == $columns - 1}]
-            set side [expr {$row < 2 ? "bottom" : "top"}]
-            set device ""
-            if {!$dummy} {
-                set device [lindex [expr {$row == 1 ? $row0 : $row1}] [expr {$column - 1}]]
-            }
-            lappend layout [list $row $column $cx $dummy $side $device]
-        }
-    }
-
-    # the channel below takes the lower active row's nets
-    set below {}
-    foreach device $row0 {
-        foreach net [lrange $pins($device) 0 2] { lappend below [list $net 0 0] }
-    }
-    set base [expr {$y0 + [channel_height $below] + 1.0}]
-
-    set units {}
-    foreach cell $layout {
-        lassign $cell row column cx dummy side device
-        set yb [expr {$base + $body_bottom + [lindex $row_y $row]}]
-        if {$type eq "n"} {
-            set terminals [mos n $cx $yb $w $l $side [expr {!$dummy}]]
-        } else {
-            set terminals [pmos_unit $cx $yb $w $l $side [expr {!$dummy}]]
-        }
-        if {$dummy} continue
-            lappend units [list $device $cx [expr {$yb + $w / 2.0}]]
-        lassign $terminals sx gx dx sdy gy
-        lassign $pins($device) drain gate source bulk
-        set direction [expr {$row == 1 ? "down" : "up"}]
-        terminal $direction $source $sx $sdy
-        terminal $direction $gate $gx $gy
-        terminal $direction $drain $dx $sdy
-    }
-
-    # dummy ring, tied by Metal1 plates
-    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
-    set left [expr {$x0 - $l / 2.0 - 0.34}]
-    set right [expr {$x0 + ($columns - 1) * $pitch_x + $l / 2.0 + 0.34}]
-    set last [expr {$x0 + ($columns - 1) * $pitch_x}]
-    if {$type eq "n"} {
-        set y1 [expr {$base + $body_bottom - $ring_margin_y}]
-        set y2 [expr {$base + $body_bottom + [lindex $row_y 3] + $w + $ring_margin_y}]
-        set x1 [expr {$left - $ring_margin_x}]
-        set x2 [expr {$right + $ring_margin_x}]
-        tap_ring hvpsd hvpsc $x1 $y1 $x2 $y2
-        set low [expr {$base + $body_bottom + $w}]
-        set high [expr {$base + $body_bottom + [lindex $row_y 3]}]
-        rect metal1 $x1 $y1 $x2 $low
-        rect metal1 $x1 $high $x2 $y2
-        rect metal1 $x1 $y1 [expr {$left + $l + 0.68}] $y2
-        rect metal1 [expr {$right - $l - 0.68}] $y1 $x2 $y2
-        set tie_y [expr {$y2 + $ring / 2}]
-    } else {
-        set half_w [expr {$unit_width / 2.0 - 0.92}]
-        set bottom [expr {$base + $body_bottom - $offset + 0.92}]
-        set top [expr {$base + $body_bottom + [lindex $row_y 3] + $unit_height - $offset - 0.92}]
-        set low [expr {$bottom + $unit_height - 1.84}]
-        set high [expr {$top - $unit_height + 1.84}]
-        set x1 [expr {$x0 - $half_w}]
-        set x2 [expr {$last + $half_w}]
-        rect metal1 $x1 $bottom $x2 $low
-        rect metal1 $x1 $high $x2 $top
-        rect metal1 $x1 $bottom [expr {$x0 + $half_w}] $top
-        rect metal1 [expr {$last - $half_w}] $bottom $x2 $top
-        set tie_y [expr {$top - 0.15}]
-    }
-    via via1 $x0 $tie_y
-    terminal up $rail $x0 $tie_y
-
-    # channels
-    draw_channel $stubs_down [expr {$y0 + 1.0}]
-    set body_top [expr {$base + $body_height}]
-    draw_channel $stubs_up [expr {$body_top + 1.0}]
-    report_centroids $name $units
-    return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
-}
-
-# Single row of unmatched devices, stubs up. Returns the top edge and the width.
-proc draw_row {type devices y0} {
-    global pins gap_n_x ring_margin_x ring_margin_y well_gap ring
-    global stubs_down stubs_up
-    set stubs_up {}
-    set wmax 0
-    foreach device $devices { set wmax [expr {max($wmax, [lindex $device 1])}] }
-    if {$type eq "n"} {
-        set yb [expr {$y0 + $ring + $ring_margin_y}]
-        set x [expr {$ring + $ring_margin_x}]
-        set body_top [expr {$yb + $wmax + $ring_margin_y + $ring}]
-    } else {
-        lassign [pmos_outline 1 $wmax] unused unit_height
-        set yb [expr {$y0 + $unit_height / 2.0 - $wmax / 2.0}]
-        set x 0
-        set body_top [expr {$y0 + $unit_height}]
-    }
-    foreach device $devices {
-        lassign $device name w l
-        if {$type eq "n"} {
-            set cx [expr {$x + 0.34 + $l / 2.0}]
-            set terminals [mos n $cx $yb $w $l top 1]
-            set x [expr {$cx + $l / 2.0 + 0.34 + $gap_n_x}]
-        } else {
-            lassign [pmos_outline $l $w] unit_width unused
-            set cx [expr {$x + $unit_width / 2.0}]
-            set terminals [pmos_unit $cx $yb $w $l top 1]
-            set x [expr {$x + $unit_width + $well_gap}]
-        }
-        lassign $terminals sx gx dx sdy gy
-        lassign $pins($name) drain gate source bulk
-        terminal up $source $sx $sdy
-        terminal up $gate $gx $gy
-        terminal up $drain $dx $sdy
-    }
-    if {$type eq "n"} {
-        set right [expr {$x - $gap_n_x + $ring_margin_x}]
-        tap_ring hvpsd hvpsc $ring [expr {$y0 + $ring}] $right [expr {$body_top - $ring}]
-        set tie [expr {$ring / 2}]
-        via via1 $tie [expr {$body_top - $tie}]
-        terminal up vss $tie [expr {$body_top - $tie}]
-        set width [expr {$right + $ring}]
-    } else {
-        set width [expr {$x - $well_gap}]
-    }
-    draw_channel $stubs_up [expr {$body_top + 1.0}]
-    return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
-}
-
-# BIAS BLOCK DRAWING
-# Arrays whose two active rows are given apart, resistor strings and MIM capacitors, each drawn
-# from its bottom edge y0 with its channel above. Each returns its top edge and width.
-
-# A matched array as draw_array draws it, with the lower and upper active rows given, so that a
-# device of one unit can sit alone in the centre column.
+# Draws a matched array with its dummy ring from the bottom edge y0, with the lower and upper
+# active rows given, so that a device of one unit can sit alone in the centre column. Returns
+# the top edge and the width.
 proc draw_rows_array {name type w l lower upper y0} {
     global pins gap_n_x gap_n_rows gap_n_dummy ring_margin_x ring_margin_y well_gap ring
     global stubs_down stubs_up
@@ -455,6 +291,65 @@ proc draw_rows_array {name type w l lower upper y0} {
     report_centroids $name $units
     return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
 }
+
+# The same with the upper row the lower one reversed, so that the two units of every device sit
+# point-symmetric about the array centre
+proc draw_array {name type w l row0 y0} {
+    return [draw_rows_array $name $type $w $l $row0 [lreverse $row0] $y0]
+}
+
+# Single row of unmatched devices, stubs up. Returns the top edge and the width.
+proc draw_row {type devices y0} {
+    global pins gap_n_x ring_margin_x ring_margin_y well_gap ring
+    global stubs_down stubs_up
+    set stubs_up {}
+    set wmax 0
+    foreach device $devices { set wmax [expr {max($wmax, [lindex $device 1])}] }
+    if {$type eq "n"} {
+        set yb [expr {$y0 + $ring + $ring_margin_y}]
+        set x [expr {$ring + $ring_margin_x}]
+        set body_top [expr {$yb + $wmax + $ring_margin_y + $ring}]
+    } else {
+        lassign [pmos_outline 1 $wmax] unused unit_height
+        set yb [expr {$y0 + $unit_height / 2.0 - $wmax / 2.0}]
+        set x 0
+        set body_top [expr {$y0 + $unit_height}]
+    }
+    foreach device $devices {
+        lassign $device name w l
+        if {$type eq "n"} {
+            set cx [expr {$x + 0.34 + $l / 2.0}]
+            set terminals [mos n $cx $yb $w $l top 1]
+            set x [expr {$cx + $l / 2.0 + 0.34 + $gap_n_x}]
+        } else {
+            lassign [pmos_outline $l $w] unit_width unused
+            set cx [expr {$x + $unit_width / 2.0}]
+            set terminals [pmos_unit $cx $yb $w $l top 1]
+            set x [expr {$x + $unit_width + $well_gap}]
+        }
+        lassign $terminals sx gx dx sdy gy
+        lassign $pins($name) drain gate source bulk
+        terminal up $source $sx $sdy
+        terminal up $gate $gx $gy
+        terminal up $drain $dx $sdy
+    }
+    if {$type eq "n"} {
+        set right [expr {$x - $gap_n_x + $ring_margin_x}]
+        tap_ring hvpsd hvpsc $ring [expr {$y0 + $ring}] $right [expr {$body_top - $ring}]
+        set tie [expr {$ring / 2}]
+        via via1 $tie [expr {$body_top - $tie}]
+        terminal up vss $tie [expr {$body_top - $tie}]
+        set width [expr {$right + $ring}]
+    } else {
+        set width [expr {$x - $well_gap}]
+    }
+    draw_channel $stubs_up [expr {$body_top + 1.0}]
+    return [list [expr {$body_top + [channel_height $stubs_up]}] $width]
+}
+
+# BIAS BLOCK DRAWING
+# Rows of fingers, resistor strings and MIM capacitors, each drawn from its bottom edge y0 with its
+# channel above. Each returns its top edge and width.
 
 # A row of fingers as draw_row draws it. The gate contact's Metal1 of a gate shorter than 0.6 um
 # is under the 0.09 um2 of M1.d, so it is drawn 0.2 um taller, away from the diffusion.
