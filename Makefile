@@ -11,7 +11,7 @@ CORE       := signoff/tl_core.toml
 RUN        ?= build/signoff/ishkar_watt
 CORNER     ?= tt
 
-.PHONY: all netlists rtl typ corners crossings trim model test signoff clean logic-bench flow layout pex pex-gm post datasheet requirements
+.PHONY: all netlists rtl typ corners crossings trim model test signoff clean logic-bench flow layout pex post datasheet requirements
 
 all: netlists rtl
 
@@ -104,17 +104,31 @@ flow:
 	flow/run.sh
 
 # LAYOUT
-# The drawn core: Magic draws it, signoff extracts and matches it, and the core's benches rerun on it.
-layout: build/layout/tl_core.gds
+# Each drawn block has its own Magic script and sign-off configuration, and the macro's benches
+# simulate its extraction. Magic writes no EXTBlock over rppd, so tools/extblock.py adds it to the
+# GDS of every block that holds one.
+DRAWN        := tl_core gm bias integ_caps tia
+WITH_RPPD    := gm bias tia
+PLAIN        := $(filter-out $(WITH_RPPD),$(DRAWN))
 
-build/layout/tl_core.gds: layout/tl_core.tcl layout/block.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+$(PLAIN:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/block.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
-# The macro's benches simulate the extraction without its tied-off dummies, which only cost run time.
-pex: layout netlists
-	signoff extract $(CORE)
-	$(PYTHON) tools/drop_shorted.py build/extracted/tl_core.spice build/pex/tl_core.spice
+$(WITH_RPPD:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/block.tcl tools/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	$(PYTHON) tools/extblock.py $@
+
+# The macro's benches simulate each extraction without its tied-off dummies and with parallel units
+# merged, which only cost run time.
+pex: layout netlists $(DRAWN:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/%.gds build/spice/%.spice tools/drop_shorted.py
+	signoff extract signoff/$*.toml
+	$(PYTHON) tools/drop_shorted.py build/extracted/$*.spice $@
 
 post: pex all
 	for corner in $(CORNERS); do \
@@ -123,73 +137,5 @@ post: pex all
 	signoff sim $(CONFIG) dcgrid --corner tt
 	signoff sim $(CONFIG) chop --corner tt --samples 0
 
-doc/tl_core.png: build/layout/tl_core.gds tools/layout_png.py
-	$(PYTHON) tools/layout_png.py $< $@
-
-# LAYOUT OF THE TRANSCONDUCTOR
-# Magic writes no EXTBlock over rppd, so tools/extblock.py adds it to the GDS.
-layout: build/layout/gm.gds
-
-build/layout/gm.gds: layout/gm.tcl layout/block.tcl tools/extblock.py
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
-	$(PYTHON) tools/extblock.py $@
-
-pex: pex-gm
-
-pex-gm: build/layout/gm.gds build/spice/gm.spice
-	signoff extract signoff/gm.toml
-	$(PYTHON) tools/drop_shorted.py build/extracted/gm.spice build/pex/gm.spice
-
-doc/gm.png: build/layout/gm.gds tools/layout_png.py
-	$(PYTHON) tools/layout_png.py $< $@
-
-# BIAS LAYOUT
-layout: build/layout/bias.gds
-
-build/layout/bias.gds: layout/bias.tcl layout/block.tcl tools/extblock.py
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
-	$(PYTHON) tools/extblock.py $@
-
-pex: build/pex/bias.spice
-
-build/pex/bias.spice: build/layout/bias.gds build/spice/bias.spice tools/drop_shorted.py
-	signoff extract signoff/bias.toml
-	$(PYTHON) tools/drop_shorted.py build/extracted/bias.spice $@
-
-doc/bias.png: build/layout/bias.gds tools/layout_png.py
-	$(PYTHON) tools/layout_png.py $< $@
-
-# INTEGRATOR CAPACITOR ARRAY
-layout: build/layout/integ_caps.gds
-
-build/layout/integ_caps.gds: layout/integ_caps.tcl layout/block.tcl
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
-
-pex: build/pex/integ_caps.spice
-
-build/pex/integ_caps.spice: build/layout/integ_caps.gds build/spice/integ_caps.spice tools/drop_shorted.py
-	signoff extract signoff/integ_caps.toml
-	$(PYTHON) tools/drop_shorted.py build/extracted/integ_caps.spice $@
-
-doc/integ_caps.png: build/layout/integ_caps.gds tools/layout_png.py
-	$(PYTHON) tools/layout_png.py $< $@
-
-# TIA LAYOUT
-layout: build/layout/tia.gds
-
-build/layout/tia.gds: layout/tia.tcl layout/block.tcl tools/extblock.py
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
-	$(PYTHON) tools/extblock.py $@
-
-pex: build/pex/tia.spice
-
-build/pex/tia.spice: build/layout/tia.gds build/spice/tia.spice tools/drop_shorted.py
-	signoff extract signoff/tia.toml
-	$(PYTHON) tools/drop_shorted.py build/extracted/tia.spice $@
-
-doc/tia.png: build/layout/tia.gds tools/layout_png.py
+doc/%.png: build/layout/%.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@
