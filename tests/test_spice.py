@@ -63,11 +63,16 @@ def test_ladder_gives_up_after_its_last_rung(tmp_path, monkeypatch):
         spice.run_ladder(DECK, tmp_path, "chop")
 
 
-def test_only_tied_off_dummies_are_dropped():
+def drop_shorted_tool():
     import importlib.util
     spec = importlib.util.spec_from_file_location("drop_shorted", spice.ROOT / "tools/drop_shorted.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    return module
+
+
+def test_only_tied_off_dummies_are_dropped():
+    module = drop_shorted_tool()
     text = ("X0 p2 rxp vdd vdd sg13_hv_pmos w=4u l=4u\n"
             "X1 vdd vdd vdd vdd sg13_hv_pmos w=3u l=16u\n"
             "X2 vss vss vss vss sg13_hv_nmos w=2u l=4u\n"
@@ -79,10 +84,7 @@ def test_only_tied_off_dummies_are_dropped():
 
 
 def test_parallel_units_merge_into_one_device_with_m():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("drop_shorted", spice.ROOT / "tools/drop_shorted.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = drop_shorted_tool()
     text = ("X0 p2 rxp vdd vdd sg13_hv_pmos ad=1p pd=4u as=2p ps=6u w=4u l=4u pre_layout=0\n"
             "X1 vdd rxp p2 vdd sg13_hv_pmos ad=3p pd=8u as=1p ps=4u w=4u l=4u pre_layout=0\n"
             "X2 p2 rxp vdd vdd sg13_hv_pmos ad=1p pd=4u as=2p ps=6u w=2u l=4u pre_layout=0\n"
@@ -103,10 +105,7 @@ def test_parallel_units_merge_into_one_device_with_m():
 
 
 def test_only_floating_nets_get_the_weaker_tie():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("drop_shorted", spice.ROOT / "tools/drop_shorted.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = drop_shorted_tool()
     text = ("X0 a b vss rppd l=24.34u w=0.5u\n"
             "C0 body a 2f\n"
             "C1 body vss 9f\n"
