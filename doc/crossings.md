@@ -26,3 +26,21 @@ The trim bench was run once at each crossing, without mismatch samples (`signoff
 The command also ran tt, slow_cold and fast_hot. Its sixteen decks took four repeats after a timestep stop: one at ss_hot, one at ff_passive_wcs and two at slow_cold.
 
 The other whole-macro benches (chop, tones, dcgrid, startup) were not run at the crossings.
+
+## Both outputs
+
+The integrated macro (branch macroint at commit 90450c4, which holds main's drawn gm, bias, integ_caps and TIA) ran its chop bench once at each crossing without mismatch samples (`signoff sim signoff/crossings.toml chop --samples 0`), reading the analog output over the last cx period of each 60 us window and pavg over each pavg_valid span. The integrator is not in the macro on main, so this is the only run of both outputs at the crossings.
+
+| Crossing | Supply (uA) | Offset (% FS) | Untrimmed gain (%) | Ripple (mV) | pavg gain (%) | pavg offset (% FS) | pavg against analog (%) | pavg ripple (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 73.6 | 0.038 | +3.22 | 2.74 | +3.02 | 0.040 | 0.205 | 0.59 |
+| ff_cold_low | stopped | | | | | | | |
+| ff_hot_low | 90.5 | 0.003 | +1.78 | 6.02 | +1.39 | 0.113 | 0.488 | 0.83 |
+| ss_passive_bcs | 89.0 | 0.001 | +1.27 | 1.44 | +0.92 | 0.020 | 0.357 | 0.84 |
+| ff_passive_wcs | 75.9 | 0.032 | -0.04 | 4.90 | -0.42 | 0.165 | 0.523 | 0.71 |
+
+- ff_cold_low stopped with a timestep too small in all three tries, the last at 95.0 us, so it has no figures.
+- The supply row is set at tt alone, but with the integrator running ff_hot_low draws 90.5 uA and ss_passive_bcs 89.0 uA, at or over the 90 uA of the typical corner.
+- pavg and the analog reading of the same window agree within 0.5 % at three of the four crossings that ran. ff_passive_wcs reads 0.523 %.
+- pavg's offset stays within the 0.5 % FS row everywhere; ff_hot_low and ff_passive_wcs miss its 0.1 % stretch. Its ripple stays under 1 mV.
+- Two runs (ss_hot and ss_passive_bcs) finished on their second try.
