@@ -25,7 +25,7 @@ The trim bench was run once at each crossing, without mismatch samples (`signoff
 
 The command also ran tt, slow_cold and fast_hot. Its sixteen decks took four repeats after a timestep stop: one at ss_hot, one at ff_passive_wcs and two at slow_cold.
 
-The other whole-macro benches (chop, tones, dcgrid, startup) were not run at the crossings.
+Of the other whole-macro benches only chop was run at the crossings, on the integrated macro (below); tones, dcgrid and startup were not.
 
 ## Both outputs
 
