@@ -340,6 +340,8 @@ With main's drawn transconductor, bias cell and capacitor array merged in (commi
 
 So the TIA's extraction adds about a third to every whole-macro run, which CI's 200 CPU-minutes may not carry. Most of it is the 238 rppd segments, each a compiled r3_cmc instance. As a trial outside the project, the extraction with each string merged into one rppd of the summed length (internal nets' capacitors split between the string's ends) ran the chop bench in 112.4 s against 141.7 s side by side, but its gain moved to -1.20 %, because a merged string loses the end resistance of its inner joints (about 1.1 % of Rf), and a length corrected for them falls outside the 1 % that signoff allows between an extraction and its schematic. The same-deck CPU times varied by up to 10 % between side-by-side pairs.
 
+The first CI run with the TIA's extraction in the macro's benches (commit 153e5e2, on a fresh clone with three other chop runs sharing the machine for part of it) took 262 CPU-minutes, against 200. The macro's configuration therefore lists the TIA without its layout, and every whole-macro bench and the TIA's own benches in it (tia_loop, tia_loop_fs, tia_step) simulate its schematic, which no longer carries wire-load estimates. The drawn TIA is held on its own extraction in signoff/tia.toml instead, with its differential margin at 60 deg and its common-mode margin at the macro's 50 deg: 60.39 and 50.84 deg at fast_hot (`signoff run signoff/tia.toml` at commit f88faa1 with that row). The full-scale common-mode margin (49.29 deg at fast_hot on the extraction in that CI run, stretch row at 50) is not held there. The extraction returns to the macro's benches once a whole-macro run with it fits the budget.
+
 ## Simulation
 
 Every deck with the sequencer's gates sets xtrtol, because ngspice otherwise lowers trtol to 1 for the whole circuit. On the chop bench at tt (commit 0958cdd, before the guard) xtrtol=7 moved the readings from 0.0145 to 0.0116 % FS of offset and from -0.808 to -0.844 % of gain, and the trim bench from 0.282 % (code 15) to 0.237 % (code 15). The guard and the drawn core then doubled the cost of a chopped run, so the sampled benches (chop and trim) run gear at reltol 5e-3 with xtrtol=30. On the chop deck at tt (the deck of commit 073f0e8, one ngspice run each) that took 98 s against 136 s at reltol 2e-3 with xtrtol=15, and moved the offset from 0.0119 to 0.0108 % FS, the untrimmed gain from +0.0003 to -0.058 % and the ripple from 1.0 to 1.5 mV.

@@ -50,6 +50,7 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **tia_step's operating point on the extraction is fragile.** With the passive rows centred at x = 45 um instead of 70 um, which gave 0.8 deg more common-mode margin at fast_hot, tia_step lost its operating point at fast_hot (a singular matrix at two nodes of the Rf string, then every gmin and source stepping failed) and ran past its 2 minutes at slow_cold. The same deck converged with the body nets tied through 1e15 Ohm but not through 1e12 or 1e9 Ohm, although those ties carry no current at DC, so the failure follows the pivot order rather than the circuit. The rows are back at 70 um, where tia_step ran at the three corners. Not fixed.
 - **Planted TIA faults no longer reached the simulated netlist.** miller_without_nulling and feedback_resistor_double_length patched the schematic only, which the macro no longer simulates once the TIA is drawn. Each now patches layout/tia.tcl as well (CC1 and CC2 onto firstp and firstn; RF2 as 106 segments against 53 units of twice the length), so LVS still matches and `make netlists pex` rebuilds the extraction.
 - **The drawn TIA costs a third more CPU in every whole-macro run.** Against main at commit a904072, side by side, the chop bench at tt took 132.4 s against 100.6 s and the trim bench 174.7 s against 132.8 s. The extraction holds 238 rppd segments, each a compiled r3_cmc instance, and about 1,900 capacitors. Merging each string into one rppd cut the chop run to 112.4 s (against 141.7 s) but moved the gain by 1.1 %, the lost end resistance of the inner joints. Not fixed.
+- **CI took 262 CPU-minutes with the TIA's extraction in the macro.** The CI run of commit 153e5e2 on a fresh clone (three chop runs outside it shared the machine for about 20 minutes) took 262 CPU-minutes against 200, the trim runs 3.6 to 8 minutes each against 1.8 to 4.3 before. The macro's configuration now lists the TIA without its layout, so its benches simulate the TIA's schematic, and signoff/tia.toml holds the drawn TIA's differential and common-mode margins on its extraction. Not fixed: the extraction is out of the whole-macro benches until they can carry it.
 - **The model bench read Rf by its name.** model_bench.py read XRF1's length, which the split schematic and the extraction lack. It now follows the rppd string from outp to inn through nets that carry nothing else and simulates it segment by segment, so each segment's end resistance counts as drawn.
 
 ## Guarded demodulator
