@@ -144,7 +144,13 @@ def fit_integrator(params, header, header_path, netlist, folder):
     ca = sum(model.log_figure(log, f"ca_{side}_ff") for side in ("p", "n")) / 2 * 1e-15
     params.cs = cs
     params.integ_ratio = model.WINDOW_TRANSFERS * cs / ca
-    figures = dict(loopgain.measure("benches/integ_loop.sp", header_path, netlist, folder / "integ_loop"))
+    # only the hold loop carries the DC gain, so the other three loops of the fixture are left out
+    fixture = [line for line in Path("benches/integ_loop.sp").read_text().splitlines()
+               if not line.startswith("*@loop") or "dc=gain_hold_db" in line]
+    hold = folder / "integ_loop_hold.sp"
+    hold.parent.mkdir(parents=True, exist_ok=True)
+    hold.write_text("\n".join(fixture) + "\n")
+    figures = dict(loopgain.measure(hold, header_path, netlist, folder / "integ_loop"))
     if "gain_hold_db" not in figures:
         raise model.ModelError("integ_loop printed no gain_hold_db")
     params.integ_loop_gain = 10 ** (figures["gain_hold_db"] / 20)
