@@ -25,10 +25,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text().rstrip()
     netlist = str(Path(os.environ["SIGNOFF_NETLIST"]).resolve())
-    lines = spice.inline(Path(DECK).read_text()).splitlines()
     try:
-        spice.run("\n".join([lines[0], header, Path(netlist).read_text()] + lines[1:]) + "\n", folder, "tones",
-                  timeout=90 * 60)
+        spice.run(model_bench.block_deck(DECK, header, netlist), folder, "tones", timeout=90 * 60)
         times, values = measure.read_record(folder / "tones.dat")
         figures = measure.tones(times, values, START, STOP)
 
