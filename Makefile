@@ -104,9 +104,9 @@ flow:
 	flow/run.sh
 
 # LAYOUT
-# Each drawn block has its own Magic script and sign-off configuration, and the macro's benches
-# simulate its extraction. Magic writes no EXTBlock over rppd, so tools/extblock.py adds it to the
-# GDS of every block that holds one.
+# Each drawn block has its own Magic script and sign-off configuration; the macro's configuration
+# names the extractions that its benches simulate. Magic writes no EXTBlock over rppd, so
+# tools/extblock.py adds it to the GDS of every block that holds one.
 DRAWN        := tl_core gm bias integ_caps tia
 WITH_RPPD    := gm bias tia
 PLAIN        := $(filter-out $(WITH_RPPD),$(DRAWN))
