@@ -21,53 +21,55 @@ tl_core, the transconductor, the bias cell, the integrator's capacitor array and
 
 ## Results
 
-The table is spec/table.md of the sign-off run in .ci/run on a clean clone of commit 2b3cdab (2026-12-24, empty HOME, 1904 s wall and 165.1 CPU-minutes on 8 cores). Every whole-macro bench simulates tl_core from its extraction and the other blocks from their schematics, which signoff prints as "on the schematic"; core_nonlinearity, on the extraction alone, reads "met". The run ended `SIGNOFF OPEN ishkar_watt (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` with tl_core `SIGNOFF PASS tl_core: 6 passed; not applicable: lef, rebuilt, goals`, and every planted fault was caught. pytest passed 138 tests. signoff/pending holds the rows that are not met: the pavg rows of the chop bench, whose integrator is in the macro only on branch macroint (see Integrating average-power output). The datasheet (doc/datasheet.md, from `make datasheet`) is generated from the same run.
+The table is spec/table.md of the sign-off run in .ci/run on a clean clone of commit f14a128 (2026-12-24, empty HOME, 2564 s wall and 178.6 CPU-minutes on 8 cores). Every whole-macro bench simulates tl_core, gm and bias from their extractions and the other blocks, the TIA among them, from their schematics, which signoff prints as "on the schematic"; core_nonlinearity, on the extraction alone, reads "met". The run ended `SIGNOFF OPEN ishkar_watt (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, and tl_core, gm, bias, integ_caps and tia each ended `SIGNOFF PASS` on their own configurations. Every planted fault was caught. pytest passed 155 tests. signoff/pending holds the rows that are not met: the pavg rows of the chop bench, whose integrator is in the macro only on branch macroint (see Integrating average-power output), the model's pavg against the transistors' (not measured for the same reason) and the SFDR comparison of the model with the tone record (missed, see Model). The datasheet (doc/datasheet.md, from `make datasheet`) is generated from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current, vdd and vdig together, chopping, x = y = +50 mV | at most 90 | 76.52 | uA | tt | 76.52 | 76.52 | met on the schematic |
-| Gain error with the code found at 27 C and 3.3 V, then held | at least -5, at most 5 | 0.9664 | % | slow_cold | -0.07357 | 0.9664 | met on the schematic |
-| Gain error after one trim, every mismatch sample | at least -5, at most 5 | 1.675 | % | fast_hot sample 4 | -0.7143 | 1.675 | met on the schematic |
-| Residual offset with chopping, before trim | at most 0.5 | 0.053732 | % FS | slow_cold | 0.0021586 | 0.053732 | met on the schematic |
-| Residual offset with chopping, before trim, every mismatch sample | at most 0.5 | 0.1594 | % FS | slow_cold sample 6 | 0.0012983 | 0.1594 | met on the schematic |
-| DC nonlinearity against a bilinear fit, 5 x 5 grid, choppers static, four states averaged | at most 0.5 | 0.039433 | % FS | slow_cold | 0.025633 | 0.039433 | met on the schematic |
-| TIA differential loop phase margin | at least 55 | 67.55 | deg | fast_hot | 67.55 | 79.04 | met on the schematic |
-| TIA common-mode loop phase margin | at least 50 | 60.61 | deg | fast_hot | 60.61 | 78.92 | met on the schematic |
-| TIA unity-gain bandwidth | at least 2 | 3.401 | MHz | fast_hot | 3.401 | 6.409 | met on the schematic |
-| SFDR 0 to 50 kHz against the 1 kHz product, 10 and 11 kHz tones at 50 mV (model) | at least 42 | 69.036 | dB | slow_cold | 69.036 | 78.98 | met on the schematic |
-| 1 kHz product term against nominal, 10 and 11 kHz tones at 50 mV, code 16 | at least -10, at most 10 | -0.12712 | % | tt | -0.12712 | -0.12712 | met on the schematic |
-| 21 kHz product term against nominal after the output filter, code 16 | at least -10, at most 10 | -0.25118 | % | tt | -0.25118 | -0.25118 | met on the schematic |
-| Four-quadrant chopped gain at code 16 against nominal, inside the trim's reach | at least -15, at most 15 | 0.98474 | % | slow_cold | -0.38956 | 0.98474 | met on the schematic |
-| Bias reference loop phase margin | at least 55 | 65.34 | deg | fast_hot | 65.34 | 65.94 | met on the schematic |
-| x transconductor local loop phase margin | at least 55 | 64.57 | deg | slow_cold | 64.57 | 86.67 | met on the schematic |
-| y transconductor local loop phase margin | at least 55 | 64.56 | deg | slow_cold | 64.56 | 86.68 | met on the schematic |
-| Start-up from a 10 us supply ramp until bias and output common mode settle | at most 100 | 10.067 | us | slow_cold | 8.7669 | 10.067 | met on the schematic |
-| Model gain against the transistors at code 16, magnitude of the difference | at most 2 | 0.3094 | % | slow_cold | 0.0751 | 0.3094 | met on the schematic |
+| Supply current, vdd and vdig together, chopping, x = y = +50 mV | at most 90 | 76.44 | uA | tt | 76.44 | 76.44 | met on the schematic |
+| Gain error with the code found at 27 C and 3.3 V, then held | at least -5, at most 5 | 0.9105 | % | slow_cold | -0.09903 | 0.9105 | met on the schematic |
+| Gain error after one trim, every mismatch sample | at least -5, at most 5 | 1.932 | % | slow_cold sample 6 | -0.744 | 1.932 | met on the schematic |
+| Residual offset with chopping, before trim | at most 0.5 | 0.05437 | % FS | slow_cold | 0.0022812 | 0.05437 | met on the schematic |
+| Residual offset with chopping, before trim, every mismatch sample | at most 0.5 | 0.18295 | % FS | slow_cold sample 8 | 0.00079865 | 0.18295 | met on the schematic |
+| DC nonlinearity against a bilinear fit, 5 x 5 grid, choppers static, four states averaged | at most 0.5 | 0.05094 | % FS | slow_cold | 0.025313 | 0.05094 | met on the schematic |
+| TIA differential loop phase margin | at least 55 | 68.37 | deg | fast_hot | 68.37 | 89.88 | met on the schematic |
+| TIA common-mode loop phase margin | at least 50 | 60.95 | deg | fast_hot | 60.95 | 79.46 | met on the schematic |
+| TIA unity-gain bandwidth | at least 2 | 3.256 | MHz | fast_hot | 3.256 | 6.044 | met on the schematic |
+| SFDR 0 to 50 kHz against the 1 kHz product, 10 and 11 kHz tones at 50 mV (model) | at least 42 | 69.028 | dB | slow_cold | 69.028 | 78.92 | met on the schematic |
+| 1 kHz product term against nominal, 10 and 11 kHz tones at 50 mV, code 16 | at least -10, at most 10 | -0.14511 | % | tt | -0.14511 | -0.14511 | met on the schematic |
+| 21 kHz product term against nominal after the output filter, code 16 | at least -10, at most 10 | -0.30173 | % | tt | -0.30173 | -0.30173 | met on the schematic |
+| Four-quadrant chopped gain at code 16 against nominal, inside the trim's reach | at least -15, at most 15 | 0.92586 | % | slow_cold | -0.40544 | 0.92586 | met on the schematic |
+| Bias reference loop phase margin | at least 55 | 63.01 | deg | tt | 63.01 | 63.25 | met |
+| x transconductor local loop phase margin | at least 55 | 65.81 | deg | slow_cold | 65.81 | 88.11 | met |
+| y transconductor local loop phase margin | at least 55 | 65.77 | deg | slow_cold | 65.77 | 88.16 | met |
+| Start-up from a 10 us supply ramp until bias and output common mode settle | at most 100 | 10.275 | us | slow_cold | 10.073 | 10.275 | met on the schematic |
+| Model gain against the transistors at code 16, magnitude of the difference | at most 2 | 0.3869 | % | slow_cold | 0.22 | 0.3869 | met on the schematic |
 | Self-checking sequencer and trim register bench, RTL in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown output bits after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 99.265 | ns | tt | 99.265 | 99.265 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1104 | ns | tt | 0.1104 | 0.1104 | met |
 | Detailed-route violations of the logic block | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Residual offset with chopping, stretch goal, every mismatch sample | at most 0.1 | 0.1594 | % FS | slow_cold sample 6 | 0.0012983 | 0.1594 | missed on the schematic (stretch) |
-| Input-referred noise on x at 1 kHz, y = 50 mV, estimate from .noise | at most 300 | 249.1 | nV/rtHz | fast_hot | 233.92 | 249.1 | met on the schematic (stretch) |
-| Settling area b of the chain after a full-scale step, choppers static (design near 110 ns) | at most 130 | 302.35 | ns | fast_hot | 271.97 | 302.35 | missed on the schematic (stretch) |
-| Chain error at the end of the demodulator guard, 1.125 us after a full-scale reversal, share of the reversal | at most 0.05 | 1.7922 | % | fast_hot | 0.23816 | 1.7922 | missed on the schematic (stretch) |
-| Chain error at the TIA outputs at the end of the demodulator guard while chopping, clk at 45 % duty, x = y = +50 mV, worst of eight edges, share of the reversal | at most 0.05 | 0.0038789 | % | fast_hot | 0.0023739 | 0.0038789 | met on the schematic |
-| Settling area of the TIA alone after a full-scale reversal, -1.6 to +1.6 uA differential | at most 120 | 120.05 | ns | slow_cold | 94.735 | 120.05 | missed on the schematic (stretch) |
+| Residual offset with chopping, stretch goal, every mismatch sample | at most 0.1 | 0.18295 | % FS | slow_cold sample 8 | 0.00079865 | 0.18295 | missed on the schematic (stretch) |
+| Input-referred noise on x at 1 kHz, y = 50 mV, estimate from .noise | at most 300 | 248.65 | nV/rtHz | fast_hot | 233.48 | 248.65 | met on the schematic (stretch) |
+| Model pavg against the transistors' pavg at code 16, magnitude of the difference | at most 2 |  | % |  |  |  | not measured |
+| Model SFDR against the transistors' own, both over the tone record's 1 ms window with the same band and spur rule | at most 3 | 7.7549 | dB | tt | 7.7549 | 7.7549 | missed on the schematic |
+| Settling area b of the chain after a full-scale step, choppers static (design near 110 ns) | at most 130 | 304.81 | ns | fast_hot | 273.09 | 304.81 | missed on the schematic (stretch) |
+| Chain error at the end of the demodulator guard, 1.125 us after a full-scale reversal, share of the reversal | at most 0.05 | 1.8027 | % | fast_hot | 0.31711 | 1.8027 | missed on the schematic (stretch) |
+| Chain error at the TIA outputs at the end of the demodulator guard while chopping, clk at 45 % duty, x = y = +50 mV, worst of eight edges, share of the reversal | at most 0.05 | 0.0033153 | % | slow_cold | 0.0013356 | 0.0033153 | met on the schematic |
+| Settling area of the TIA alone after a full-scale reversal, -1.6 to +1.6 uA differential | at most 120 | 106.39 | ns | slow_cold | 83.835 | 106.39 | met on the schematic (stretch) |
 | TIA supply current with its 2 uA bias input | at most 14 | 13.479 | uA | tt | 13.479 | 13.479 | met on the schematic (stretch) |
-| TIA common-mode loop phase margin with the outputs 0.61 V a side from vref (full scale at code 0) | at least 50 | 59.05 | deg | fast_hot | 59.05 | 77.44 | met on the schematic (stretch) |
-| TIA common-mode loop gain at 10 Hz with the outputs 0.61 V a side from vref | at least 40 | 69.68 | dB | fast_hot | 69.68 | 71.44 | met on the schematic (stretch) |
+| TIA common-mode loop phase margin with the outputs 0.61 V a side from vref (full scale at code 0) | at least 50 | 59.52 | deg | fast_hot | 59.52 | 78.05 | met on the schematic (stretch) |
+| TIA common-mode loop gain at 10 Hz with the outputs 0.61 V a side from vref | at least 40 | 66.97 | dB | fast_hot | 66.97 | 68.07 | met on the schematic (stretch) |
 | Difference of the rise and fall delays of a chopper phase path | at most 1 | 0.17 | ns | slow_cold | 0.065 | 0.17 | met on the schematic (stretch) |
 | Shorter non-overlap gap of the two phase edges | at least 20 | 29.19 | ns | fast_hot | 29.19 | 38 | met on the schematic (stretch) |
 | Longer non-overlap gap of the two phase edges | at most 50 | 38 | ns | slow_cold | 29.2 | 38 | met on the schematic (stretch) |
 | Slowest 10 to 90 % edge of a chopper phase at the chopper load | at most 10 | 0.76827 | ns | fast_hot | 0.61662 | 0.76827 | met on the schematic (stretch) |
 | Differential pole of the output filter while chopping, demodulator switched by co under a guard wave, 2 pF loads | at least 28, at most 31 | 29.435 | kHz | tt | 29.435 | 29.435 | met on the schematic (stretch) |
-| Peak-to-peak output ripple in the last full-scale reading window of the chop bench, chopping | at most 10 | 7.0764 | mV | fast_hot | 1.5972 | 7.0764 | met on the schematic (stretch) |
-| Peak-to-peak analog output ripple in the last full-scale reading window, every mismatch sample | at most 10 | 239.18 | mV | fast_hot sample 6 | 35.74 | 239.18 | missed on the schematic (stretch) |
+| Peak-to-peak output ripple in the last full-scale reading window of the chop bench, chopping | at most 10 | 7.1085 | mV | fast_hot | 1.6906 | 7.1085 | met on the schematic (stretch) |
+| Peak-to-peak analog output ripple in the last full-scale reading window, every mismatch sample | at most 10 | 290.24 | mV | fast_hot sample 8 | 67.904 | 290.24 | missed on the schematic (stretch) |
 | Highest chopper phase voltage while hold is high, phase generator under a guard wave | at most 0.3 | 0.051837 | V | fast_hot | 0.03732 | 0.051837 | met on the schematic (stretch) |
 | tl_core alone against a bilinear fit, 5 x 5 grid, FS 0.8 uA of (iop - ion) / 2 | at most 0.3 | 0.1411 | % FS | fast_hot | 0.062332 | 0.1411 | met (stretch) |
-| Worst step error of the binary Ibias trim | at most 0.1 | 0.00078677 | LSB | fast_hot | 0.00063582 | 0.00078677 | met on the schematic (stretch) |
-| Reference current within 1 % after a 10 us supply ramp, bias block alone | at most 30 | 10.064 | us | fast_hot | 10.044 | 10.064 | met on the schematic (stretch) |
+| Worst step error of the binary Ibias trim | at most 0.1 | 0.00078734 | LSB | fast_hot | 0.00063581 | 0.00078734 | met (stretch) |
+| Reference current within 1 % after a 10 us supply ramp, bias block alone | at most 30 | 10.087 | us | fast_hot | 10.063 | 10.087 | met (stretch) |
 | pavg against the analog output's reading of the same hold, worst full-scale quadrant | at most 0.5 |  | % |  |  |  | not measured |
 | pavg against the analog output's reading of the same hold, every mismatch sample | at most 0.5 |  | % |  |  |  | not measured |
 | pavg offset, the analog offset's definition | at most 0.5 |  | % FS |  |  |  | not measured |
@@ -80,11 +82,11 @@ The table is spec/table.md of the sign-off run in .ci/run on a clean clone of co
 | Integrator op-amp differential loop phase margin while holding, 2 pF loads | at least 55 | 89.14 | deg | fast_hot | 89.14 | 89.18 | met on the schematic |
 | Integrator op-amp common-mode loop phase margin during a transfer | at least 50 | 88.17 | deg | fast_hot | 88.17 | 88.24 | met on the schematic |
 | Integrator op-amp common-mode loop phase margin while holding | at least 50 | 88.17 | deg | fast_hot | 88.17 | 88.23 | met on the schematic |
-| Held pavg of a window of a chopped TIA wave with a +1 V demodulated mean, less the zero window, against 1 V, integrator alone | at most 0.5 | 0.28539 | % | tt | 0.28539 | 0.28539 | met on the schematic |
-| Held pavg with zero input, integrator alone | at most 0.1 | 0.00026131 | % FS | tt | 0.00026131 | 0.00026131 | met on the schematic |
-| Peak-to-peak pavg while pavg_valid would be high, integrator alone, both windows | at most 1 | 0.2112 | mV | tt | 0.2112 | 0.2112 | met on the schematic |
-| Integrator supply current with int_en high, mean over a window | at most 5.5 | 5.1319 | uA | tt | 5.1319 | 5.1319 | met on the schematic (stretch) |
-| Integrator supply current with int_en low | at most 0.1 | 0.004244 | uA | tt | 0.004244 | 0.004244 | met on the schematic |
+| Held pavg of a window of a chopped TIA wave with a +1 V demodulated mean, less the zero window, against 1 V, integrator alone | at most 0.5 | 0.15374 | % | tt | 0.15374 | 0.15374 | met on the schematic |
+| Held pavg with zero input, integrator alone | at most 0.1 | 0.03826 | % FS | tt | 0.03826 | 0.03826 | met on the schematic |
+| Peak-to-peak pavg while pavg_valid would be high, integrator alone, both windows | at most 1 | 0.54717 | mV | tt | 0.54717 | 0.54717 | met on the schematic |
+| Integrator supply current with int_en high, mean over a window | at most 5.5 | 5.1328 | uA | tt | 5.1328 | 5.1328 | met on the schematic (stretch) |
+| Integrator supply current with int_en low | at most 0.1 | 0.0042434 | uA | tt | 0.0042434 | 0.0042434 | met on the schematic |
 
 ## Getting started
 
@@ -399,31 +401,31 @@ The trim routine (`make trim DUT=meas.csv`) takes a CSV with the header `x_mv,y_
 
 ## Run times
 
-Minutes of each run in the CI run of commit 2b3cdab, from its folder's first and last file, with up to eight runs sharing the 8 cores, so they stand for CPU minutes. Repeats counts the runs repeated with timestep breakpoints after a stop (see Simulation). The whole run took 165.1 CPU-minutes (user and system time of .ci/run and its children) and 1904 s of wall time.
+Minutes of each run in the CI run of commit f14a128, from its folder's first and last file, with up to six runs sharing the 8 cores, so they stand for CPU minutes. Repeats counts the runs repeated with timestep breakpoints after a stop (see Simulation). The whole run took 178.6 CPU-minutes (user and system time of .ci/run and its children) and 2564 s of wall time.
 
 | Bench | Runs | Minutes per run | Minutes in all | Repeats |
 |---|---|---|---|---|
-| trim | 27 | 1.8 to 4.3 | 63.3 | 6 |
-| chop | 27 | 1.4 to 4.2 | 56.8 | 5 |
-| tones | 1 | 11.8 | 11.8 | 0 |
-| model | 3 | 1.9 to 2.8 | 7.2 | 0 |
-| dcgrid | 3 | 1.0 | 3.1 | 0 |
-| integ_window | 1 | 2.8 | 2.8 | 0 |
-| startup | 3 | 0.8 | 2.3 | 0 |
-| chop_settle | 3 | 0.7 to 0.8 | 2.3 | 0 |
-| integ_loop | 3 | 0.4 to 0.7 | 1.7 | 0 |
-| step | 3 | 0.5 to 0.6 | 1.6 | 0 |
-| flow | 1 | 1.2 | 1.2 | 0 |
-| phase_gen | 3 | 0.3 to 0.4 | 1.0 | 0 |
-| gm_loop | 3 | 0.2 | 0.7 | 0 |
+| trim | 27 | 1.9 to 5.7 | 69.9 | 5 |
+| chop | 27 | 1.4 to 3.6 | 47.7 | 3 |
+| tones | 1 | 14.5 | 14.5 | 0 |
+| model | 3 | 2.0 to 3.5 | 8.5 | 0 |
+| integ_window | 1 | 3.0 | 3.0 | 0 |
+| dcgrid | 3 | 0.9 to 1.0 | 2.9 | 0 |
+| startup | 3 | 0.8 to 1.0 | 2.7 | 0 |
+| chop_settle | 3 | 0.8 to 0.9 | 2.5 | 0 |
+| integ_loop | 3 | 0.5 to 0.8 | 2.0 | 0 |
+| step | 3 | 0.5 | 1.6 | 0 |
+| flow | 1 | 1.3 | 1.3 | 0 |
+| phase_gen | 3 | 0.4 | 1.2 | 0 |
+| noise | 3 | 0.1 to 0.9 | 1.1 | 0 |
+| gm_loop | 3 | 0.2 | 0.6 | 0 |
 | lpf_chop | 1 | 0.4 | 0.4 | 0 |
-| tia_step | 3 | 0.1 | 0.3 | 0 |
+| tia_step | 3 | 0.1 | 0.4 | 0 |
 | bias_trim | 3 | 0.1 | 0.3 | 0 |
-| core_dc | 3 | 0.1 | 0.3 | 0 |
-| noise | 3 | 0.1 | 0.2 | 0 |
-| bias_start | 3 | 0.0 | 0.1 | 0 |
-| tia_loop_fs | 3 | 0.0 | 0.1 | 0 |
+| bias_start | 3 | 0.1 | 0.2 | 0 |
+| core_dc | 3 | 0.1 | 0.2 | 0 |
+| tia_loop_fs | 3 | 0.1 | 0.2 | 0 |
 | tia_loop | 3 | 0.0 | 0.1 | 0 |
-| bias_loop | 3 | 0.0 | 0.0 | 0 |
+| bias_loop | 3 | 0.0 | 0.1 | 0 |
 | logic | 1 | 0.0 | 0.0 | 0 |
-| all benches | | | 157.6 | 11 |
+| all benches | | | 161.3 | 8 |
