@@ -42,7 +42,8 @@ commit 073f0e8, with tl_core on its extraction and the other blocks on their sch
        and 12 clk periods from each counter state; 2 and 6 clk periods refused (pytest, passes).
    * - Demodulator average read before the filter settles reads 0.8 to 1.6 % FS of false offset.
      - serious
-     - Readings start at least 43 us (eight loaded filter time constants) after the last change.
+     - Readings start at least 43 us (eight loaded filter time constants at tt) after the last
+       change.
      - chop bench holds each state 54 us and reads the last 10 us; the offset row at every corner
        and sample: 0.012, 0.050 and 0.003 % FS at tt, slow_cold and fast_hot, and at most 0.104 %
        FS over the 24 mismatch samples. The check of a longer settle against the 43 us reading at tt

@@ -391,7 +391,7 @@ The integrating output will add these pins. The sequencer already takes int_en a
 
 ## Readings and trim
 
-A reading is the mean of outp - outn over whole cx periods (10 us), taken at least 43 us (eight loaded filter time constants) after the last input or code change. The reading routine (ishkar_watt/measure.py) refuses any other window.
+A reading is the mean of outp - outn over whole cx periods (10 us), taken at least 43 us after the last input or code change. That is eight loaded filter time constants at tt, where the filter's pole while chopping is 29.4 kHz (CI run of commit f14a128), and about six and a half at the lowest pole of the crossings, 23.9 kHz at ss_hot (crossing run on commit 375c98b's design, see doc/crossings.md). The reading routine (ishkar_watt/measure.py) refuses any other window.
 
 The rule matters more with mismatch than the nominal ripple suggests. Without mismatch the chop bench reads 1.5 to 3.3 mV peak to peak in its last full-scale window at the three corners, but over the 24 mismatch samples it reads 46.5 to 235 mV (output_ripple_mismatch row, CI run of commit 4f0ce58). Each transconductor path's offset times the other input is demodulated to a 100 kHz square wave, and the 29.5 kHz filter passes about a third of it. Its mean over a cx period is zero, so a reading over whole cx periods is unaffected, but a single sample of the output can be off by up to 12 % FS. The integrating output is meant to remove this at its source.
 
