@@ -181,8 +181,8 @@ commit 073f0e8, with tl_core on its extraction and the other blocks on their sch
        the integrator's own common-mode node; ichop toggles 20 times a window, so the hold has the
        reset's chopper state.
      - integ_window with zero input: 0.00004 to 0.0003 % FS at the three corners (pavg_offset_block
-       row at tt in CI). In the macro on branch macroint (chop at tt with eight samples, signoff sim
-       at commit 1088742) pavg_offset_pct_fs read 0.037 % FS at tt and 0.030 to 0.240 % FS over six
+       row at tt in CI). In the macro on branch macroint, which is not in this repository (chop at tt
+       with eight samples, signoff sim) pavg_offset_pct_fs read 0.037 % FS at tt and 0.030 to 0.240 % FS over six
        samples; it is pending on main, where the integrator is not in the macro.
    * - A point sample keeps the whole settling residual: 1.65 % of a reversal left at the guard's end
        at fast_hot on the extracted core would read 3.3 % FS low.
@@ -195,13 +195,13 @@ commit 073f0e8, with tl_core on its extraction and the other blocks on their sch
      - chop_settle bench at every corner (guard_settling_chopping row): 0.0029, 0.0025 and
        0.0039 % (signoff sim at commit e96056d); the sequencer's window in the logic bench.
        pavg_mode_agree_pct read 0.305 % at tt and 0.19 to 0.53 % over six samples on branch
-       macroint (commit 1088742); pending on main.
+       macroint, which is not in this repository; pending on main.
    * - A mode comparison against an unsettled analog output: inputs changed during a hold leave
        the analog output 2 to 8.5 % of the step short of its final value over the next window.
      - serious
      - The chop bench is to hold each state for one 60 us window with the inputs changed in its reset
        period and read the analog output over the last 10 us.
-     - Run on branch macroint only (chop at tt with eight samples, commit 1088742): each state is held
+     - Run on branch macroint only, which is not in this repository (chop at tt with eight samples): each state is held
        for one 60 us window with the inputs changed in its reset period, and the agreement read
        0.305 % at tt and 0.19 to 0.53 % over six samples. The chop bench on main still holds each
        state 54 us and reads the analog output alone; the pavg rows are pending.
@@ -209,7 +209,7 @@ commit 073f0e8, with tl_core on its extraction and the other blocks on their sch
      - serious
      - pavg is to be read by the chop bench's own runs; only integ_loop and integ_window are added.
      - With the integrator in the macro a chop run without a stop took 3.4 to 3.6 minutes against
-       1.7 to 2.1 without it (branch macroint, commit 1088742), and every whole-macro bench would
+       1.7 to 2.1 without it (branch macroint, not in this repository), and every whole-macro bench would
        carry its transistors, so the CI sum would reach about 300 CPU-minutes. It is not in the macro
        on main, and the README's run-time table gives the CI sum with integ_loop, integ_window and
        chop_settle.

@@ -29,7 +29,7 @@ Of the other whole-macro benches only chop was run at the crossings, on the inte
 
 ## Both outputs
 
-The integrated macro (branch macroint at commit 90450c4, which holds main's drawn gm, bias, integ_caps and TIA) ran its chop bench once at each crossing without mismatch samples (`signoff sim signoff/crossings.toml chop --samples 0`), reading the analog output over the last cx period of each 60 us window and pavg over each pavg_valid span. The integrator is not in the macro on main, so this is the only run of both outputs at the crossings.
+The integrated macro (branch macroint, which is not in this repository, at a commit that held main's drawn gm, bias, integ_caps and TIA) ran its chop bench once at each crossing without mismatch samples (`signoff sim signoff/crossings.toml chop --samples 0`), reading the analog output over the last cx period of each 60 us window and pavg over each pavg_valid span. The integrator is not in the macro on main, so this is the only run of both outputs at the crossings.
 
 | Crossing | Supply (uA) | Offset (% FS) | Untrimmed gain (%) | Ripple (mV) | pavg gain (%) | pavg offset (% FS) | pavg against analog (%) | pavg ripple (mV) |
 |---|---|---|---|---|---|---|---|---|

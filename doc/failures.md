@@ -121,11 +121,11 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **A plain driver on xsign moved the held output.** xsign changes only while neither bank transfers, so its chopper was first driven from a level shifter and two inverters. integ_window at tt then read 1.89 mV peak to peak while valid (the stimulus toggles xsign through the hold), against 0.28 mV with a non-overlap generator (signoff sim on commit 7c99e1b with the change). The crossing of the polarity chopper's phases disturbs the summing nodes, so xsign keeps a generator.
 - **A break of one gate delay was too short, and one corner stopped.** With minimum inverters in the generators' feedback, the break read 0.05 to 0.12 ns at tt (outgoing NMOS gate under 10 % of vdd and PMOS gate over 90 %, to the incoming phase's first crossing), and integ_window at fast_hot stopped with a timestep too small at 105.001 us, 1 ns after a clk edge. The feedback inverters are now 0.3/4 and 0.6/4 um, which gives 0.80 to 0.95 ns over the corners, and fast_hot ran to its end.
 - **Capacitors on the NOR stack nodes closed the incoming phase early.** 20 fF cap_cmim on each PMOS stack node also ran fast_hot to its end, but their charge lifted the incoming phase before the outgoing one had finished (break -2.75 ns) and the bank's transfer gate to 0.40 V at the end of a track. They were not kept.
-- **Every chop run with the integrator stopped in the first window with a signal.** With edge and ramp breakpoints and abstol 1e-11, the chop bench at tt and its eight samples (signoff sim at commit 3cb92fd) all stopped with a timestep too small at 85.2 to 119.0 us, in the window at x = y = +50 mV. Seven stops came 157 to 235 ns after a falling clk edge, as a bank transfers, and two came 164 and 278 ns after a rising edge, as ichop toggles. The nominal run, rerun with every node saved, shows the op-amp's fold node losing its cascode. Each transfer stepped the summing nodes by 104 mV differential, and each toggle by 9 to 95 mV, growing with pavg, because the toggle swapped the core outputs together with the CMFB triode gates on them. The input pair then drew more than the 1.35 uA of a top source into one side, so the fold node fp fell from 2.87 V to 2.1 V after each transfer and to 1.86 V after the toggle at 106.25 us, held by nothing but saturated devices. The step that failed was 110 ns long, from 164 ns after that edge, as fp came back. A preloaded watch on the PSP eval showed the top source node tp at 27 V on an early iterate, then the summing, bus and output nodes at -6 V, then NaN. Two changes in integ_ota remove the cause. The CMFB gates now sense the outputs after the output chopper, so a toggle swaps only the core's small output nodes. The tail is 1.5 uA (three units) under 1.75 uA top sources with 1 uA sinks, so a full input step still leaves 0.25 uA in each cascode. The nominal chop run at tt then ran to its end on its third try (signoff sim on commit 3cb92fd with the change, 543 CPU-seconds for the whole ladder): pavg_gain_pct -0.341, pavg_mode_agree_pct 0.330, pavg_offset_pct_fs 0.0344, pavg_ripple_mv 0.450, with the analog offset 0.0076 % FS, gain -0.045 %, ripple 1.13 mV and 81.75 uA. With the CMFB change alone it also ran to its end (464 CPU-seconds; pavg gain -0.354 %, agreement 0.342 %, offset 0.0349 % FS, ripple 0.264 mV), but its stop had been a toggle. The eight samples, whose stops were mostly transfers, have not been rerun. The integrator's supply rose from 4.70 to 5.13 uA at tt.
-- **The integrator's cells are the first nodes off the rails on the supply ramp.** Every chop run at tt still stops on the ramp as written (2.83 to 3.01 us) and with edge breakpoints (1.95 to 3.01 us), before and after the op-amp change, and only the third try with ramp breakpoints gets past it. In the run as written at commit 3cb92fd (stop at 3.019 us) the first iterate past -1 V was the reset generator's rst phase at -1.4 V (1.98 us, vdd near 0.65 V), then the samplers' track delay inverters reached 12 to 40 V from 2.18 us. On the failing 200 ns step from 3.019 us the polarity and op-amp chopper generators, the op-amp's nodes (up to kV) and the x and y phase generators (-13 to +31 V) all left the rails, and the first NaN came in a CMFB device. Near vdd = 1 V every gate in these cells sits in weak inversion with a few fF on its output, so its nodes have almost no conductance. Not mended.
-- **The integrated macro still stops on the ramp, and it costs twice the CPU.** On branch macroint with the fixture's vdig-first ramp, the chop bench at tt with eight samples (signoff sim at commit 5285c8a) finished six of nine runs, and samples 3, 6 and 8 stopped in all three tries, the last tries at 1.78 and 1.58 us while vdig rose and at 7.32 us. Starting the fixture's 200 ns grid at zero instead of 2 us (commit 1088742, with the loop devices at 1.5/8 um) did not cure it: samples 3 and 6 stopped in all three tries, at 1.90 and 7.28 us, and four more needed a repeat. The first iterates off the rails on the ramp are in the integrator's generators and op-amp while vdd is under 1 V (entry above). A run without a stop took 3.4 to 3.6 minutes against 1.7 to 2.1 for the chop bench on main at tt with eight samples (two runs at a time in both), and every whole-macro bench would carry the integrator's 251 transistors, so the CI sum would reach about 300 CPU-minutes. Not fixed; the integrator stays on the branch.
+- **Every chop run with the integrator stopped in the first window with a signal.** With edge and ramp breakpoints and abstol 1e-11, the chop bench at tt and its eight samples (signoff sim on branch macroint, which is not in this repository) all stopped with a timestep too small at 85.2 to 119.0 us, in the window at x = y = +50 mV. Seven stops came 157 to 235 ns after a falling clk edge, as a bank transfers, and two came 164 and 278 ns after a rising edge, as ichop toggles. The nominal run, rerun with every node saved, shows the op-amp's fold node losing its cascode. Each transfer stepped the summing nodes by 104 mV differential, and each toggle by 9 to 95 mV, growing with pavg, because the toggle swapped the core outputs together with the CMFB triode gates on them. The input pair then drew more than the 1.35 uA of a top source into one side, so the fold node fp fell from 2.87 V to 2.1 V after each transfer and to 1.86 V after the toggle at 106.25 us, held by nothing but saturated devices. The step that failed was 110 ns long, from 164 ns after that edge, as fp came back. A preloaded watch on the PSP eval showed the top source node tp at 27 V on an early iterate, then the summing, bus and output nodes at -6 V, then NaN. Two changes in integ_ota remove the cause. The CMFB gates now sense the outputs after the output chopper, so a toggle swaps only the core's small output nodes. The tail is 1.5 uA (three units) under 1.75 uA top sources with 1 uA sinks, so a full input step still leaves 0.25 uA in each cascode. The nominal chop run at tt then ran to its end on its third try (signoff sim on the same branch with the change, 543 CPU-seconds for the whole ladder): pavg_gain_pct -0.341, pavg_mode_agree_pct 0.330, pavg_offset_pct_fs 0.0344, pavg_ripple_mv 0.450, with the analog offset 0.0076 % FS, gain -0.045 %, ripple 1.13 mV and 81.75 uA. With the CMFB change alone it also ran to its end (464 CPU-seconds; pavg gain -0.354 %, agreement 0.342 %, offset 0.0349 % FS, ripple 0.264 mV), but its stop had been a toggle. The eight samples, whose stops were mostly transfers, have not been rerun. The integrator's supply rose from 4.70 to 5.13 uA at tt.
+- **The integrator's cells are the first nodes off the rails on the supply ramp.** Every chop run at tt still stops on the ramp as written (2.83 to 3.01 us) and with edge breakpoints (1.95 to 3.01 us), before and after the op-amp change, and only the third try with ramp breakpoints gets past it. In the run as written on that branch (stop at 3.019 us) the first iterate past -1 V was the reset generator's rst phase at -1.4 V (1.98 us, vdd near 0.65 V), then the samplers' track delay inverters reached 12 to 40 V from 2.18 us. On the failing 200 ns step from 3.019 us the polarity and op-amp chopper generators, the op-amp's nodes (up to kV) and the x and y phase generators (-13 to +31 V) all left the rails, and the first NaN came in a CMFB device. Near vdd = 1 V every gate in these cells sits in weak inversion with a few fF on its output, so its nodes have almost no conductance. Not mended.
+- **The integrated macro still stops on the ramp, and it costs twice the CPU.** On branch macroint (not in this repository) with the fixture's vdig-first ramp, the chop bench at tt with eight samples (signoff sim on the branch) finished six of nine runs, and samples 3, 6 and 8 stopped in all three tries, the last tries at 1.78 and 1.58 us while vdig rose and at 7.32 us. Starting the fixture's 200 ns grid at zero instead of 2 us (a later commit of the branch, with the loop devices at 1.5/8 um) did not cure it: samples 3 and 6 stopped in all three tries, at 1.90 and 7.28 us, and four more needed a repeat. The first iterates off the rails on the ramp are in the integrator's generators and op-amp while vdd is under 1 V (entry above). A run without a stop took 3.4 to 3.6 minutes against 1.7 to 2.1 for the chop bench on main at tt with eight samples (two runs at a time in both), and every whole-macro bench would carry the integrator's 251 transistors, so the CI sum would reach about 300 CPU-minutes. Not fixed; the integrator stays on the branch.
 - **The integrated macro does not fit CI's 200 CPU-minutes, after three attempts.** The first attempt rebuilt the integrator's switch drivers (383 to 251 transistors, entry above), and a chopped run with the integrator still took 3.4 to 3.6 minutes against 1.7 to 2.1. The second tried the simulator's settings on the first 60 us of the chop deck at tt on main, four or six decks side by side (signoff sim decks of commit d623a3c): 23.3 s as written, KLU 25.5 s, trap 25.1 s, gear at maxord 1 29.9 s, vntol 1e-5 22.0 s, abstol 1e-11 24.3 s, chgtol 1e-15 23.3 s, itl4 5 23.9 s, and reltol 1e-2 19.3 s, which eases the readings and is not taken. A largest step of 400 ns or 1 us over the whole run changed nothing on main (110 s both) and stopped the integrated run at 153.8 us. The third measured where the integrated run's time goes and what the cheapest arrangement would cost. Over the same 60 us of the integrated chop deck (branch macroint merged with main, six decks side by side) the device load took 28.9 s with the integrator, 15.5 s with its instance removed, 20.6 s with only its six switch drivers removed, and 13.5 s on main, at 9,359, 8,049, 8,075 and 7,972 Newton iterations, so each of its transistors costs about as much as one of the macro's. The whole run took 227 against 109 CPU-seconds. With the integrator in every whole-macro bench the CI sum would be about 300 CPU-minutes. With it in the chop bench alone (and a netlist without it in the others) it would be about 226, and removing every repeated run of the CI run of commit 2b3cdab would save 13.5 (the nine runs with a stop took 31.5 minutes against about 18 for runs without), so about 212. Merging the core's parallel units (44 transistors) then took 0.7 to 10 % off a Newton iteration. No arrangement that keeps the circuit whole reaches 200, so the pavg rows stay pending with the branch's figures until a whole-macro run costs much less. Not fixed.
-- **Mode agreement missed in one sample.** In the same run pavg and the analog output of the same window agreed within 0.305 % at tt and 0.19 to 0.53 % over the six finished samples; sample 1 read 0.533 %, against 0.5 %, with its analog ripple at 186 mV. The earlier core read 0.22 to 0.49 % in its six finished samples (commit 5285c8a). The analog reading is the mean over the last cx period, while pavg holds the mean of point samples at the end of each clk period, so their difference grows with the mismatch ripple of the analog output; it has not been separated from the integrator's own gain error. Not fixed.
+- **Mode agreement missed in one sample.** In the same run pavg and the analog output of the same window agreed within 0.305 % at tt and 0.19 to 0.53 % over the six finished samples; sample 1 read 0.533 %, against 0.5 %, with its analog ripple at 186 mV. The earlier core read 0.22 to 0.49 % in its six finished samples (an earlier commit of the branch). The analog reading is the mean over the last cx period, while pavg holds the mean of point samples at the end of each clk period, so their difference grows with the mismatch ripple of the analog output; it has not been separated from the integrator's own gain error. Not fixed.
 - **Ca read 1.0 % above 20 Cs on the first drawing of the capacitor array.** The unit capacitors matched, but the wiring added 37 fF between sumn and capp and 28 fF between sump and capn (Magic's extraction at tt, 2.03 pF of Ca), against 0.8 fF between the plates of a Cs unit. The channel's alphabetical track order put the capp and sumn tracks side by side across the array, Ca units of one side sat above each other in the middle rows, so a top plate faced the bottom plate above it, and the top-plate stubs crossed the bottom-plate tracks. The tracks now run in a given order, the sides alternate from row to row and swap between the halves (still point-symmetric), and the bottom plates go to a channel below the array while the top plates go above, which gives 0.047 % at tt and 0.053 % at fast_hot (signoff run signoff/integ_caps.toml).
 - **The capacitor array had a floating substrate.** With no tap in the cell, Magic extracted the substrate under the plates as its own node (untied_substrate), coupled to every plate by up to 91 fF. A tap ring on vss now surrounds the array.
 - **The first capacitor array raised the held offset to 0.096 % FS.** With the four Cs units in the centre column, the N side's two sat at the array's edges next to the dummy rows, and only the P side's two banks faced each other, so the sides' plates saw 2.5 against 4.2 fF to vss and 3 fF of cross-bank coupling on one side alone. integ_window at tt on that extraction read 0.096 % FS of offset and 0.59 mV of ripple while valid, against 0.0003 % FS and 0.21 mV on the schematic. The Cs units now sit in the middle rows beside the centre, the banks of a side on a diagonal, which gives 0.038 % FS and 0.55 mV (signoff sim integ_window, extraction of the array as committed).

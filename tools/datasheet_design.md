@@ -42,7 +42,7 @@ All analog devices are sg13_hv MOS.
 
 Every logic input except rst_n is synchronous to clk. A trim load is taken only from the third rising clk edge after rst_n rises, so the chip must hold trim_load over that edge or a later one. The output is read as the mean of outp - outn over whole 10 us periods of the x chopper, at least 43 us after the last change of input or code.
 
-An integrating average-power output is in development. It holds the product averaged over 20 clk periods (five cx periods) on pavg_p and pavg_n, flagged by pavg_valid and enabled by int_en, and removes the moment-to-moment ripple that mismatch leaves on outp and outn. Its cells meet their block rows on the integrator alone. In a development build of the macro with the integrator wired in, the chop bench at tt read pavg within 0.305 % of the analog output of the same window, 0.037 % FS of offset and 0.46 mV of ripple while pavg_valid was high (signoff sim at commit 1088742), and 0.19 to 0.53 % of agreement over six mismatch samples, one of them over the 0.5 % limit. That build doubles the cost of every whole-macro simulation, so the released macro does not yet carry the integrator, these pins are not yet available, and the chop bench's pavg rows stand as not measured in the tables below.
+An integrating average-power output is in development. It holds the product averaged over 20 clk periods (five cx periods) on pavg_p and pavg_n, flagged by pavg_valid and enabled by int_en, and removes the moment-to-moment ripple that mismatch leaves on outp and outn. Its cells meet their block rows on the integrator alone. In a development build of the macro with the integrator wired in, the chop bench at tt read pavg within 0.305 % of the analog output of the same window, 0.037 % FS of offset and 0.46 mV of ripple while pavg_valid was high (signoff sim on a development branch that is not in this repository), and 0.19 to 0.53 % of agreement over six mismatch samples, one of them over the 0.5 % limit. That build doubles the cost of every whole-macro simulation, so the released macro does not yet carry the integrator, these pins are not yet available, and the chop bench's pavg rows stand as not measured in the tables below.
 
 | Pin (development build) | Direction | Level | Function |
 |---|---|---|---|
@@ -56,4 +56,4 @@ An integrating average-power output is in development. It holds the product aver
 | 1 to 20 | one transfer a period, each with the co of the period its sample came from |
 | 21 to 23 | hold, pavg_valid high |
 
-A change of int_en or chop_en, a trim load or the release of rst_n starts a fresh window and drops pavg_valid at once. The model estimates the noise of one held window at 1.46 mV rms at tt, almost all of it the chain's white noise taken by the 20 point samples (kT/C of Cs adds 0.06 mV); an estimate, from the model bench at tt (signoff sim at commit cc54b6f with the integrator model). At the crossings outside the signed-off corners the development build read pavg within 0.21 to 0.52 % of the analog output and 0.02 to 0.16 % FS of offset (crossings table, branch macroint at commit 90450c4; ff_cold_low stopped).
+A change of int_en or chop_en, a trim load or the release of rst_n starts a fresh window and drops pavg_valid at once. The model estimates the noise of one held window at 1.46 mV rms at tt, almost all of it the chain's white noise taken by the 20 point samples (kT/C of Cs adds 0.06 mV); an estimate, from the model bench at tt (signoff sim at commit cc54b6f with the integrator model). At the crossings outside the signed-off corners the development build read pavg within 0.21 to 0.52 % of the analog output and 0.02 to 0.16 % FS of offset (crossings table, branch macroint, which is not in this repository; ff_cold_low stopped).
