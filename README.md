@@ -95,7 +95,7 @@ On a machine with the tools below:
     make typ     # the whole macro with 10 and 11 kHz tones: the 1 and 21 kHz product terms
     make test    # the project's tests (what .ci/run calls before the sign-off)
 
-Each target builds what it needs first: the netlists and the sequencer's gates, the drawn core and its extraction for `make typ`, and the Python packages of requirements.txt where one is missing. The tone run behind `make typ` places timestep breakpoints after every clk edge, without which it stopped with a timestep too small (see Simulation). It is the longest single run (see Run times).
+Each target builds what it needs first: the netlists and the sequencer's gates, the drawn core and its extraction for `make typ`, and the Python packages of requirements.txt where one is missing. The tone run behind `make typ` places timestep breakpoints after every clk edge, without which it stopped with a timestep too small (see Simulation). It is the longest single run (see Run times). The same run also compares the model's SFDR with the transistors' (row sfdr_model_agreement), which is missed and on the pending list (see Model), so `make typ` prints both product rows as met and then stops on `signoff sim`'s non-zero exit (make reports Error 1 and exits 2): on a fresh clone of commit e2d884a it read -0.145 % and -0.302 % against nominal for the 1 and 21 kHz terms and 7.75 dB of SFDR difference against 3, in 1110 s.
 
 ## Make targets
 
