@@ -430,4 +430,4 @@ Minutes of each run in the CI run of commit f14a128, from its folder's first and
 | logic | 1 | 0.0 | 0.0 | 0 |
 | all benches | | | 161.3 | 8 |
 
-The cost depends on the machine. The CI run of commit a1c093d on a clean clone, whose circuits and benches are those of the run above but for the tone bench's deck assembly (commit 934fcf2), took 256.1 CPU-minutes (254m27s user, 1m39s system) and 3617 s of wall time on another 8-core machine, with the same repeats (3 chop runs and 4 trim runs, one of them twice), the same verdicts and the same figures in every row of the Results table. Its benches took 234.2 minutes by the same reckoning (trim 98.5, chop 76.4, tones 19.8, model 10.8). The trim bench's room deck at tt, run alone with ngspice from that run's folder, took 100.5 s there against 75 s alone on the earlier machine (the figure in .ci/run's note on six runs at a time), so each run was about a third slower. That run is over CI's 200 CPU-minutes, and on two cores of that speed the whole run would take over two hours.
+The cost depends on the machine. The CI run of commit a1c093d on a clean clone, whose circuits and benches are those of the run above but for the tone bench's deck assembly (commit 934fcf2), took 256.1 CPU-minutes (254m27s user, 1m39s system) and 3617 s of wall time on another 8-core machine, with the same repeats (3 chop runs and 4 trim runs, one of them twice), the same verdicts and the same figures in every row of the Results table. Its benches took 234.2 minutes by the same reckoning (trim 98.5, chop 76.4, tones 19.8, model 10.8). The trim bench's room deck at tt, run alone with ngspice from that run's folder, took 100.5 s there against 75 s alone on the earlier machine (the figure in .ci/run's note on six runs at a time), so each run was about a third slower. The CI run of commit 57501ce on the same machine, again with the same repeats and figures, took 226.4 CPU-minutes (224m55s user, 1m31s system) and 3262 s. Both runs are over CI's 200 CPU-minutes, and on two cores of that speed the whole run would take close to or over two hours.

@@ -95,7 +95,7 @@ Each entry is a failure met while building the macro, with its cause and the fix
 - **Two signoff sim runs of one bench collided.** They share the default output folder. Each parallel run gets its own --out folder.
 - **Noise operating point fails with the class-AB TIA.** The .noise run of the static chain no longer finds its operating point at tt (gmin and source stepping fail, the transient fallback too). It gave 241 nV/rtHz before the TIA change. Not fixed.
 - **Operating point failed in mismatch samples.** The transient operating point stopped with a timestep too small in most samples. Every whole-macro bench now ramps both supplies in 10 us from zero (uic), which needs no operating point and also exercises start-up.
-- **CI took 256 CPU-minutes on a slower machine.** The CI run of commit a1c093d, with the same circuits, benches, repeats and figures as that of commit f14a128 (178.6 CPU-minutes), took 256.1 CPU-minutes, because each ngspice run was about a third slower on that machine (see README, Run times). The 200 CPU-minute budget therefore holds only on the faster machine. Not fixed: it needs a cheaper whole-macro run, the same gap that keeps the integrator and the TIA's extraction out of CI.
+- **CI took 256 CPU-minutes on a slower machine.** The CI run of commit a1c093d, with the same circuits, benches, repeats and figures as that of commit f14a128 (178.6 CPU-minutes), took 256.1 CPU-minutes, and that of commit 57501ce 226.4 on the same machine, because each ngspice run was about a third slower there (see README, Run times). The 200 CPU-minute budget therefore holds only on the faster machine. Not fixed: it needs a cheaper whole-macro run, the same gap that keeps the integrator and the TIA's extraction out of CI.
 
 ## Model and datasheet
 
